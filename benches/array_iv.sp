@@ -1,0 +1,116 @@
+VELDO array unit current, capacity, LSB step and carry cost
+
+* pins
+vvin vin_src 0 {vdd}
+rvin vin_src vin 1
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clk_src clk 500
+ven en_src 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
+ren en_src en 500
+
+* controller levels
+.param vh={2*vdd-0.1}
+vhi hi 0 {vh}
+vlo lo 0 0
+
+* rails: the real pump and gate rail, with the drivers and NAP on VG
+xpump vin clk en vcp vcp_good 0 pump
+xrail vcp vin vref vg 0 gate_rail
+xnap vout_a vg vcp 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
+
+* unit at VG: fine unit 0 on, VOUT held at VREF
+vouta vout_a_src 0 {vref}
+routa vout_a_src vout_a 1
+xdrv_a vg 0 hi lo lo lo lo lo lo lo lo lo lo lo gfa0 gfa1 gfa2 gfa3 gfa4 gfa5 gfa6 gfa7 gla0 gla1 gla2 gla3 drivers
+xarr_a vin vout_a 0 gfa0 gfa1 gfa2 gfa3 gfa4 gfa5 gfa6 gfa7 gla0 gla1 gla2 gla3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 array
+
+* unit at VCP
+voutb vout_b_src 0 {vref}
+routb vout_b_src vout_b 1
+xarr_b vin vout_b 0 vcp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
+
+* LSB step: a copy of the fine and coarse-low units near VREF at 0.2 mA, one fine unit added at 12 us
+* The on count per corner (nl coarse-low units and nf fine units) is taken from the sized unit currents.
+.param nt={(vdd > 0.875) ? 21 : ((vdd > 0.825) ? 26 : 39)}
+.param nl={floor(nt/8)}
+.param nf={nt - 8*floor(nt/8)}
+vfs0 sf0 0 pwl(0 {(0 < nf) ? vh : 0} 12u {(0 < nf) ? vh : 0} 12.001u {(0 < nf+1) ? vh : 0})
+vfs1 sf1 0 pwl(0 {(1 < nf) ? vh : 0} 12u {(1 < nf) ? vh : 0} 12.001u {(1 < nf+1) ? vh : 0})
+vfs2 sf2 0 pwl(0 {(2 < nf) ? vh : 0} 12u {(2 < nf) ? vh : 0} 12.001u {(2 < nf+1) ? vh : 0})
+vfs3 sf3 0 pwl(0 {(3 < nf) ? vh : 0} 12u {(3 < nf) ? vh : 0} 12.001u {(3 < nf+1) ? vh : 0})
+vfs4 sf4 0 pwl(0 {(4 < nf) ? vh : 0} 12u {(4 < nf) ? vh : 0} 12.001u {(4 < nf+1) ? vh : 0})
+vfs5 sf5 0 pwl(0 {(5 < nf) ? vh : 0} 12u {(5 < nf) ? vh : 0} 12.001u {(5 < nf+1) ? vh : 0})
+vfs6 sf6 0 pwl(0 {(6 < nf) ? vh : 0} 12u {(6 < nf) ? vh : 0} 12.001u {(6 < nf+1) ? vh : 0})
+vfs7 sf7 0 pwl(0 {(7 < nf) ? vh : 0} 12u {(7 < nf) ? vh : 0} 12.001u {(7 < nf+1) ? vh : 0})
+vls0 sl0 0 {(0 < nl) ? vh : 0}
+vls1 sl1 0 {(1 < nl) ? vh : 0}
+vls2 sl2 0 {(2 < nl) ? vh : 0}
+vls3 sl3 0 {(3 < nl) ? vh : 0}
+xdrv_c vg 0 sf0 sf1 sf2 sf3 sf4 sf5 sf6 sf7 sl0 sl1 sl2 sl3 gfc0 gfc1 gfc2 gfc3 gfc4 gfc5 gfc6 gfc7 glc0 glc1 glc2 glc3 drivers
+xarr_c vin vout_c 0 gfc0 gfc1 gfc2 gfc3 gfc4 gfc5 gfc6 gfc7 glc0 glc1 glc2 glc3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
+iload vout_c 0 200u
+cload vout_c 0 100p
+
+.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(xnap.vgf)=0 v(vout_c)={vref}
+
+.csparam nt_c={nt}
+.save v(vg) v(vcp) i(vouta) i(voutb) v(vout_c)
+
+.control
+set num_threads=1
+let sentinel = -1e9
+tran 5n 14u
+
+* coarse-high weights, as in the sizing output
+compose weights values 43 46 50 54 59 63 68 74 80 87 94 101 110 119 128 139
+let first_on = 40
+let total = first_on + mean(weights)*length(weights)
+
+let ia = sentinel
+meas tran ia avg i(vouta) from=10u to=12u
+let ib = sentinel
+meas tran ib avg i(voutb) from=10u to=12u
+let vg_avg = sentinel
+meas tran vg_avg avg v(vg) from=10u to=12u
+let v_before = sentinel
+meas tran v_before avg v(vout_c) from=11u to=12u
+let v_after = sentinel
+meas tran v_after avg v(vout_c) from=13u to=14u
+
+if (ia ne sentinel) and (ib ne sentinel) and (vg_avg ne sentinel)
+  let i_lsb_ua = ia*1e6
+  let i_lsb_vcp_ua = ib*1e6
+  let capacity_ma = total*i_lsb_ua*1e-3
+  echo "i_lsb_ua = $&i_lsb_ua"
+  echo "i_lsb_vcp_ua = $&i_lsb_vcp_ua"
+  echo "capacity_ma = $&capacity_ma"
+  echo "vg_v = $&vg_avg"
+  if (v_before ne sentinel) and (v_after ne sentinel)
+    let lsb_step_mv = (v_after - v_before)*1e3
+    echo "lsb_step_mv = $&lsb_step_mv"
+    echo "vout_02ma_v = $&v_before"
+*   follower I/g from the measured step: one LSB in nt_c + 1 units
+    let i_over_g = (v_after - v_before)*(nt_c + 1)
+    let worst = 0
+    let load = first_on
+    let k = 0
+    while k lt length(weights)
+      if load*i_lsb_ua*1e-6 le 5.46e-3
+        let cost = i_over_g*(weights[k] - first_on)/load
+        if cost gt worst
+          let worst = cost
+        end
+      end
+      let load = load + weights[k]
+      let k = k + 1
+    end
+    let carry_cost_mv = worst*1e3
+    echo "carry_cost_mv = $&carry_cost_mv"
+  end
+else
+  echo "array_iv: unit currents not measured"
+end
+.endc
+.end

@@ -1,0 +1,125 @@
+VELDO gate rail start-up, loop stability and NAP burst
+
+* pins
+vvin vin_src 0 {vdd}
+rvin vin_src vin 1
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clk_src clk 500
+ven en_src 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
+ren en_src en 500
+vvout vout_src 0 {vref}
+rvout vout_src vout 1
+
+* controller levels: half the fine and coarse-low units on, NAP disarmed, every coarse-high unit off
+vhi hi 0 {2*vdd-0.1}
+vlo lo 0 0
+
+* start-up: the real pump and its loads
+xpump vin clk en vcp vcp_good 0 pump
+xdut vcp vin vref vg 0 gate_rail
+xdrv vg 0 hi hi hi hi lo lo lo lo hi hi lo lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
+xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
+xnap vout vg vcp 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
+
+* NAP burst: 0.4 pF held discharged, switched onto VG at 16 us (0.6 pC)
+vburst_g burst_g_src 0 pulse({2*vdd} 0 16u 1n 1n 1 2)
+rburst_g burst_g_src burst_g 500
+vburst_r burst_r_src 0 pulse({vdd} 0 15.9u 1n 1n 1 2)
+rburst_r burst_r_src burst_r 500
+xburst_sw burst burst_g vg vcp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xburst_rst burst burst_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xburst_c burst 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* loop gain: a copy at the settled operating point, VCP as the pump's output resistance
+vcp_ac vcp_ac_src 0 {2*vdd-0.05}
+rcp_ac vcp_ac_src vcpa 12.5k
+xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xac vcpa vin vref vga 0 gate_rail
+xdrv_ac vga 0 hi hi hi hi lo lo lo lo hi hi lo lo af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 drivers
+xarr_ac vin vout 0 af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
+xnap_ac vout vga vcpa 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+
+.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0 v(xnap.vgf)=0
+* the rail has a second, dead operating point: start the copy at its working one
+.nodeset v(vga)={vref+0.8} v(xac.src)={vref}
+
+.csparam vdd_c={vdd}
+.save v(vg) v(vcp) v(en) v(burst) i(vvin) v(xdut.src) v(xac.src) v(xac.sense) v(vga)
+
+.control
+set num_threads=1
+let sentinel = -1e9
+
+* start-up and burst
+tran 2n 20u
+let en_half = vdd_c/2
+let t_en = sentinel
+meas tran t_en when v(en)=en_half rise=1
+let vg_final = sentinel
+meas tran vg_final avg v(vg) from=14u to=15.9u
+let vcp_final = sentinel
+meas tran vcp_final avg v(vcp) from=14u to=15.9u
+if (t_en ne sentinel) and (vg_final ne sentinel)
+  echo "vg_v = $&vg_final"
+  echo "vcp_v = $&vcp_final"
+  let band_lo = vg_final - 0.02
+  let band_hi = vg_final + 0.02
+  let t_in = sentinel
+  meas tran t_in when v(vg)=band_lo rise=last from=0.5u to=15.9u
+  let t_out = sentinel
+  meas tran t_out when v(vg)=band_hi cross=last from=0.5u to=15.9u
+  if t_in ne sentinel
+    let t_settle = t_in
+    if (t_out ne sentinel) and (t_out gt t_in)
+      let t_settle = t_out
+    end
+    let startup_us = (t_settle - t_en)*1e6
+    echo "startup_us = $&startup_us"
+  else
+    echo "gate_rail: VG never reached its final level"
+  end
+end
+
+let vg_dip = sentinel
+meas tran vg_dip min v(vg) from=16u to=20u
+if (vg_dip ne sentinel) and (vg_final ne sentinel)
+  let burst_dip_mv = (vg_final - vg_dip)*1e3
+  echo "burst_dip_mv = $&burst_dip_mv"
+  let band = vg_final - 0.01
+  let t_rec = sentinel
+  meas tran t_rec when v(vg)=band rise=1 from=16.002u to=20u
+  if t_rec ne sentinel
+    let burst_recover_us = (t_rec - 16u)*1e6
+    echo "burst_recover_us = $&burst_recover_us"
+  else
+    echo "gate_rail: VG did not recover within 10 mV after the burst"
+  end
+end
+
+* loop gain
+op
+let vga_op = v(vga)
+echo "vg_ac_v = $&vga_op"
+alter @v.xac.vloop[acmag] = 1
+ac dec 20 10 100meg
+let lg = -v(xac.src)/v(xac.sense)
+let lg_db = db(lg)
+let lg_ph = 180*cph(lg)/pi
+let lg_dc = lg_db[0]
+echo "loop_gain_db = $&lg_dc"
+let f_unity = sentinel
+meas ac f_unity when lg_db=0 fall=1
+let ph_unity = sentinel
+meas ac ph_unity find lg_ph when lg_db=0 fall=1
+if (f_unity ne sentinel) and (ph_unity ne sentinel)
+  let phase_margin_deg = 180 + ph_unity
+  let unity_khz = f_unity/1e3
+  echo "unity_khz = $&unity_khz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "gate_rail: loop gain never crossed 0 dB"
+end
+.endc
+.end

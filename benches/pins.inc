@@ -1,0 +1,15 @@
+* pin drivers and load shared by the whole-circuit benches
+vsup vin_src 0 {vdd}
+rsup vin_src vin 1
+vrefsup vref_src 0 {vref}
+rref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clk_src clk 500
+ren en_src en 500
+rspeed speed_src speed 500
+
+xdut vin 0 vout vref clk en speed veldo
+
+* 100 pF on-chip load, current source behind an ammeter
+xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500
+vload vout load 0

@@ -1,0 +1,83 @@
+* Cross-coupled charge-pump doubler with its VCP level detector
+.subckt pump vin clk en vcp vcp_good vss
+
+* phase logic
+* lvt throughout: standard devices are too slow at 0.8 V and ss, and slow edges cost crowbar
+* current in the drivers
+xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclk_p clkb clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase A: NAND(clk, en), so EN low parks both plates at VSS
+xna_n1 na clk na_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna_n2 na_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xna_p1 na clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna_p2 na en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* phase B: NAND(clkb, en), so EN low parks both plates at VSS
+xnb_n1 nb clkb nb_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb_n2 nb_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xnb_p1 nb clkb vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb_p2 nb en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bottom-plate drivers, taper of about 3 per stage
+* The last stage is about 5 kOhm into C_F. A plate that settles in 2.5 time constants costs
+* little VCP and saves gate charge and crowbar current.
+xa1_n a1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa1_p a1 na vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa2_n a2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xa2_p a2 a1 vin vin sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xa3_n bota a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xa3_p bota a2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+xb1_n b1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb1_p b1 nb vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xb2_n b2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xb2_p b2 b1 vin vin sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xb3_n botb b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xb3_p botb b2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* flying capacitors
+* The metal3 plate faces the substrate, so it goes on the driven side. Its parasitic, about 1 %
+* of C_F (area plus fringe to substrate), is charged from VIN every cycle.
+xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+cpa bota vss 100f
+cpb botb vss 100f
+
+* cross-coupled switches
+* lvt, since the gate drive is only VIN. Kept small: their gate and junction charge is lost
+* every cycle, and start-up has margin.
+xsna topa topb vin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsnb topb topa vin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* output side, bulk on VCP
+xspa topa topb vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* holding capacitor, metal3 plate on VSS
+xcb vcp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* VCP level detector
+* The sense pmos conducts once VCP is about a threshold above VIN and overcomes the pull-down.
+* The trip then cuts the pull-down through its series switch, so the detector is left with
+* leakage only. The lvt leaker returns sense to 0 once VCP falls back to about VIN.
+* about 0.1 uA at 0.5 V of source-gate voltage (tt), matching the pull-down
+xgs sense vin vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.24 as=0.24 pd=2.3 ps=2.3
+* pull-down, about 0.1 uA, sets the trip point
+xgd1 sense senseb pull vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* (four of L = 10 in series: the ss model of this width is invalid at L = 20)
+xgd2 pull vin pull2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgd3 pull2 vin pull3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgd4 pull3 vin pull4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgd5 pull4 vin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgl sense vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* Hold sense low and senseb at VCP while VCP ramps, so the detector powers up untripped.
+xcs sense vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcsb vcp senseb sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* output inverters, long first stage to limit crowbar current near the trip
+xgi1_n senseb sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgi1_p senseb sense vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgi2_n vcp_good senseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xgi2_p vcp_good senseb vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
+.ends pump

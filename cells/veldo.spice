@@ -1,0 +1,52 @@
+* VELDO top level
+.include cells/core.spice
+
+.subckt veldo vin vss vout vref clk en speed
+* NAP coupling capacitor C_C, 10 pF: tau = R_B x C_C = 50 us with a 5 MOhm R_B
+xcc sense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100 m=1
+* bottom plate on vout, about 15 % of C_C
+ccc_bottom vout vss 1.5p
+xblocks vin vss vout vref clk en speed sense veldo_blocks
+.ends veldo
+
+.subckt veldo_blocks vin vss vout vref clk en speed sense
+
+* supplies
+xpump vin clk en vcp vcp_good vss pump
+
+* pin level shifters
+xls_clk clk clk_hv vin vcp vss level_shifter
+xls_en en en_hv vin vcp vss level_shifter
+xls_speed speed speed_hv vin vcp vss level_shifter
+
+* comparators on the window ladder
+xwindow vout vref cmp_clk fine low high vfine vlow vhigh vcp vss window
+
+xcore vin vout vref vcp sense arm
++ inf0 inf1 inf2 inf3 inf4 inf5 inf6 inf7 inl0 inl1 inl2 inl3
++ choff0 choff1 choff2 choff3 choff4 choff5 choff6 choff7
++ choff8 choff9 choff10 choff11 choff12 choff13 choff14 choff15
++ firen0 firen1 firen2 firen3 vss core
+
+* estimated wire loads
+cw_cmp_clk cmp_clk vss 20f
+cw_arm arm vss 30f
+
+* controller: d_cosim of rtl/veldo_ctrl.sv with its power-up seed
+aread [clk_hv en_hv vcp_good speed_hv fine low high vfine vlow vhigh firen3 firen2 firen1 firen0]
++ [d_clk d_en d_good d_speed d_fine d_low d_high d_vfine d_vlow d_vhigh d_fire3 d_fire2 d_fire1 d_fire0] ctrl_in
+actrl [d_clk d_en d_good d_speed d_fine d_low d_high d_vfine d_vlow d_vhigh d_fire3 d_fire2 d_fire1 d_fire0]
++ [d_cmp_clk d_arm d_inf7 d_inf6 d_inf5 d_inf4 d_inf3 d_inf2 d_inf1 d_inf0 d_inl3 d_inl2 d_inl1 d_inl0
++ d_choff15 d_choff14 d_choff13 d_choff12 d_choff11 d_choff10 d_choff9 d_choff8
++ d_choff7 d_choff6 d_choff5 d_choff4 d_choff3 d_choff2 d_choff1 d_choff0] null ctrl_logic
+adrive [d_cmp_clk d_arm d_inf7 d_inf6 d_inf5 d_inf4 d_inf3 d_inf2 d_inf1 d_inf0 d_inl3 d_inl2 d_inl1 d_inl0
++ d_choff15 d_choff14 d_choff13 d_choff12 d_choff11 d_choff10 d_choff9 d_choff8
++ d_choff7 d_choff6 d_choff5 d_choff4 d_choff3 d_choff2 d_choff1 d_choff0]
++ [cmp_clk arm inf7 inf6 inf5 inf4 inf3 inf2 inf1 inf0 inl3 inl2 inl1 inl0
++ choff15 choff14 choff13 choff12 choff11 choff10 choff9 choff8
++ choff7 choff6 choff5 choff4 choff3 choff2 choff1 choff0] ctrl_out
+
+.model ctrl_in adc_bridge(in_low=0.6 in_high=0.7 rise_delay=1p fall_delay=1p)
+.model ctrl_out dac_bridge(out_low=0 out_high={2*vdd-0.1} t_rise=200p t_fall=200p)
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/veldo_ctrl" "+seed={ctrl_seed}"]
+.ends veldo_blocks

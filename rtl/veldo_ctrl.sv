@@ -1,0 +1,225 @@
+// VELDO loop controller. The comparators fire on the rising edge of the loop clock and every register
+// samples their latched outputs on the falling edge, half a period later, moving only when all three
+// decided. The fine register steps on every decision and carries into the coarse registers so that the
+// count moves to its nearest neighbour, while the coarse loop steps by whole coarse units outside the
+// window until its first reversal. Units fired by the NAP are adopted into the coarse-high register at
+// the next decision, after which the NAP is disarmed for one decision and re-armed inside the window.
+`timescale 1ns/1ps
+
+module veldo_ctrl #(
+    parameter int FINE_UNITS = 8,
+    parameter int LOW_UNITS = 4,
+    parameter int LOW_WEIGHT = 8,
+    parameter int HIGH_UNITS = 16,
+    parameter int FIRE_LINES = 4,
+    // coarse-high weights in fine LSB, unit 0 in the low byte (sizing/weights.txt)
+    parameter logic [HIGH_UNITS*8-1:0] HIGH_WEIGHT = {
+        8'd130, 8'd126, 8'd121, 8'd115, 8'd108, 8'd101, 8'd94, 8'd87,
+        8'd80, 8'd74, 8'd68, 8'd62, 8'd57, 8'd52, 8'd47, 8'd43}
+) (
+    input  logic                  clk,
+    input  logic                  en,
+    input  logic                  vcp_good,
+    input  logic                  speed,
+    input  logic                  dec_fine,
+    input  logic                  dec_low,
+    input  logic                  dec_high,
+    input  logic                  valid_fine,
+    input  logic                  valid_low,
+    input  logic                  valid_high,
+    input  logic [FIRE_LINES-1:0] fire_n,
+    output logic                  cmp_clk,
+    output logic                  arm,
+    output logic [FINE_UNITS-1:0] fine_on,
+    output logic [LOW_UNITS-1:0]  low_on,
+    output logic [HIGH_UNITS-1:0] high_off
+);
+
+    localparam int LOW_SPAN = FINE_UNITS + LOW_UNITS * LOW_WEIGHT;
+
+    typedef enum logic [1:0] {DISARMED, ARMED, CLEARING} nap_state_t;
+
+    // reset: asserted at once, released on the loop clock
+    logic reset_sync_0, reset_sync_n;
+    wire  reset_raw_n = en & vcp_good;
+
+    always_ff @(negedge clk or negedge reset_raw_n) begin
+        if (!reset_raw_n) begin
+            reset_sync_0 <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_sync_0 <= 1'b1;
+            reset_sync_n <= reset_sync_0;
+        end
+    end
+
+    // loop clock and comparator clock
+    logic       speed_q;
+    logic [1:0] divider;
+    logic       fire_enable;
+
+    always_ff @(negedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            speed_q <= 1'b1;
+            divider <= 2'd0;
+            fire_enable <= 1'b0;
+        end else begin
+            if (fire_enable) speed_q <= speed;
+            divider <= divider + 2'd1;
+            fire_enable <= speed_q || divider == 2'd3;
+        end
+    end
+
+    // fire_enable changes only while clk is low, so the gated clock has no glitch
+    assign cmp_clk = clk & fire_enable;
+
+    wire decided = fire_enable & valid_fine & valid_low & valid_high;
+    wire go_up = !dec_fine;
+    wire outside = dec_low | dec_high;
+
+    // registers
+    logic [3:0]            fine_count;
+    logic [2:0]            low_count;
+    logic [HIGH_UNITS-1:0] high_on;
+    logic                  coarse_enable;
+    logic                  coarse_up_last;
+    logic                  coarse_moved;
+    nap_state_t            nap_state;
+
+    // units the NAP has turned on: off in the register, their fire line low
+    logic [HIGH_UNITS-1:0] fired;
+    always_comb begin
+        for (int i = 0; i < HIGH_UNITS; i++)
+            fired[i] = !high_on[i] && !fire_n[i % FIRE_LINES];
+    end
+
+    wire [HIGH_UNITS-1:0] adopted = arm ? (high_on | fired) : high_on;
+
+    // lowest off unit and highest on unit of the adopted register
+    logic [3:0] next_on, last_on;
+    logic       any_off, any_on;
+    always_comb begin
+        next_on = '0;
+        any_off = 1'b0;
+        for (int i = HIGH_UNITS - 1; i >= 0; i--)
+            if (!adopted[i]) begin
+                next_on = 4'(i);
+                any_off = 1'b1;
+            end
+        last_on = '0;
+        any_on = 1'b0;
+        for (int i = 0; i < HIGH_UNITS; i++)
+            if (adopted[i]) begin
+                last_on = 4'(i);
+                any_on = 1'b1;
+            end
+    end
+
+    function automatic logic [6:0] clamp_low(input int value);
+        if (value < 0) return 7'd0;
+        if (value > LOW_SPAN) return 7'(LOW_SPAN);
+        return 7'(value);
+    endfunction
+
+    // split a low-register count into fine and coarse-low parts, fine kept at one or more where it can be
+    function automatic logic [6:0] split_low(input logic [6:0] count);
+        logic [2:0] coarse;
+        logic [3:0] fine;
+        coarse = (count > 0) ? 3'((int'(count) - 1) / LOW_WEIGHT) : 3'd0;
+        if (coarse > 3'(LOW_UNITS)) coarse = 3'(LOW_UNITS);
+        fine = 4'(count - coarse * LOW_WEIGHT);
+        return {coarse, fine};
+    endfunction
+
+    // next state of the count
+    logic [3:0]            fine_next;
+    logic [2:0]            low_next;
+    logic [HIGH_UNITS-1:0] high_next;
+    logic                  coarse_step;
+    logic [6:0]            low_total;
+
+    always_comb begin
+        fine_next = fine_count;
+        low_next = low_count;
+        high_next = adopted;
+        low_total = 7'(fine_count) + 7'(low_count) * 7'(LOW_WEIGHT);
+        coarse_step = coarse_enable && outside
+            && !(coarse_moved && coarse_up_last != dec_low);
+
+        if (coarse_step && dec_low) begin
+            if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
+            else if (any_off) high_next[next_on] = 1'b1;
+        end else if (coarse_step && dec_high) begin
+            if (low_count > 3'd0) low_next = low_count - 3'd1;
+            else if (any_on) high_next[last_on] = 1'b0;
+        end else if (go_up) begin
+            if (fine_count < 4'(FINE_UNITS)) fine_next = fine_count + 4'd1;
+            else if (low_count < 3'(LOW_UNITS)) begin
+                low_next = low_count + 3'd1;
+                fine_next = 4'd1;
+            end else if (any_off) begin
+                high_next[next_on] = 1'b1;
+                {low_next, fine_next} = split_low(clamp_low(int'(low_total) + 1 - int'(HIGH_WEIGHT[8*next_on +: 8])));
+            end
+        end else begin
+            if (fine_count > 4'd0) fine_next = fine_count - 4'd1;
+            else if (low_count > 3'd0) begin
+                low_next = low_count - 3'd1;
+                fine_next = 4'(FINE_UNITS - 1);
+            end else if (any_on) begin
+                high_next[last_on] = 1'b0;
+                {low_next, fine_next} = split_low(clamp_low(int'(HIGH_WEIGHT[8*last_on +: 8]) - 1));
+            end
+        end
+    end
+
+    always_ff @(negedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            fine_count <= '0;
+            low_count <= '0;
+            high_on <= '0;
+            coarse_enable <= 1'b1;
+            coarse_up_last <= 1'b1;
+            coarse_moved <= 1'b0;
+            nap_state <= DISARMED;
+            arm <= 1'b0;
+        end else if (decided) begin
+            fine_count <= fine_next;
+            low_count <= low_next;
+            high_on <= high_next;
+
+            // coarse loop: stop at the first reversal, restart inside the window
+            if (!outside) begin
+                coarse_enable <= 1'b1;
+                coarse_moved <= 1'b0;
+            end else if (coarse_step) begin
+                coarse_up_last <= dec_low;
+                coarse_moved <= 1'b1;
+            end else if (coarse_enable) begin
+                coarse_enable <= 1'b0;
+            end
+
+            // NAP: adopt, then clear the fire latches for one decision, re-arm in the window
+            case (nap_state)
+                ARMED:
+                    if (|fired) nap_state <= CLEARING;
+                CLEARING: begin
+                    nap_state <= DISARMED;
+                    arm <= 1'b0;
+                end
+                default:
+                    if (!outside) begin
+                        nap_state <= ARMED;
+                        arm <= 1'b1;
+                    end
+            endcase
+        end
+    end
+
+    always_comb begin
+        for (int i = 0; i < FINE_UNITS; i++) fine_on[i] = 4'(i) < fine_count;
+        for (int i = 0; i < LOW_UNITS; i++) low_on[i] = 3'(i) < low_count;
+    end
+    assign high_off = ~high_on;
+
+endmodule
