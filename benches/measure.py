@@ -188,7 +188,7 @@ def speed_toggle(waves, vdd):
     first = float(crossings(time, column(waves, "v(speed)"), vdd / 2, rising=False)[0])
     fires = 0
     for line in range(4):
-        name = f"v(fire{line})"
+        name = f"v(xdut.xblocks.firen{line})"
         trace = column(waves, name)
         mask = time >= first
         fires += crossings(time[mask], trace[mask], 0.5 * float(np.max(trace)), rising=False).size

@@ -1,9 +1,9 @@
-NAP bias start-up from a discharged pump rail
+NAP trip points on a slow VOUT ramp
 
 .param vcp_level={2*vdd-0.1}
 .param vg_level={min(2*vdd-0.1, vref+0.75)}
 
-* pump and gate rail stand-ins, rising over 5 us from 0 V
+* supplies: pump and gate rail stand-ins with their output resistance and hold capacitors
 vin vin_src 0 {vdd}
 rin vin_src vin 1
 vcpsrc vcp_src 0 pwl(0 0 5u {vcp_level})
@@ -13,11 +13,11 @@ vgsrc vg_src 0 pwl(0 0 5u {vg_level})
 rg vg_src vg 10k
 xcg vg 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* VOUT held at VREF by the bench
-vout_src vout_s 0 {vref}
+* VOUT held at VREF, then ramped down 150 mV at 50 mV/us
+vout_src vout_s 0 pwl(0 {vref} 10u {vref} 13u {vref-0.15})
 rout vout_s vout 1
 
-* arm rises at 8 us, as after the first in-window decision
+* controller levels through 500 Ohm, 200 ps edges
 varm arm_s 0 pwl(0 0 8u 0 8.0002u {vcp_level})
 rarm arm_s arm 500
 vchoff choff_s 0 {vcp_level}
@@ -45,17 +45,46 @@ xu13 vinx gh13 vout vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.15 ad=13.642 as=
 xu14 vinx gh14 vout vss sky130_fd_pr__nfet_01v8_lvt w=50.82 l=0.15 ad=14.738 as=14.738 pd=102.22 ps=102.22
 xu15 vinx gh15 vout vss sky130_fd_pr__nfet_01v8_lvt w=54.6 l=0.15 ad=15.834 as=15.834 pd=109.78 ps=109.78
 
-.save v(xnap.nsense) v(xnap.nbias) v(firen0)
+.save v(vout) v(firen0) v(firen1) v(firen2) v(firen3) v(vg)
 
 .control
 set num_threads=1
-tran 5n 20u 0 10n
-let err = abs(v(xnap.nsense) - v(xnap.nbias))
-let tset = -1
-meas tran tset when err=5m cross=LAST
-if (tset gt 0)
-  let tus = tset*1e6
-  echo "startup_us = $&tus"
+tran 5n 13u 0 10n
+meas tran vset find v(vout) at=9.9u
+meas tran vgset find v(vg) at=9.9u
+let half = vgset/2
+let ok = 1
+let t1 = -1
+let t2 = -1
+let t3 = -1
+let t4 = -1
+let v1 = -1
+let v2 = -1
+let v3 = -1
+let v4 = -1
+meas tran t1 when v(firen0)=half fall=1 from=10u
+meas tran t2 when v(firen1)=half fall=1 from=10u
+meas tran t3 when v(firen2)=half fall=1 from=10u
+meas tran t4 when v(firen3)=half fall=1 from=10u
+meas tran v1 find v(vout) when v(firen0)=half fall=1 from=10u
+meas tran v2 find v(vout) when v(firen1)=half fall=1 from=10u
+meas tran v3 find v(vout) when v(firen2)=half fall=1 from=10u
+meas tran v4 find v(vout) when v(firen3)=half fall=1 from=10u
+if (t1 gt 0) & (t2 gt 0) & (t3 gt 0) & (t4 gt 0)
+  let trip1 = (vset - v1)*1e3
+  let trip2 = (vset - v2)*1e3
+  let trip3 = (vset - v3)*1e3
+  let trip4 = (vset - v4)*1e3
+  echo "trip1_mv = $&trip1"
+  echo "trip2_mv = $&trip2"
+  echo "trip3_mv = $&trip3"
+  echo "trip4_mv = $&trip4"
+  if (t1 lt t2) & (t2 lt t3) & (t3 lt t4)
+    let order = 1
+  else
+    let order = 0
+  end
+  echo "order_ok = $&order"
 end
 .endc
 .end

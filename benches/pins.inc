@@ -8,7 +8,6 @@ rclk clk_src clk 500
 ren en_src en 500
 rspeed speed_src speed 500
 
-xdut vin 0 vout vref clk en speed veldo
 
 * 100 pF on-chip load, current source behind an ammeter
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500

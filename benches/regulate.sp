@@ -2,6 +2,7 @@ VELDO regulation: wake-up, main function at 1 mA and static error over load and 
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/veldo_ctrl" "+seed=11"]
 .include cells/veldo.spice
 .include benches/pins.inc
+xdut vin 0 vout vref clk en speed veldo
 
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 vspeed speed_src 0 pwl(0 {vdd} 70u {vdd} 70.001u 0)

@@ -32,6 +32,9 @@ xcore vin vout vref vcp sense arm
 cw_cmp_clk cmp_clk vss 20f
 cw_arm arm vss 30f
 
+* the cosimulated controller draws nothing from VCP, so its estimated 0.3 uA at 1 MHz stands here
+rctrl_supply vcp vss 5.3meg
+
 * controller: d_cosim of rtl/veldo_ctrl.sv with its power-up seed
 aread [clk_hv en_hv vcp_good speed_hv fine low high vfine vlow vhigh firen3 firen2 firen1 firen0]
 + [d_clk d_en d_good d_speed d_fine d_low d_high d_vfine d_vlow d_vhigh d_fire3 d_fire2 d_fire1 d_fire0] ctrl_in

@@ -14,8 +14,8 @@ module veldo_ctrl #(
     parameter int FIRE_LINES = 4,
     // coarse-high weights in fine LSB, unit 0 in the low byte (sizing/weights.txt)
     parameter logic [HIGH_UNITS*8-1:0] HIGH_WEIGHT = {
-        8'd130, 8'd126, 8'd121, 8'd115, 8'd108, 8'd101, 8'd94, 8'd87,
-        8'd80, 8'd74, 8'd68, 8'd62, 8'd57, 8'd52, 8'd47, 8'd43}
+        8'd139, 8'd128, 8'd119, 8'd110, 8'd101, 8'd94, 8'd87, 8'd80,
+        8'd74, 8'd68, 8'd63, 8'd59, 8'd54, 8'd50, 8'd46, 8'd43}
 ) (
     input  logic                  clk,
     input  logic                  en,

@@ -1,0 +1,21 @@
+VELDO fast-mode 5 mA step with the NAP coupling capacitor left out
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/veldo_ctrl" "+seed=21"]
+.include cells/veldo.spice
+.include benches/pins.inc
+* the top level without C_C: the NAP sense node is left to its bias resistor
+xdut vin 0 vout vref clk en speed sense veldo_blocks
+
+ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
+vspeed speed_src 0 {vdd}
+iload load 0 pwl(0 0.2m 25u 0.2m 25.003u 5.2m)
+
+.save v(vout) v(vref) i(vload)
+.options interp
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 45u
+wrdata waves.txt v(vout) v(vref) i(vload)
+.endc
+.end
