@@ -4,9 +4,9 @@ VELDO enable toggle: EN low for 1 us under a 1 mA load, then high again
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 1u 0 1.001u {vdd} 25u {vdd} 25.001u 0 26u 0 26.001u {vdd})
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd})
 vspeed speed_src 0 {vdd}
-iload load 0 1m
+vset set 0 1
 
 .save v(vout) v(vref) v(en) i(vload)
 .options interp
@@ -14,7 +14,7 @@ iload load 0 1m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 50u
+tran 2n 30u
 wrdata waves.txt v(vout) v(vref) v(en) i(vload)
 .endc
 .end

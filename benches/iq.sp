@@ -4,9 +4,10 @@ VELDO quiescent current: slow mode, no load
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
-vspeed speed_src 0 0
-iload load 0 0
+* wakes in fast mode, slow from 8 us
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vspeed speed_src 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)
+vset set 0 0
 
 .save v(vout) v(vref) i(vsup) i(vrefsup)
 .options interp
@@ -14,7 +15,7 @@ iload load 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 50u
+tran 2n 25u
 wrdata waves.txt v(vout) v(vref) i(vsup) i(vrefsup)
 .endc
 .end

@@ -4,9 +4,9 @@ VELDO speed toggle at no load: the NAP must not fire and VOUT stays within 25 mV
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
-vspeed speed_src 0 pwl(0 {vdd} 25u {vdd} 25.001u 0 35u 0 35.001u {vdd} 45u {vdd} 45.001u 0)
-iload load 0 0
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vspeed speed_src 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd} 20u {vdd} 20.001u 0)
+vset set 0 0
 
 .save v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3)
 .options interp
@@ -14,7 +14,7 @@ iload load 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 55u
+tran 2n 25u
 wrdata waves.txt v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3)
 .endc
 .end

@@ -4,9 +4,9 @@ VELDO fast-mode load steps: 0.2 to 5.2 mA and back in 3 ns
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vspeed speed_src 0 {vdd}
-iload load 0 pwl(0 0.2m 25u 0.2m 25.003u 5.2m 45u 5.2m 45.003u 0.2m)
+vset set 0 pwl(0 0.2 12u 0.2 12.003u 5.2 22u 5.2 22.003u 0.2)
 
 .save v(vout) v(vref) i(vload)
 .options interp
@@ -14,7 +14,7 @@ iload load 0 pwl(0 0.2m 25u 0.2m 25.003u 5.2m 45u 5.2m 45.003u 0.2m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 65u
+tran 2n 32u
 wrdata waves.txt v(vout) v(vref) i(vload)
 .endc
 .end

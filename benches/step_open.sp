@@ -5,9 +5,9 @@ VELDO fast-mode 5 mA step with the NAP coupling capacitor left out
 * the top level without C_C: the NAP sense node is left to its bias resistor
 xdut vin 0 vout vref clk en speed sense veldo_blocks
 
-ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vspeed speed_src 0 {vdd}
-iload load 0 pwl(0 0.2m 25u 0.2m 25.003u 5.2m)
+vset set 0 pwl(0 0.2 12u 0.2 12.003u 5.2)
 
 .save v(vout) v(vref) i(vload)
 .options interp
@@ -15,7 +15,7 @@ iload load 0 pwl(0 0.2m 25u 0.2m 25.003u 5.2m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 45u
+tran 2n 25u
 wrdata waves.txt v(vout) v(vref) i(vload)
 .endc
 .end

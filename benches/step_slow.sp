@@ -4,9 +4,10 @@ VELDO slow-mode load step: 0.2 to 2.2 mA in 3 ns
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
-vspeed speed_src 0 0
-iload load 0 pwl(0 0.2m 30u 0.2m 30.003u 2.2m)
+* wakes in fast mode, slow from 10 us
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vspeed speed_src 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+vset set 0 pwl(0 0.2 15u 0.2 15.003u 2.2)
 
 .save v(vout) v(vref) i(vload)
 .options interp
@@ -14,7 +15,7 @@ iload load 0 pwl(0 0.2m 30u 0.2m 30.003u 2.2m)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 110u
+tran 2n 45u
 wrdata waves.txt v(vout) v(vref) i(vload)
 .endc
 .end

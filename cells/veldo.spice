@@ -35,7 +35,7 @@ cw_arm arm vss 30f
 * the cosimulated controller draws nothing from VCP, so its estimated 0.3 uA at 1 MHz stands here
 rctrl_supply vcp vss 5.3meg
 
-* controller: d_cosim of rtl/veldo_ctrl.sv with its power-up seed
+* controller: d_cosim of rtl/veldo_ctrl.sv; each bench gives the model ctrl_logic its power-up seed
 aread [clk_hv en_hv vcp_good speed_hv fine low high vfine vlow vhigh firen3 firen2 firen1 firen0]
 + [d_clk d_en d_good d_speed d_fine d_low d_high d_vfine d_vlow d_vhigh d_fire3 d_fire2 d_fire1 d_fire0] ctrl_in
 actrl [d_clk d_en d_good d_speed d_fine d_low d_high d_vfine d_vlow d_vhigh d_fire3 d_fire2 d_fire1 d_fire0]
@@ -51,5 +51,4 @@ adrive [d_cmp_clk d_arm d_inf7 d_inf6 d_inf5 d_inf4 d_inf3 d_inf2 d_inf1 d_inf0 
 
 .model ctrl_in adc_bridge(in_low=0.6 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model ctrl_out dac_bridge(out_low=0 out_high={2*vdd-0.1} t_rise=200p t_fall=200p)
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/veldo_ctrl" "+seed={ctrl_seed}"]
 .ends veldo_blocks

@@ -42,4 +42,13 @@ module veldo_ctrl_cosim (
                  dut.fine_count, dut.low_count, dut.high_on, dut.arm);
     end
 
+    // decision log for the bench's run folder, with +trace
+    bit trace;
+    initial trace = $test$plusargs("trace");
+    always @(negedge in_vec[13])
+        if (trace && dut.decided)
+            $display("ctrl %0t ns: fine %b low %b high %b | count %0d %0d %b arm %b", $time,
+                     dut.dec_fine, dut.dec_low, dut.dec_high, dut.fine_count, dut.low_count,
+                     dut.high_on, dut.arm);
+
 endmodule

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers with no part in it, who worked each case by
+hand from the kit's model files. Nothing was simulated for the review. The table keeps each fault they
+showed, what the design does about it and the run that covers it. "Not yet run" means the run is
+planned but has not been made.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Gates driven to VCP put the units in deep triode, so the unit current moves 5 to 8 times between
+       ff and ss_cold and no LSB gives both resolution and capacity.
+     - fatal
+     - Gate rail VG = VREF + Vgs of a replica unit, VCP in dropout. Coarse-high weights graded by the
+       gap rule.
+     - array_iv at every corner (R_c, capacity, carry cost); regulate at every corner
+   * - DR-2
+     - A coarse step at ff and 0.2 mA is larger than the window, so a loop that moves the fine register
+       only inside the window hunts between the window edges.
+     - fatal
+     - The fine register moves on every decision and carries into coarse-low. A saturated fine
+       register takes a coarse step. Coarse steps stop at the first reversal.
+     - regulate at every corner; controller bench with a plant model (not yet run)
+   * - DR-3
+     - Sixteen NAND2s parked 60 mV above trip draw 22 to 30 uA at VIN.
+     - fatal
+     - A few staggered sense gates drive rail-level buffers, and the sixteen NAND2s sit at rails.
+     - nap_drive (rest current); iq
+   * - DR-4
+     - A gate fed 25 uA conducts 2.7 ns after the trip, far too late for a 5 mA step.
+     - fatal
+     - Budget from the trip: 1 mA within 1 ns at tt and 1.5 ns at ss_cold.
+     - nap_drive (trip to 1 mA); step_fast at every corner
+   * - DR-5
+     - A linear shunt that sinks 5 mA at +150 mV rests at 80 to 140 uA.
+     - fatal
+     - No shunt. The gate rail bounds the overshoot.
+     - step_fast (overshoot) at ff_cold and ff_hot; iq
+   * - DR-6
+     - EN low with VCP at 0 V resets nothing, and an armed NAP with its sense node at 0 V fires every
+       unit for 40 to 60 us.
+     - fatal
+     - Reset while EN or vcp_good is low, asserted at once and released on the loop clock. The
+       precharge switch is closed and every gate off while their controls are at 0 V. The cosimulated
+       registers start at seeded random values.
+     - enable_toggle at every corner; every whole-circuit bench starts from random register values;
+       controller reset test (not yet run)
+   * - DR-7
+     - With 5 pF flying capacitors the pump droops below the start-up target at ss_cold.
+     - serious
+     - C_F = 10 pF each, C_B = 20 pF, VCP load at most 3 uA.
+     - pump with its real load and a 0.6 pC burst at every corner
+   * - DR-8
+     - The NAND trip follows VCP at once while the sense node follows through 50 us, so a burst,
+       pump ripple or a SPEED change can fire every armed unit.
+     - serious
+     - Sense gates and replica run from a filtered reference of VG. SPEED is resampled on a loop-clock
+       edge.
+     - speed_toggle at every corner
+   * - DR-9
+     - At one coarse-low step per decision the climb after a step takes 38 us in fast mode.
+     - serious
+     - NAP-fired units are adopted into the coarse-high register at the next decision.
+     - step_fast and step_slow at ss_cold (settle_us)
+   * - DR-10
+     - Registers clocked by valid race their own data.
+     - serious
+     - Comparator outputs are latched, and registers run on the loop clock with valid as an enable,
+       sampled half a period after the comparators fire.
+     - every whole-circuit bench; flow with input delays (not yet run)
+   * - DR-11
+     - The strongest units are at ff and 0 C, which an ff corner at 70 C misses.
+     - serious
+     - Corner ff_cold added.
+     - every row at ff_cold
+   * - DR-12
+     - The static-error budget summed to exactly 25 mV.
+     - minor
+     - Comparator input devices of at least 5 um2.
+     - offset (30 samples)
+   * - DR-13
+     - The bench list implied 29 whole-circuit runs.
+     - minor
+     - Static error folded into regulate.
+     - CI wall time in the README
