@@ -10,7 +10,7 @@ xrail vcp vin vref vg vss gate_rail
 xdrivers vg vss inf0 inf1 inf2 inf3 inf4 inf5 inf6 inf7 inl0 inl1 inl2 inl3
 + gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
 
-xnap vout vg vcp sense vss arm
+xnap vg vcp sense vss arm
 + choff0 choff1 choff2 choff3 choff4 choff5 choff6 choff7
 + choff8 choff9 choff10 choff11 choff12 choff13 choff14 choff15
 + firen0 firen1 firen2 firen3

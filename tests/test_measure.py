@@ -139,3 +139,31 @@ def test_main_fails_without_waves(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "0.85")
     assert measure.main(["measure.py", "step_fast"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_wake_again_counts_from_second_enable(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    en = np.where((time < 1e-6) | ((time > 12e-6) & (time < 13e-6)), 0.0, VDD)
+    # VOUT falls to 0.3 V while EN is low and is back within 20 mV 4 us after the second rise
+    vout = np.full_like(time, 0.70)
+    vout[(time > 12e-6) & (time < 17e-6)] = 0.30
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en}
+    figures = measure.wake_again(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD)
+    assert figures["wake_us"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_speed_toggle_counts_fires_after_the_toggle(tmp_path):
+    time = np.linspace(0, 25e-6, 25001)
+    speed = np.where((time > 10e-6) & (time < 15e-6), 0.0, VDD)
+    columns = {"time": time, "v(vout)": np.full_like(time, 0.70), "v(vref)": np.full_like(time, 0.70),
+               "v(speed)": speed}
+    for line in range(4):
+        columns[f"v(xdut.xblocks.firen{line})"] = np.full_like(time, 1.3)
+    # one fire before the toggle, which does not count, and two on line 2 after it
+    columns["v(xdut.xblocks.firen0)"][(time > 2e-6) & (time < 3e-6)] = 0.0
+    columns["v(xdut.xblocks.firen2)"][(time > 11e-6) & (time < 12e-6)] = 0.0
+    columns["v(xdut.xblocks.firen2)"][(time > 16e-6) & (time < 17e-6)] = 0.0
+    columns["v(vout)"][(time > 18e-6) & (time < 18.5e-6)] = 0.66
+    figures = measure.speed_toggle(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD)
+    assert figures["fires"] == 2
+    assert figures["error_mv"] == pytest.approx(40, abs=0.1)
