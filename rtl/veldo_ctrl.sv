@@ -1,9 +1,10 @@
 // VELDO loop controller. The comparators fire on the rising edge of the loop clock and every register
 // samples their latched outputs on the falling edge, half a period later, moving only when all three
-// decided. The fine register steps on every decision and carries into the coarse registers so that the
-// count moves to its nearest neighbour, while the coarse loop steps by whole coarse units outside the
-// window until its first reversal. Units fired by the NAP are adopted into the coarse-high register at
-// the next decision, after which the NAP is disarmed for one decision and re-armed inside the window.
+// decided. The fine register steps on every decision and carries so that the count moves to its
+// nearest neighbour. Outside the window the coarse loop steps whole coarse units, drops to coarse-low
+// steps at its first reversal and stops at the second. Units fired by the NAP are adopted into the
+// coarse-high register at the next decision, after which the NAP is disarmed for one decision and
+// re-armed inside the window.
 `timescale 1ns/1ps
 
 module veldo_ctrl #(
@@ -81,7 +82,7 @@ module veldo_ctrl #(
     logic [3:0]            fine_count;
     logic [2:0]            low_count;
     logic [HIGH_UNITS-1:0] high_on;
-    logic                  coarse_enable;
+    logic [1:0]            coarse_level;
     logic                  coarse_up_last;
     logic                  coarse_moved;
     nap_state_t            nap_state;
@@ -135,31 +136,56 @@ module veldo_ctrl #(
     logic [3:0]            fine_next;
     logic [2:0]            low_next;
     logic [HIGH_UNITS-1:0] high_next;
-    logic                  coarse_step;
     logic [6:0]            low_total;
+    logic                  reversal;
+    logic [1:0]            level_next;
 
     always_comb begin
         fine_next = fine_count;
         low_next = low_count;
         high_next = adopted;
         low_total = 7'(fine_count) + 7'(low_count) * 7'(LOW_WEIGHT);
-        coarse_step = coarse_enable && outside
-            && !(coarse_moved && coarse_up_last != dec_low);
 
-        if (coarse_step && dec_low) begin
-            if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
-            else if (any_off) high_next[next_on] = 1'b1;
-        end else if (coarse_step && dec_high) begin
-            if (low_count > 3'd0) low_next = low_count - 3'd1;
-            else if (any_on) high_next[last_on] = 1'b0;
+        // each reversal outside the window drops the coarse step by one size
+        reversal = outside && coarse_moved && coarse_up_last != dec_low;
+        level_next = (reversal && coarse_level != 2'd0) ? coarse_level - 2'd1 : coarse_level;
+
+        if (outside && level_next == 2'd2) begin
+            // coarse-low first, then whole coarse-high units
+            if (dec_low) begin
+                if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
+                else if (any_off) high_next[next_on] = 1'b1;
+            end else begin
+                if (low_count > 3'd0) low_next = low_count - 3'd1;
+                else if (any_on) high_next[last_on] = 1'b0;
+            end
+        end else if (outside && level_next == 2'd1) begin
+            // coarse-low steps, carrying to the nearest count a coarse-low weight away
+            if (dec_low) begin
+                if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
+                else if (any_off) begin
+                    high_next[next_on] = 1'b1;
+                    {low_next, fine_next} = split_low(clamp_low(int'(low_total) + LOW_WEIGHT
+                        - int'(HIGH_WEIGHT[8*next_on +: 8])));
+                end
+            end else begin
+                if (low_count > 3'd0) low_next = low_count - 3'd1;
+                else if (any_on) begin
+                    high_next[last_on] = 1'b0;
+                    {low_next, fine_next} = split_low(clamp_low(int'(low_total) - LOW_WEIGHT
+                        + int'(HIGH_WEIGHT[8*last_on +: 8])));
+                end
+            end
         end else if (go_up) begin
+            // fine step, carrying to the nearest count above
             if (fine_count < 4'(FINE_UNITS)) fine_next = fine_count + 4'd1;
             else if (low_count < 3'(LOW_UNITS)) begin
                 low_next = low_count + 3'd1;
                 fine_next = 4'd1;
             end else if (any_off) begin
                 high_next[next_on] = 1'b1;
-                {low_next, fine_next} = split_low(clamp_low(int'(low_total) + 1 - int'(HIGH_WEIGHT[8*next_on +: 8])));
+                {low_next, fine_next} = split_low(clamp_low(int'(low_total) + 1
+                    - int'(HIGH_WEIGHT[8*next_on +: 8])));
             end
         end else begin
             if (fine_count > 4'd0) fine_next = fine_count - 4'd1;
@@ -178,7 +204,7 @@ module veldo_ctrl #(
             fine_count <= '0;
             low_count <= '0;
             high_on <= '0;
-            coarse_enable <= 1'b1;
+            coarse_level <= 2'd2;
             coarse_up_last <= 1'b1;
             coarse_moved <= 1'b0;
             nap_state <= DISARMED;
@@ -188,15 +214,14 @@ module veldo_ctrl #(
             low_count <= low_next;
             high_on <= high_next;
 
-            // coarse loop: stop at the first reversal, restart inside the window
+            // coarse loop: a smaller step at each reversal, full size again inside the window
             if (!outside) begin
-                coarse_enable <= 1'b1;
+                coarse_level <= 2'd2;
                 coarse_moved <= 1'b0;
-            end else if (coarse_step) begin
+            end else begin
+                coarse_level <= level_next;
                 coarse_up_last <= dec_low;
-                coarse_moved <= 1'b1;
-            end else if (coarse_enable) begin
-                coarse_enable <= 1'b0;
+                coarse_moved <= level_next != 2'd0;
             end
 
             // NAP: adopt, then clear the fire latches for one decision, re-arm in the window

@@ -34,7 +34,7 @@ module veldo_ctrl_cosim (
         dut.fine_count = $urandom % 9;
         dut.low_count = $urandom % 5;
         dut.high_on = $urandom;
-        dut.coarse_enable = $urandom;
+        dut.coarse_level = $urandom;
         dut.coarse_up_last = $urandom;
         dut.coarse_moved = $urandom;
         dut.arm = $urandom;
