@@ -14,11 +14,13 @@ ren en_src en 500
 .param vh={2*vdd-0.1}
 vhi hi 0 {vh}
 vlo lo 0 0
+* NAP armed by the controller once regulating
+varm arm 0 pwl(0 0 6u 0 6.0002u {2*vdd-0.1})
 
 * rails: the real pump and gate rail, with the drivers and NAP on VG
 xpump vin clk en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
-xnap vout_a vg vcp 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
+xnap vout_a vg vcp 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
 
 * unit at VG: fine unit 0 on, VOUT held at VREF
 vouta vout_a_src 0 {vref}
@@ -31,19 +33,19 @@ voutb vout_b_src 0 {vref}
 routb vout_b_src vout_b 1
 xarr_b vin vout_b 0 vcp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
 
-* LSB step: a copy of the fine and coarse-low units near VREF at 0.2 mA, one fine unit added at 12 us
+* LSB step: a copy of the fine and coarse-low units near VREF at 0.2 mA, one fine unit added at 20 us
 * The on count per corner (nl coarse-low units and nf fine units) is taken from the sized unit currents.
 .param nt={(vdd > 0.875) ? 21 : ((vdd > 0.825) ? 26 : 39)}
 .param nl={floor(nt/8)}
 .param nf={nt - 8*floor(nt/8)}
-vfs0 sf0 0 pwl(0 {(0 < nf) ? vh : 0} 12u {(0 < nf) ? vh : 0} 12.001u {(0 < nf+1) ? vh : 0})
-vfs1 sf1 0 pwl(0 {(1 < nf) ? vh : 0} 12u {(1 < nf) ? vh : 0} 12.001u {(1 < nf+1) ? vh : 0})
-vfs2 sf2 0 pwl(0 {(2 < nf) ? vh : 0} 12u {(2 < nf) ? vh : 0} 12.001u {(2 < nf+1) ? vh : 0})
-vfs3 sf3 0 pwl(0 {(3 < nf) ? vh : 0} 12u {(3 < nf) ? vh : 0} 12.001u {(3 < nf+1) ? vh : 0})
-vfs4 sf4 0 pwl(0 {(4 < nf) ? vh : 0} 12u {(4 < nf) ? vh : 0} 12.001u {(4 < nf+1) ? vh : 0})
-vfs5 sf5 0 pwl(0 {(5 < nf) ? vh : 0} 12u {(5 < nf) ? vh : 0} 12.001u {(5 < nf+1) ? vh : 0})
-vfs6 sf6 0 pwl(0 {(6 < nf) ? vh : 0} 12u {(6 < nf) ? vh : 0} 12.001u {(6 < nf+1) ? vh : 0})
-vfs7 sf7 0 pwl(0 {(7 < nf) ? vh : 0} 12u {(7 < nf) ? vh : 0} 12.001u {(7 < nf+1) ? vh : 0})
+vfs0 sf0 0 pwl(0 {(0 < nf) ? vh : 0} 20u {(0 < nf) ? vh : 0} 20.001u {(0 < nf+1) ? vh : 0})
+vfs1 sf1 0 pwl(0 {(1 < nf) ? vh : 0} 20u {(1 < nf) ? vh : 0} 20.001u {(1 < nf+1) ? vh : 0})
+vfs2 sf2 0 pwl(0 {(2 < nf) ? vh : 0} 20u {(2 < nf) ? vh : 0} 20.001u {(2 < nf+1) ? vh : 0})
+vfs3 sf3 0 pwl(0 {(3 < nf) ? vh : 0} 20u {(3 < nf) ? vh : 0} 20.001u {(3 < nf+1) ? vh : 0})
+vfs4 sf4 0 pwl(0 {(4 < nf) ? vh : 0} 20u {(4 < nf) ? vh : 0} 20.001u {(4 < nf+1) ? vh : 0})
+vfs5 sf5 0 pwl(0 {(5 < nf) ? vh : 0} 20u {(5 < nf) ? vh : 0} 20.001u {(5 < nf+1) ? vh : 0})
+vfs6 sf6 0 pwl(0 {(6 < nf) ? vh : 0} 20u {(6 < nf) ? vh : 0} 20.001u {(6 < nf+1) ? vh : 0})
+vfs7 sf7 0 pwl(0 {(7 < nf) ? vh : 0} 20u {(7 < nf) ? vh : 0} 20.001u {(7 < nf+1) ? vh : 0})
 vls0 sl0 0 {(0 < nl) ? vh : 0}
 vls1 sl1 0 {(1 < nl) ? vh : 0}
 vls2 sl2 0 {(2 < nl) ? vh : 0}
@@ -61,7 +63,7 @@ cload vout_c 0 100p
 .control
 set num_threads=1
 let sentinel = -1e9
-tran 5n 14u
+tran 5n 24u
 
 * coarse-high weights, as in the sizing output
 compose weights values 43 46 50 54 59 63 68 74 80 87 94 101 110 119 128 139
@@ -69,15 +71,15 @@ let first_on = 40
 let total = first_on + mean(weights)*length(weights)
 
 let ia = sentinel
-meas tran ia avg i(vouta) from=10u to=12u
+meas tran ia avg i(vouta) from=17u to=20u
 let ib = sentinel
-meas tran ib avg i(voutb) from=10u to=12u
+meas tran ib avg i(voutb) from=17u to=20u
 let vg_avg = sentinel
-meas tran vg_avg avg v(vg) from=10u to=12u
+meas tran vg_avg avg v(vg) from=17u to=20u
 let v_before = sentinel
-meas tran v_before avg v(vout_c) from=11u to=12u
+meas tran v_before avg v(vout_c) from=19u to=20u
 let v_after = sentinel
-meas tran v_after avg v(vout_c) from=13u to=14u
+meas tran v_after avg v(vout_c) from=22u to=24u
 
 if (ia ne sentinel) and (ib ne sentinel) and (vg_avg ne sentinel)
   let i_lsb_ua = ia*1e6

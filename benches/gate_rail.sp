@@ -12,16 +12,18 @@ ren en_src en 500
 vvout vout_src 0 {vref}
 rvout vout_src vout 1
 
-* controller levels: half the fine and coarse-low units on, NAP disarmed, every coarse-high unit off
+* controller levels: half the fine and coarse-low units on, every coarse-high unit off
 vhi hi 0 {2*vdd-0.1}
 vlo lo 0 0
+* NAP armed by the controller once regulating
+varm arm 0 pwl(0 0 6u 0 6.0002u {2*vdd-0.1})
 
 * start-up: the real pump and its loads
 xpump vin clk en vcp vcp_good 0 pump
 xdut vcp vin vref vg 0 gate_rail
 xdrv vg 0 hi hi hi hi lo lo lo lo hi hi lo lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
 xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
-xnap vout vg vcp 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
+xnap vout vg vcp 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
 
 * NAP burst: 0.4 pF held discharged, switched onto VG at 16 us (0.6 pC)
 vburst_g burst_g_src 0 pulse({2*vdd} 0 16u 1n 1n 1 2)
@@ -39,7 +41,7 @@ xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xac vcpa vin vref vga 0 gate_rail
 xdrv_ac vga 0 hi hi hi hi lo lo lo lo hi hi lo lo af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 drivers
 xarr_ac vin vout 0 af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
-xnap_ac vout vga vcpa 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+xnap_ac vout vga vcpa 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
 
 .ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0 v(xnap.vgf)=0
 * the rail has a second, dead operating point: start the copy at its working one
@@ -64,21 +66,19 @@ meas tran vcp_final avg v(vcp) from=14u to=15.9u
 if (t_en ne sentinel) and (vg_final ne sentinel)
   echo "vg_v = $&vg_final"
   echo "vcp_v = $&vcp_final"
-  let band_lo = vg_final - 0.02
-  let band_hi = vg_final + 0.02
-  let t_in = sentinel
-  meas tran t_in when v(vg)=band_lo rise=last from=0.5u to=15.9u
-  let t_out = sentinel
-  meas tran t_out when v(vg)=band_hi cross=last from=0.5u to=15.9u
-  if t_in ne sentinel
-    let t_settle = t_in
-    if (t_out ne sentinel) and (t_out gt t_in)
-      let t_settle = t_out
-    end
-    let startup_us = (t_settle - t_en)*1e6
-    echo "startup_us = $&startup_us"
-  else
-    echo "gate_rail: VG never reached its final level"
+* last time VG was outside 20 mV of its final level before the burst
+  let outside = (abs(v(vg) - vg_final) gt 0.02)*(time lt 15.9u)
+  let t_settle = vecmax(outside*time)
+  let startup_us = (t_settle - t_en)*1e6
+  echo "startup_us = $&startup_us"
+  let t_probe = 2u
+  while t_probe lt 14u
+    let vg_probe = sentinel
+    meas tran vg_probe find v(vg) at=$&t_probe
+    let vcp_probe = sentinel
+    meas tran vcp_probe find v(vcp) at=$&t_probe
+    echo "trace (t, vg, vcp): $&t_probe $&vg_probe $&vcp_probe"
+    let t_probe = t_probe + 2u
   end
 end
 
@@ -87,15 +87,15 @@ meas tran vg_dip min v(vg) from=16u to=20u
 if (vg_dip ne sentinel) and (vg_final ne sentinel)
   let burst_dip_mv = (vg_final - vg_dip)*1e3
   echo "burst_dip_mv = $&burst_dip_mv"
-  let band = vg_final - 0.01
-  let t_rec = sentinel
-  meas tran t_rec when v(vg)=band rise=1 from=16.002u to=20u
-  if t_rec ne sentinel
-    let burst_recover_us = (t_rec - 16u)*1e6
-    echo "burst_recover_us = $&burst_recover_us"
+* last time VG was more than 10 mV low after the burst
+  let low = (v(vg) lt vg_final - 0.01)*(time gt 16u)
+  let t_low = vecmax(low*time)
+  if t_low gt 16u
+    let burst_recover_us = (t_low - 16u)*1e6
   else
-    echo "gate_rail: VG did not recover within 10 mV after the burst"
+    let burst_recover_us = 0
   end
+  echo "burst_recover_us = $&burst_recover_us"
 end
 
 * loop gain
@@ -109,17 +109,19 @@ let lg_db = db(lg)
 let lg_ph = 180*cph(lg)/pi
 let lg_dc = lg_db[0]
 echo "loop_gain_db = $&lg_dc"
-let f_unity = sentinel
-meas ac f_unity when lg_db=0 fall=1
-let ph_unity = sentinel
-meas ac ph_unity find lg_ph when lg_db=0 fall=1
-if (f_unity ne sentinel) and (ph_unity ne sentinel)
-  let phase_margin_deg = 180 + ph_unity
-  let unity_khz = f_unity/1e3
-  echo "unity_khz = $&unity_khz"
-  echo "phase_margin_deg = $&phase_margin_deg"
+if lg_dc gt 0
+  let f_unity = sentinel
+  meas ac f_unity when lg_db=0 fall=1
+  let ph_unity = sentinel
+  meas ac ph_unity find lg_ph when lg_db=0 fall=1
+  if (f_unity ne sentinel) and (ph_unity ne sentinel)
+    let phase_margin_deg = 180 + ph_unity
+    let unity_khz = f_unity/1e3
+    echo "unity_khz = $&unity_khz"
+    echo "phase_margin_deg = $&phase_margin_deg"
+  end
 else
-  echo "gate_rail: loop gain never crossed 0 dB"
+  echo "gate_rail: in dropout, the loop has no gain to measure"
 end
 .endc
 .end

@@ -11,12 +11,12 @@ vvcp vcp_src 0 {2*vdd - 0.1}
 rvcp vcp_src vcp 12k
 cvcp vcp 0 20p
 
-* comparator clock from the controller, VCP level, 4 MHz, first evaluation at 1 us
-vclk clk_src 0 pulse(0 {2*vdd - 0.1} 1u 1n 1n 124n 250n)
+* comparator clock from the controller, VCP level, 4 MHz
+vclk clk_src 0 pulse(0 {2*vdd - 0.1} 0.2u 1n 1n 124n 250n)
 rclk clk_src clk 500
 
-* VOUT ramps 60 mV across VREF in 30 us, 0.5 mV a clock period
-vvout vout_src 0 pwl(0 {vref - 0.03} 1u {vref - 0.03} 31u {vref + 0.03})
+* VOUT held at a level that the control block steps
+vvout vout_src 0 {vref}
 rvout vout_src vout 10
 cvout vout 0 100p
 
@@ -37,29 +37,51 @@ xl6_n vhigh_b vhigh 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xl6_p vhigh_b vhigh vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 
 .csparam vdd_c={vdd}
+.csparam vref_c={vref}
 
-.save v(vout) v(vref) v(fine) v(vcp)
-.tran 0.5n 31.5u
+.save v(vout) v(vref) v(fine)
 
 .control
 set num_threads=1
-run
 
-* first low-to-high decision of the fine comparator once the ramp is under way
-let half = vdd_c
+* Successive approximation on VOUT - VREF over +-32 mV, eight steps to 0.25 mV. Each step runs
+* four clock periods and reads the decision latched in the last reset phase. A step of 0.2 ns
+* resolves the first stage, which discharges in about 3 ns.
 let sentinel = -1e9
-let t_flip = sentinel
-meas tran t_flip when v(fine)=half rise=1 td=1.6u
-if t_flip ne sentinel
-  let vdiff = v(vout) - v(vref)
-  let diff_at = sentinel
-  meas tran diff_at find vdiff at=t_flip
-  if diff_at ne sentinel
-    let offset_mv = diff_at*1e3
-    echo "offset_mv = $&offset_mv"
+let lo = -0.032
+let hi = 0.032
+let failed = 0
+let step = 0
+while step lt 8
+  let mid = (lo + hi)/2
+  let level = vref_c + mid
+  alter vvout = $&level
+  tran 0.2n 1.2u
+  let decision = sentinel
+  meas tran decision find v(fine) at=1.19u
+  if decision eq sentinel
+    let failed = 1
   end
-else
-  echo "offset: the fine comparator never flipped within 30 mV of VREF"
+  if decision gt vdd_c
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+
+* the VREF node sits below the pin by the ladder current in 1 kOhm
+let vref_node = sentinel
+let vout_node = sentinel
+meas tran vref_node avg v(vref) from=0.2u to=1.2u
+meas tran vout_node avg v(vout) from=0.2u to=1.2u
+if (failed eq 0) and (vref_node ne sentinel) and (vout_node ne sentinel)
+  if (hi lt 0.0315) and (lo gt -0.0315)
+    let offset_mv = ((lo + hi)/2 + (vout_node - vref_c - mid) - (vref_node - vref_c))*1e3
+    echo "offset_mv = $&offset_mv"
+  else
+    echo "offset: the fine comparator did not flip within 32 mV of VREF"
+  end
 end
 .endc
 .end

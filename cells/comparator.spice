@@ -5,18 +5,30 @@
 xck_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xck_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 
+* input filters
+* The input pair draws about 10 fC of channel charge at each evaluation. A local capacitor
+* behind a series resistor on both inputs makes the two dips equal, whatever the source
+* impedance (VREF has up to 1 kOhm, a ladder tap about 80 kOhm, VOUT 100 pF).
+xrf_p inp fp vss sky130_fd_pr__res_high_po_0p35 l=7.5
+xrf_n inn fn vss sky130_fd_pr__res_high_po_0p35 l=7.5
+xcf_p fp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcf_n fn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * first stage
-xtail1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-* input pair: 5 um2 each for about 8 mV of 3-sigma offset; lvt for drive at 0.6 V common mode.
+* long tail: a few uA, so the first stage integrates for several ns before the latch fires
+xtail1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* input pair: 20 um2 each, since 5 um2 gave about 35 mV of 3-sigma offset (kit mismatch);
+* lvt for drive at 0.6 V common mode.
 * Narrow and long, to keep the charge of the precharged nodes small.
-xin_p dn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xin_n dp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xin_p dn fp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xin_n dp fn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=5 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xpre_p dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpre_n dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * second stage
 * dn and dp hold both outputs low in reset and release the side whose input is higher first
-xtail2 tail2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* weak tail: limits the crowbar current while dn and dp fall through the release devices
+xtail2 tail2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xrel_p op dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xrel_n on dp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xlat_pn on op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

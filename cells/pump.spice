@@ -45,11 +45,11 @@ cpa bota vss 100f
 cpb botb vss 100f
 
 * cross-coupled switches
-* lvt, since the gate drive is only VIN. Kept small: their gate and junction charge is lost
-* every cycle, and start-up has margin.
+* lvt and wide: the gate drive is only VIN and the source sits at VIN, so at ss_cold the body
+* effect leaves about 0.1 V of overdrive (W = 2 stalled VCP at 1.34 V there)
 xsna topa topb vin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xsnb topb topa vin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* output side, bulk on VCP
+* output side, bulk on VCP; small, since their gate charge is lost every cycle
 xspa topa topb vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
 

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Size the VELDO source-follower array from swept ngspice tables.
-
-Sweeps the nfet_01v8_lvt units and the gate-rail replica at the four corners,
-writes the tables next to this script, and derives the unit widths, the
-coarse-high weights (gap rule) and cells/array.spice.
-"""
+"""Sweep the array unit and gate-rail replica per corner; derive weights and cells/array.spice."""
 
 import os
 import subprocess
