@@ -8,13 +8,13 @@ ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd}
 vspeed speed_src 0 {vdd}
 vset set 0 1
 
-.save v(vout) v(vref) v(en) i(vload)
+.save v(vout) v(vref) v(en) v(set) i(vload)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 30u
-wrdata waves.txt v(vout) v(vref) v(en) i(vload)
+wrdata waves.txt v(vout) v(vref) v(en) v(set) i(vload)
 .endc
 .end

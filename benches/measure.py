@@ -68,9 +68,11 @@ def crossings(time, value, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def steps(time, current, slope=5e4, gap=100e-9):
-    """Start times of load steps: where the load current moves faster than slope (A/s)."""
-    rate = np.abs(np.diff(current)) / np.maximum(np.diff(time), 1e-15)
+def steps(time, setting, slope=1e5, gap=100e-9):
+    """Start times of load steps: where the load setting v(set), 1 V a milliampere, moves faster
+    than slope (V/s). The setting is read rather than the load current, which also moves while a
+    discharged rail comes up."""
+    rate = np.abs(np.diff(setting)) / np.maximum(np.diff(time), 1e-15)
     fast = np.nonzero(rate > slope)[0]
     starts = []
     for index in fast:
@@ -132,7 +134,7 @@ GUARD = 1e-9
 def step_response(waves, overshoot):
     """Undershoot after the first load step, overshoot after the second, and the slower settling."""
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
-    events = steps(time, column(waves, "i(vload)"))
+    events = steps(time, column(waves, "v(set)"))
     if len(events) < (2 if overshoot else 1):
         raise MeasureError(f"{len(events)} load steps found")
     bounds = [event - GUARD for event in events] + [float(time[-1])]
@@ -156,7 +158,7 @@ def step_response(waves, overshoot):
 def regulate(waves, vdd):
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
     enable = edge(waves, "v(en)", vdd / 2, rising=True)
-    events = [t for t in steps(time, column(waves, "i(vload)")) if t > enable]
+    events = [t for t in steps(time, column(waves, "v(set)")) if t > enable]
     events += [float(t) for t in crossings(time, column(waves, "v(speed)"), vdd / 2, rising=False)]
     bounds = [event - GUARD for event in sorted(events)] + [float(time[-1])]
     figures = {}

@@ -1,90 +1,83 @@
-NAP trip points on a slow VOUT ramp
+NAP bias start-up from a discharged pump rail, and the replica loop
 
-.param vcp_level={2*vdd-0.1}
-.param vg_level={min(2*vdd-0.1, vref+0.75)}
+* pins
+vvin vin_src 0 {vdd}
+rvin vin_src vin 1
+vvref vref_src 0 {vref}
+rvref vref_src vref 1k
+vclk clk_src 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+rclk clk_src clk 500
+ven en_src 0 {vdd}
+ren en_src en 500
+vvout vout_src 0 {vref}
+rvout vout_src vout 1
 
-* supplies: pump and gate rail stand-ins with their output resistance and hold capacitors
-vin vin_src 0 {vdd}
-rin vin_src vin 1
-vcpsrc vcp_src 0 pwl(0 0 5u {vcp_level})
-rcp vcp_src vcp 12.5k
-xcb vcp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-vgsrc vg_src 0 pwl(0 0 5u {vg_level})
-rg vg_src vg 10k
-xcg vg 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* controller levels: arm rises at 12 us, every coarse-high unit off
+varm arm_src 0 pwl(0 0 12u 0 12.0002u {2*vdd-0.1})
+rarm arm_src arm 500
+vhi hi 0 {2*vdd-0.1}
 
-* VOUT held at VREF, then ramped down 150 mV at 50 mV/us
-vout_src vout_s 0 pwl(0 {vref} 10u {vref} 13u {vref-0.15})
-rout vout_s vout 1
-
-* controller levels through 500 Ohm, 200 ps edges
-varm arm_s 0 pwl(0 0 8u 0 8.0002u {vcp_level})
-rarm arm_s arm 500
-vchoff choff_s 0 {vcp_level}
-rchoff choff_s choff 500
-
-xnap vout vg vcp 0 arm choff choff choff choff choff choff choff choff choff choff choff choff choff choff choff choff
+* start-up: the real pump and gate rail from 0 V
+xpump vin clk en vcp vcp_good 0 pump
+xrail vcp vin vref vg 0 gate_rail
+xcc sense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
+ccbot vout 0 1.5p
+xnap vg vcp sense 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
 + firen0 firen1 firen2 firen3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
+xarray vin vout 0 0 0 0 0 0 0 0 0 0 0 0 0 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
 
-* coarse-high units as gate loads
-vinx vin vinx 0
-xu0 vinx gh0 vout vss sky130_fd_pr__nfet_01v8_lvt w=18.06 l=0.15 ad=5.237 as=5.237 pd=36.7 ps=36.7
-xu1 vinx gh1 vout vss sky130_fd_pr__nfet_01v8_lvt w=19.32 l=0.15 ad=5.603 as=5.603 pd=39.22 ps=39.22
-xu2 vinx gh2 vout vss sky130_fd_pr__nfet_01v8_lvt w=21.0 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
-xu3 vinx gh3 vout vss sky130_fd_pr__nfet_01v8_lvt w=22.68 l=0.15 ad=6.577 as=6.577 pd=45.94 ps=45.94
-xu4 vinx gh4 vout vss sky130_fd_pr__nfet_01v8_lvt w=24.36 l=0.15 ad=7.064 as=7.064 pd=49.3 ps=49.3
-xu5 vinx gh5 vout vss sky130_fd_pr__nfet_01v8_lvt w=26.04 l=0.15 ad=7.552 as=7.552 pd=52.66 ps=52.66
-xu6 vinx gh6 vout vss sky130_fd_pr__nfet_01v8_lvt w=28.14 l=0.15 ad=8.161 as=8.161 pd=56.86 ps=56.86
-xu7 vinx gh7 vout vss sky130_fd_pr__nfet_01v8_lvt w=30.24 l=0.15 ad=8.77 as=8.77 pd=61.06 ps=61.06
-xu8 vinx gh8 vout vss sky130_fd_pr__nfet_01v8_lvt w=32.76 l=0.15 ad=9.5 as=9.5 pd=66.1 ps=66.1
-xu9 vinx gh9 vout vss sky130_fd_pr__nfet_01v8_lvt w=35.28 l=0.15 ad=10.231 as=10.231 pd=71.14 ps=71.14
-xu10 vinx gh10 vout vss sky130_fd_pr__nfet_01v8_lvt w=37.8 l=0.15 ad=10.962 as=10.962 pd=76.18 ps=76.18
-xu11 vinx gh11 vout vss sky130_fd_pr__nfet_01v8_lvt w=40.74 l=0.15 ad=11.815 as=11.815 pd=82.06 ps=82.06
-xu12 vinx gh12 vout vss sky130_fd_pr__nfet_01v8_lvt w=43.68 l=0.15 ad=12.667 as=12.667 pd=87.94 ps=87.94
-xu13 vinx gh13 vout vss sky130_fd_pr__nfet_01v8_lvt w=47.04 l=0.15 ad=13.642 as=13.642 pd=94.66 ps=94.66
-xu14 vinx gh14 vout vss sky130_fd_pr__nfet_01v8_lvt w=50.82 l=0.15 ad=14.738 as=14.738 pd=102.22 ps=102.22
-xu15 vinx gh15 vout vss sky130_fd_pr__nfet_01v8_lvt w=54.6 l=0.15 ad=15.834 as=15.834 pd=109.78 ps=109.78
+* loop gain: an armed copy at the settled operating point, VCP through the pump's output resistance
+* and VG at the level the transient settles to, behind C_G
+vcp_ac vcp_ac_src 0 {2*vdd-0.15}
+rcp_ac vcp_ac_src vcpa 12.5k
+xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vvg_ac vga_src 0 1.4
+rvg_ac vga_src vga 10k
+xcg_ac vga 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcc_ac sensea vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
+xnap_ac vga vcpa sensea 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
++ an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+xarr_ac vin vout 0 0 0 0 0 0 0 0 0 0 0 0 0 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
 
-.save v(vout) v(firen0) v(firen1) v(firen2) v(firen3) v(vg)
+.save v(sense) v(xnap.nbias) v(firen0) v(vg) v(vcp) v(xnap_ac.nbias) v(xnap_ac.rgate)
 
 .control
 set num_threads=1
-tran 5n 13u 0 10n
-meas tran vset find v(vout) at=9.9u
-meas tran vgset find v(vg) at=9.9u
-let half = vgset/2
-let ok = 1
-let t1 = -1
-let t2 = -1
-let t3 = -1
-let t4 = -1
-let v1 = -1
-let v2 = -1
-let v3 = -1
-let v4 = -1
-meas tran t1 when v(firen0)=half fall=1 from=10u
-meas tran t2 when v(firen1)=half fall=1 from=10u
-meas tran t3 when v(firen2)=half fall=1 from=10u
-meas tran t4 when v(firen3)=half fall=1 from=10u
-meas tran v1 find v(vout) when v(firen0)=half fall=1 from=10u
-meas tran v2 find v(vout) when v(firen1)=half fall=1 from=10u
-meas tran v3 find v(vout) when v(firen2)=half fall=1 from=10u
-meas tran v4 find v(vout) when v(firen3)=half fall=1 from=10u
-if (t1 gt 0) & (t2 gt 0) & (t3 gt 0) & (t4 gt 0)
-  let trip1 = (vset - v1)*1e3
-  let trip2 = (vset - v2)*1e3
-  let trip3 = (vset - v3)*1e3
-  let trip4 = (vset - v4)*1e3
-  echo "trip1_mv = $&trip1"
-  echo "trip2_mv = $&trip2"
-  echo "trip3_mv = $&trip3"
-  echo "trip4_mv = $&trip4"
-  if (t1 lt t2) & (t2 lt t3) & (t3 lt t4)
-    let order = 1
-  else
-    let order = 0
-  end
-  echo "order_ok = $&order"
+tran 5n 30u 0 10n uic
+
+* settled against the bias at the end of the run, so a late jump of the bias also counts
+meas tran vbias find v(xnap.nbias) at=29.9u
+let err = abs(v(sense) - vbias)
+let tset = -1
+meas tran tset when err=5m cross=LAST
+meas tran errend find err at=29.9u
+meas tran fmin min v(firen0) from=12.5u to=30u
+meas tran vgend find v(vg) at=29.9u
+if (tset gt 0) & (errend lt 5m) & (fmin gt vgend/2)
+  let tus = tset*1e6
+  echo "startup_us = $&tus"
+else
+  echo "nap_bias: nap_sense never settled, or the NAP fired"
+end
+
+* replica loop opened at its 0 V probe
+alter vvg_ac dc = vgend
+op
+alter @v.xnap_ac.vloop[acmag] = 1
+ac dec 20 1k 10g
+let lg = -v(xnap_ac.nbias)/v(xnap_ac.rgate)
+let lg_db = db(lg)
+let lg_ph = 180/pi*cph(lg)
+meas ac lg_dc find lg_db at=1k
+let f_unity = -1
+meas ac f_unity when lg_db=0 fall=1
+if f_unity gt 0
+  meas ac ph_unity find lg_ph at=f_unity
+  let phase_margin_deg = 180 + ph_unity
+  echo "loop_gain_db = $&lg_dc"
+  echo "phase_margin_deg = $&phase_margin_deg"
+else
+  echo "nap_bias: loop gain never crossed 0 dB"
 end
 .endc
 .end

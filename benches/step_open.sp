@@ -9,13 +9,13 @@ ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vspeed speed_src 0 {vdd}
 vset set 0 pwl(0 0.2 12u 0.2 12.003u 5.2)
 
-.save v(vout) v(vref) i(vload)
+.save v(vout) v(vref) v(set) i(vload)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 25u
-wrdata waves.txt v(vout) v(vref) i(vload)
+wrdata waves.txt v(vout) v(vref) v(set) i(vload)
 .endc
 .end

@@ -9,13 +9,13 @@ ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vspeed speed_src 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
 vset set 0 pwl(0 0.2 15u 0.2 15.003u 2.2)
 
-.save v(vout) v(vref) i(vload)
+.save v(vout) v(vref) v(set) i(vload)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 45u
-wrdata waves.txt v(vout) v(vref) i(vload)
+wrdata waves.txt v(vout) v(vref) v(set) i(vload)
 .endc
 .end

@@ -94,3 +94,57 @@ First review
      - minor
      - Static error folded into regulate.
      - CI wall time in the README
+
+Second review
+-------------
+
+A second reading of the plan against the specification found five more cases. Each was checked
+against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Fire signals that are not latched let fired units turn off as soon as VOUT recovers and fire
+       again, about every 10 ns, which drains VCP below the vcp_good level and resets the controller
+       under load.
+     - fatal
+     - Each fire line is latched low at its trip and released only when arm falls. The controller
+       adopts the fired units at its next decision and drops arm one decision later, so the hand-over
+       has no glitch.
+     - step_fast and step_slow at every corner; nap_drive
+   * - R2-2
+     - A 50 us filter that also carries the sense gates' supply current drops volts, and starts far
+       too slowly for a step soon after wake-up.
+     - serious
+     - Only an unloaded reference of VG is filtered. A follower from VCP supplies the sense stages,
+       and the filter resistor is bypassed while arm is low.
+     - nap_bias (start-up); step_fast
+   * - R2-3
+     - A fine register reloaded to mid-scale on every carry makes an endless 11 LSB cycle around the
+       first coarse-high carry, 29 mV with offset against 25 mV.
+     - serious
+     - Carries and borrows load the lower registers with the nearest count in the requested
+       direction, which leaves a 3 LSB cycle at the gap. regulate has a plateau at 0.25 mA, next to
+       the first coarse-high carry.
+     - regulate at every corner; controller bench with the carry load (not yet run)
+   * - R2-4
+     - No mismatch run covers the NAP trip points, which set the undershoot and the order in which
+       units fire.
+     - serious
+     - The trip points and their order are measured by nap_trip. Its fixed-seed mismatch run, with the
+       undershoot plus the trip spread held to 180 mV, is not built yet and stands in the pending list.
+     - nap_trip (nominal only); mismatch run not yet built
+   * - R2-5
+     - A single configuration of kind models cannot check the drawn core, so a swapped gate or a
+       long sense wire in the layout would pass.
+     - serious
+     - The drawn core gets its own configuration of kind analog with DRC and LVS, and step_fast runs
+       on its extracted netlist.
+     - not built yet: the core is not drawn; pending

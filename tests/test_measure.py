@@ -39,7 +39,7 @@ def step_waves(undershoot, overshoot, settle, tmp_path, settle_back=None):
     bump = (time >= 30e-6) & (time < 30e-6 + settle_back)
     vout[bump] += overshoot * (1 - (time[bump] - 30e-6) / settle_back)
     columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70),
-               "i(vload)": ramp(time, 10e-6, 30e-6, 0.2e-3, 5.2e-3)}
+               "v(set)": ramp(time, 10e-6, 30e-6, 0.2, 5.2)}
     return measure.read_waves(write(tmp_path / "waves.txt", columns))
 
 
@@ -84,7 +84,7 @@ def regulate_waves(tmp_path, offset_first, offset_last):
     vout = vout + np.where(time >= 20e-6, offset_last, 0.0)
     columns = {"time": time, "v(vout)": vout, "v(vref)": vref,
                "v(en)": np.where(time < 1e-6, 0.0, VDD), "v(speed)": np.full_like(time, VDD),
-               "i(vload)": ramp(time, 20e-6, 1.0, 1e-3, 0.2e-3)}
+               "v(set)": ramp(time, 20e-6, 1.0, 1.0, 0.2)}
     return measure.read_waves(write(tmp_path / "waves.txt", columns))
 
 
@@ -111,9 +111,16 @@ def test_quiescent_current(tmp_path):
 
 def test_load_steps_found_in_order():
     time = np.linspace(0, 50e-6, 50001)
-    current = ramp(time, 10e-6, 30e-6, 0.2e-3, 5.2e-3)
-    found = measure.steps(time, current)
+    setting = ramp(time, 10e-6, 30e-6, 0.2, 5.2)
+    found = measure.steps(time, setting)
     assert found == pytest.approx([10e-6, 30e-6], abs=2e-9)
+
+
+def test_small_load_step_found():
+    # 0.2 to 0.25 mA, the regulate plateau next to the first carry
+    time = np.linspace(0, 20e-6, 20001)
+    found = measure.steps(time, ramp(time, 8e-6, 1.0, 0.2, 0.25))
+    assert found == pytest.approx([8e-6], abs=2e-9)
 
 
 def test_missing_file_fails(tmp_path):
