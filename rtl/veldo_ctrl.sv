@@ -1,10 +1,10 @@
 // VELDO loop controller. The comparators fire on the rising edge of the loop clock and every register
 // samples their latched outputs on the falling edge, half a period later, moving only when all three
-// decided. The fine register steps on every decision and carries so that the count moves to its
-// nearest neighbour. Outside the window the coarse loop steps whole coarse units, drops to coarse-low
-// steps at its first reversal and stops at the second. Units fired by the NAP are adopted into the
-// coarse-high register at the next decision, after which the NAP is disarmed for one decision and
-// re-armed inside the window.
+// decided. The fine loop steps one LSB a decision and carries so that the count moves to its nearest
+// neighbour, gearing up to coarse steps after a long run of decisions the same way. Outside the window
+// the coarse loop steps whole coarse units, drops to coarse-low steps at its first reversal and stops
+// at the second. Units fired by the NAP are adopted into the coarse-high register at the next
+// decision, after which the NAP is disarmed for one decision and re-armed inside the window.
 `timescale 1ns/1ps
 
 module veldo_ctrl #(
@@ -13,6 +13,8 @@ module veldo_ctrl #(
     parameter int LOW_WEIGHT = 8,
     parameter int HIGH_UNITS = 16,
     parameter int FIRE_LINES = 4,
+    // decisions the same way before the fine loop steps by a coarse-low unit (twice that: coarse-high)
+    parameter int GEAR_RUN = 8,
     // coarse-high weights in fine LSB, unit 0 in the low byte (sizing/weights.txt)
     parameter logic [HIGH_UNITS*8-1:0] HIGH_WEIGHT = {
         8'd139, 8'd128, 8'd119, 8'd110, 8'd101, 8'd94, 8'd87, 8'd80,
@@ -85,6 +87,8 @@ module veldo_ctrl #(
     logic [1:0]            coarse_level;
     logic                  coarse_up_last;
     logic                  coarse_moved;
+    logic [4:0]            run_length;
+    logic                  run_up;
     nap_state_t            nap_state;
 
     // units the NAP has turned on: off in the register, their fire line low
@@ -132,13 +136,38 @@ module veldo_ctrl #(
         return {coarse, fine};
     endfunction
 
+    // step size: the coarse loop outside the window, else the fine loop, which gears up to
+    // coarse-low and then coarse-high steps after a long run of decisions the same way
+    typedef enum logic [1:0] {STEP_FINE, STEP_LOW, STEP_HIGH} step_t;
+
+    logic       reversal;
+    logic [1:0] level_next;
+    logic [4:0] run_next;
+    logic       step_up;
+    step_t      step;
+
+    always_comb begin
+        reversal = outside && coarse_moved && coarse_up_last != dec_low;
+        level_next = (reversal && coarse_level != 2'd0) ? coarse_level - 2'd1 : coarse_level;
+        run_next = (go_up == run_up) ? ((run_length == 5'd31) ? 5'd31 : run_length + 5'd1) : 5'd1;
+
+        if (outside && level_next != 2'd0) begin
+            step_up = dec_low;
+            if (level_next == 2'd2) step = STEP_HIGH;
+            else step = STEP_LOW;
+        end else begin
+            step_up = go_up;
+            if (run_next >= 5'(2 * GEAR_RUN)) step = STEP_HIGH;
+            else if (run_next >= 5'(GEAR_RUN)) step = STEP_LOW;
+            else step = STEP_FINE;
+        end
+    end
+
     // next state of the count
     logic [3:0]            fine_next;
     logic [2:0]            low_next;
     logic [HIGH_UNITS-1:0] high_next;
     logic [6:0]            low_total;
-    logic                  reversal;
-    logic [1:0]            level_next;
 
     always_comb begin
         fine_next = fine_count;
@@ -146,57 +175,57 @@ module veldo_ctrl #(
         high_next = adopted;
         low_total = 7'(fine_count) + 7'(low_count) * 7'(LOW_WEIGHT);
 
-        // each reversal outside the window drops the coarse step by one size
-        reversal = outside && coarse_moved && coarse_up_last != dec_low;
-        level_next = (reversal && coarse_level != 2'd0) ? coarse_level - 2'd1 : coarse_level;
-
-        if (outside && level_next == 2'd2) begin
-            // coarse-low first, then whole coarse-high units
-            if (dec_low) begin
-                if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
-                else if (any_off) high_next[next_on] = 1'b1;
-            end else begin
-                if (low_count > 3'd0) low_next = low_count - 3'd1;
-                else if (any_on) high_next[last_on] = 1'b0;
-            end
-        end else if (outside && level_next == 2'd1) begin
-            // coarse-low steps, carrying to the nearest count a coarse-low weight away
-            if (dec_low) begin
-                if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
-                else if (any_off) begin
-                    high_next[next_on] = 1'b1;
-                    {low_next, fine_next} = split_low(clamp_low(int'(low_total) + LOW_WEIGHT
-                        - int'(HIGH_WEIGHT[8*next_on +: 8])));
+        case (step)
+            STEP_HIGH:
+                // coarse-low first, then whole coarse-high units
+                if (step_up) begin
+                    if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
+                    else if (any_off) high_next[next_on] = 1'b1;
+                end else begin
+                    if (low_count > 3'd0) low_next = low_count - 3'd1;
+                    else if (any_on) high_next[last_on] = 1'b0;
                 end
-            end else begin
-                if (low_count > 3'd0) low_next = low_count - 3'd1;
-                else if (any_on) begin
-                    high_next[last_on] = 1'b0;
-                    {low_next, fine_next} = split_low(clamp_low(int'(low_total) - LOW_WEIGHT
-                        + int'(HIGH_WEIGHT[8*last_on +: 8])));
+            STEP_LOW:
+                // coarse-low steps, carrying to the nearest count a coarse-low weight away
+                if (step_up) begin
+                    if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
+                    else if (any_off) begin
+                        high_next[next_on] = 1'b1;
+                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) + LOW_WEIGHT
+                            - int'(HIGH_WEIGHT[8*next_on +: 8])));
+                    end
+                end else begin
+                    if (low_count > 3'd0) low_next = low_count - 3'd1;
+                    else if (any_on) begin
+                        high_next[last_on] = 1'b0;
+                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) - LOW_WEIGHT
+                            + int'(HIGH_WEIGHT[8*last_on +: 8])));
+                    end
                 end
-            end
-        end else if (go_up) begin
-            // fine step, carrying to the nearest count above
-            if (fine_count < 4'(FINE_UNITS)) fine_next = fine_count + 4'd1;
-            else if (low_count < 3'(LOW_UNITS)) begin
-                low_next = low_count + 3'd1;
-                fine_next = 4'd1;
-            end else if (any_off) begin
-                high_next[next_on] = 1'b1;
-                {low_next, fine_next} = split_low(clamp_low(int'(low_total) + 1
-                    - int'(HIGH_WEIGHT[8*next_on +: 8])));
-            end
-        end else begin
-            if (fine_count > 4'd0) fine_next = fine_count - 4'd1;
-            else if (low_count > 3'd0) begin
-                low_next = low_count - 3'd1;
-                fine_next = 4'(FINE_UNITS - 1);
-            end else if (any_on) begin
-                high_next[last_on] = 1'b0;
-                {low_next, fine_next} = split_low(clamp_low(int'(HIGH_WEIGHT[8*last_on +: 8]) - 1));
-            end
-        end
+            default:
+                // fine steps, carrying to the nearest count
+                if (step_up) begin
+                    if (fine_count < 4'(FINE_UNITS)) fine_next = fine_count + 4'd1;
+                    else if (low_count < 3'(LOW_UNITS)) begin
+                        low_next = low_count + 3'd1;
+                        fine_next = 4'd1;
+                    end else if (any_off) begin
+                        high_next[next_on] = 1'b1;
+                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) + 1
+                            - int'(HIGH_WEIGHT[8*next_on +: 8])));
+                    end
+                end else begin
+                    if (fine_count > 4'd0) fine_next = fine_count - 4'd1;
+                    else if (low_count > 3'd0) begin
+                        low_next = low_count - 3'd1;
+                        fine_next = 4'(FINE_UNITS - 1);
+                    end else if (any_on) begin
+                        high_next[last_on] = 1'b0;
+                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) - 1
+                            + int'(HIGH_WEIGHT[8*last_on +: 8])));
+                    end
+                end
+        endcase
     end
 
     always_ff @(negedge clk or negedge reset_sync_n) begin
@@ -207,12 +236,17 @@ module veldo_ctrl #(
             coarse_level <= 2'd2;
             coarse_up_last <= 1'b1;
             coarse_moved <= 1'b0;
+            run_length <= '0;
+            run_up <= 1'b1;
             nap_state <= DISARMED;
             arm <= 1'b0;
         end else if (decided) begin
             fine_count <= fine_next;
             low_count <= low_next;
             high_on <= high_next;
+
+            run_length <= (outside && level_next != 2'd0) ? 5'd0 : run_next;
+            run_up <= step_up;
 
             // coarse loop: a smaller step at each reversal, full size again inside the window
             if (!outside) begin

@@ -37,6 +37,8 @@ module veldo_ctrl_cosim (
         dut.coarse_level = $urandom;
         dut.coarse_up_last = $urandom;
         dut.coarse_moved = $urandom;
+        dut.run_length = $urandom;
+        dut.run_up = $urandom;
         dut.arm = $urandom;
         $display("veldo_ctrl_cosim: seed %0d, fine %0d, low %0d, high %b, arm %b", seed,
                  dut.fine_count, dut.low_count, dut.high_on, dut.arm);
