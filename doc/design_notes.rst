@@ -30,3 +30,66 @@ Controller
 Icarus and array parameters
    Icarus 13 rejects unpacked and packed array parameters, so the coarse-high weights are a flat
    vector of bytes, indexed with ``+:``. A unit test checks them against ``sizing/weights.txt``.
+
+Array and gate rail
+-------------------
+
+Units below threshold at W = 0.42 um
+   With the source at VOUT and the bulk on VSS, a minimum-width nfet_01v8_lvt needs about 0.85 V of
+   Vgs at tt, so 0.25 V of overdrive would put VG above VCP. Fingers of W = 1 um are stronger per
+   micrometre (narrow-width effect) and every weight is built from that finger. The price is a
+   current-to-transconductance ratio of 46 to 62 mV in place of the 125 mV the plan assumed.
+
+A long replica did not track the unit
+   A single W = 0.42, L = 4 replica moved 4.6 to 20.7 times against the unit over corners, mostly
+   with temperature. A series stack of 32 unit fingers tracks within 1/39 to 1/49 of a finger's
+   current.
+
+Gate-charge bursts are larger than budgeted
+   The array is 1355 um of gate, so coarse-high gates are 80 to 300 fF, not 50 fF, and a NAP burst
+   draws 0.6 to 4 pC from VG. A rail whose amplifier output is VG itself can source only a few
+   microamperes and took about 3 us to recover from a 0.6 pC burst.
+
+Pump, comparator and window
+---------------------------
+
+Cross-coupled NMOS starved at ss_cold
+   With W = 2 the pump's cross-coupled NMOS had its source at VIN and about 0.1 V of overdrive left
+   after body effect, so VCP stuck at 1.34 V at ss_cold. They are W = 8 now.
+
+vcp_good started tripped
+   The detector's sense node floated up with VCP during start-up. A small capacitor now holds it low
+   and the pull-down is released by feedback only after the trip.
+
+No ss model for a long narrow device
+   The ss model of nfet_01v8 at W = 0.42, L = 20 stops ngspice with "Pclm not positive". Four
+   L = 10 devices in series stand in.
+
+Kickback offset
+   The input pair's channel charge kicked the 1 kOhm VREF side but not the stiff VOUT side, about
+   -20 mV of systematic offset. Both comparator inputs now go through 10 kOhm and 2 pF inside the
+   cell, so both sides see the same impedance.
+
+Decisions that followed the time step
+   A first stage that discharged in under 1 ns made decisions flip with the simulator's time step.
+   A long first-stage tail lets it integrate for several nanoseconds, and a weak second-stage tail
+   limits the crowbar current this causes.
+
+NAP
+---
+
+Replica rested at the trip point
+   A W = 0.42 replica pull-down suffers the narrow-width effect, so its intended five-times ratio to
+   the sense gate gave far less than 60 mV and sense gate 0 rested at or below its trip. The replica
+   and the sense gates are now built from one W = 1, L = 1 unit, with the skew set by the number of
+   parallel pull-down units.
+
+Sense node precharged to the wrong bias
+   At about 30 nA the replica alone could not charge C_C in time at ss_cold, which left the sense
+   node 140 mV below the bias when arm rose. A start-up copy of the replica, at the same follower
+   current density and on only while arm is low, precharges it.
+
+Slow sense stages
+   The first sense stage runs in weak inversion at 35 to 290 nA a unit, and the VOUT dip grows at
+   only 50 mV/ns, so each subthreshold stage gains one e-fold of current about every nanosecond.
+   The trip-to-1-mA time was 4.7 ns at tt against 1 ns.
