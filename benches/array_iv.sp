@@ -19,6 +19,8 @@ varm arm 0 pwl(0 0 6u 0 6.0002u {2*vdd-0.1})
 
 * rails: the real pump and gate rail, with the drivers and NAP on VG
 xpump vin clk en vcp vcp_good 0 pump
+* remaining fast-mode VCP load: controller, comparators and level shifters
+rload vcp 0 {2*vdd/1.5u}
 xrail vcp vin vref vg 0 gate_rail
 xnap vout_a vg vcp 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
 
@@ -55,7 +57,7 @@ xarr_c vin vout_c 0 gfc0 gfc1 gfc2 gfc3 gfc4 gfc5 gfc6 gfc7 glc0 glc1 glc2 glc3 
 iload vout_c 0 200u
 cload vout_c 0 100p
 
-.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(xnap.vgf)=0 v(vout_c)={vref}
+.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(vout_c)={vref}
 
 .csparam nt_c={nt}
 .save v(vg) v(vcp) i(vouta) i(voutb) v(vout_c)

@@ -25,30 +25,39 @@ xdrv vg 0 hi hi hi hi lo lo lo lo hi hi lo lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl
 xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
 xnap vout vg vcp 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
 
-* NAP burst: 0.4 pF held discharged, switched onto VG at 16 us (0.6 pC)
+* remaining fast-mode VCP load: controller, comparators and level shifters
+rload vcp 0 {2*vdd/1.5u}
+
+* NAP burst: a 2.7 pF MIM held discharged, switched onto VG at 16 us (about 4 pC in 3 ns)
 vburst_g burst_g_src 0 pulse({2*vdd} 0 16u 1n 1n 1 2)
 rburst_g burst_g_src burst_g 500
 vburst_r burst_r_src 0 pulse({vdd} 0 15.9u 1n 1n 1 2)
 rburst_r burst_r_src burst_r 500
-xburst_sw burst burst_g vg vcp sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xburst_sw burst burst_g vg vcp sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
 xburst_rst burst burst_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xburst_c burst 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xburst_c burst 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 
-* loop gain: a copy at the settled operating point, VCP as the pump's output resistance
+* loop gain and idle current: a copy of the rail core at the settled point, broken at the
+* amplifier input, with its own pins and VCP through the pump's output resistance
+vina vina_src 0 {vdd}
+rvina vina_src vina 1
+vrefa vrefa_src 0 {vref}
+rrefa vrefa_src vrefa 1k
 vcp_ac vcp_ac_src 0 {2*vdd-0.05}
 rcp_ac vcp_ac_src vcpa 12.5k
 xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xac vcpa vin vref vga 0 gate_rail
+xac vcpa vina vrefa vga 0 asrc asense gate_rail_core
+vprobe asense asrc dc 0 ac 1
+* the copy's load: drivers and NAP, the NAP on a VCP of its own so the rail current is alone
+vcpn vcpn 0 {2*vdd-0.05}
 xdrv_ac vga 0 hi hi hi hi lo lo lo lo hi hi lo lo af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 drivers
 xarr_ac vin vout 0 af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
-xnap_ac vout vga vcpa 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+xnap_ac vout vga vcpn 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
 
-.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0 v(xnap.vgf)=0
-* the rail has a second, dead operating point: start the copy at its working one
-.nodeset v(vga)={vref+0.8} v(xac.src)={vref}
+.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0
 
 .csparam vdd_c={vdd}
-.save v(vg) v(vcp) v(en) v(burst) i(vvin) v(xdut.src) v(xac.src) v(xac.sense) v(vga)
+.save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) i(vina) i(vrefa) i(vcp_ac)
 
 .control
 set num_threads=1
@@ -87,29 +96,50 @@ meas tran vg_dip min v(vg) from=16u to=20u
 if (vg_dip ne sentinel) and (vg_final ne sentinel)
   let burst_dip_mv = (vg_final - vg_dip)*1e3
   echo "burst_dip_mv = $&burst_dip_mv"
-* last time VG was more than 10 mV low after the burst
-  let low = (v(vg) lt vg_final - 0.01)*(time gt 16u)
-  let t_low = vecmax(low*time)
-  if t_low gt 16u
-    let burst_recover_us = (t_low - 16u)*1e6
+* last time VG was more than 10 mV away from its level before the burst
+  let away = (abs(v(vg) - vg_final) gt 0.01)*(time gt 16u)
+  let t_away = vecmax(away*time)
+  if t_away gt 19.9u
+    echo "gate_rail: VG not back within 10 mV by 20 us"
   else
-    let burst_recover_us = 0
+    if t_away gt 16u
+      let burst_recovery_us = (t_away - 16u)*1e6
+    else
+      let burst_recovery_us = 0
+    end
+    echo "burst_recovery_us = $&burst_recovery_us"
   end
-  echo "burst_recover_us = $&burst_recover_us"
+end
+
+* idle current of the copy, VCP current counted twice
+let i_vin = sentinel
+meas tran i_vin avg i(vina) from=10u to=15.9u
+let i_ref = sentinel
+meas tran i_ref avg i(vrefa) from=10u to=15.9u
+let i_vcp = sentinel
+meas tran i_vcp avg i(vcp_ac) from=10u to=15.9u
+if (i_vin ne sentinel) and (i_ref ne sentinel) and (i_vcp ne sentinel)
+  let iq_ua = -(i_vin + i_ref + 2*i_vcp)*1e6
+  echo "iq_ua = $&iq_ua"
 end
 
 * loop gain
 op
 let vga_op = v(vga)
+let vcpa_op = v(vcpa)
+let headroom_op = (vcpa_op - vga_op)*1e3
+set headroom = "$&headroom_op"
 echo "vg_ac_v = $&vga_op"
-alter @v.xac.vloop[acmag] = 1
+echo "vcp_ac_v = $&vcpa_op"
 ac dec 20 10 100meg
-let lg = -v(xac.src)/v(xac.sense)
+let headroom_mv = $headroom
+let lg = -v(asrc)/v(asense)
 let lg_db = db(lg)
 let lg_ph = 180*cph(lg)/pi
 let lg_dc = lg_db[0]
 echo "loop_gain_db = $&lg_dc"
-if lg_dc gt 0
+* In dropout the amplifier is saturated with the pass gate low: no loop to measure.
+if (headroom_mv gt 20) and (lg_dc gt 0)
   let f_unity = sentinel
   meas ac f_unity when lg_db=0 fall=1
   let ph_unity = sentinel
@@ -121,7 +151,7 @@ if lg_dc gt 0
     echo "phase_margin_deg = $&phase_margin_deg"
   end
 else
-  echo "gate_rail: in dropout, the loop has no gain to measure"
+  echo "gate_rail: in dropout (VG within 20 mV of VCP), no loop gain to measure"
 end
 .endc
 .end

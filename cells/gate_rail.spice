@@ -1,5 +1,5 @@
 * Gate rail: VG is VREF plus the gate-source voltage of a replica unit stack
-.subckt gate_rail vcp vin vref vg vss
+.subckt gate_rail_core vcp vin vref vg vss src sense
 
 * replica
 * 32 array fingers in series carry about 1/40 of one finger's current at the same gate
@@ -37,42 +37,50 @@ xrep29 rep28 vg rep29 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xrep30 rep29 vg rep30 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep31 rep30 vg src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica current and amplifier bias
-* (VREF - Vgs of xbias)/R_s sets about 0.2 uA; 3300 squares
-xrs src bias vss sky130_fd_pr__res_high_po_0p35 l=1150
+* bias
+* (VREF - Vgs of xbias)/R_b, about 0.15 uA from VREF (10,600 squares). It does not depend on
+* the loop, so the rail has no dead operating point and needs no start-up circuit.
+xrb vref bias vss sky130_fd_pr__res_high_po_0p35 l=3450
 xbias_a bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xbias_b bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
-* amplifier, symmetrical OTA with its output on VG
-* tail, half the replica current
-xtail tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* replica current, 1.5 times the bias branch
+xrep_sink src bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.6 ps=3.6
+
+* error amplifier
+* tail, as the bias branch
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * input pair, lvt for the headroom under VREF; weak inversion
-xin_ref pg vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xin_rep pn sense tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-
-* Loop-gain probe: a 0 V source the stability bench drives with AC.
-vloop sense src 0
-
-* pmos mirrors, 1 : 8
-xload_g pg pg vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_n pn pn vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pass device, 8 fingers of the mirror load
-xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-xcopy_n nd pn vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* sink, 8 fingers of the nmos diode
+xin_ref pa vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xin_rep pb sense tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xload_a pa pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_b pb pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output on the pass gate, 1 : 1 mirrors
+xcopy_b pg pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_a nd pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink vg nd vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* start-up kick
-* While VCP ramps, xck lifts kick and xkick pulls the pass gate down, so VG follows VCP.
-* Once the replica source rises past a threshold, xkrel holds kick low. No static current.
-xck vcp kick sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xkick pg kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkrel kick src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xkleak kick vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pass gate load
+* R_X sets the amplifier gain low enough that C_G stays the dominant pole, and it lets the
+* full amplifier current swing the pass gate by about 0.5 V, so the pass device can reach
+* milliamperes. xgd holds its far end near the pass gate's resting level.
+xrx pg pgb vss sky130_fd_pr__res_high_po_0p35 l=5380
+xgd pgb pgb vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgd_bias pgb bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
-* hold capacitor C_G, 10 pF; metal3 plate on VSS, about 1 % bottom-plate parasitic on VG
-xcg vg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-cbp vg vss 100f
+* pass device, several mA at 1 V of gate drive
+xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21 ps=21
+
+* static pull-down, about 0.2 uA, keeps the pass device near threshold
+xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* hold capacitor C_G, 40 pF in two plates; metal3 plate on VSS, about 1 % bottom-plate parasitic on VG
+xcg1 vg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcg2 vg vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+cbp vg vss 400f
+.ends gate_rail_core
+
+.subckt gate_rail vcp vin vref vg vss
+xcore vcp vin vref vg vss src src gate_rail_core
 .ends gate_rail
