@@ -35,11 +35,13 @@ vvg_ac vga_src 0 1.4
 rvg_ac vga_src vga 10k
 xcg_ac vga 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xcc_ac sensea vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
+* the replica's diode connection is broken here, at the core's loop ports, by the probe vloop
 xnap_ac vga vcpa sensea 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
-+ an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
++ an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 rgate_ac nbias_ac nap_core
+vloop rgate_ac nbias_ac dc 0 ac 0
 xarr_ac vin vout 0 0 0 0 0 0 0 0 0 0 0 0 0 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
 
-.save v(sense) v(xnap.nbias) v(firen0) v(vg) v(vcp) v(xnap_ac.nbias) v(xnap_ac.rgate)
+.save v(sense) v(xnap.nbias) v(firen0) v(vg) v(vcp) v(nbias_ac) v(rgate_ac)
 
 .control
 set num_threads=1
@@ -60,12 +62,12 @@ else
   echo "nap_bias: nap_sense never settled, or the NAP fired"
 end
 
-* replica loop opened at its 0 V probe
+* replica loop opened at the probe
 alter vvg_ac dc = vgend
 op
-alter @v.xnap_ac.vloop[acmag] = 1
+alter @vloop[acmag] = 1
 ac dec 20 1k 10g
-let lg = -v(xnap_ac.nbias)/v(xnap_ac.rgate)
+let lg = -v(nbias_ac)/v(rgate_ac)
 let lg_db = db(lg)
 let lg_ph = 180/pi*cph(lg)
 meas ac lg_dc find lg_db at=1k
