@@ -3,8 +3,15 @@ VELDO comparator decision time, level shifter delay and their VCP current
 * supplies
 vvin vin_src 0 {vdd}
 rvin vin_src vin 1
-vvcp vcp 0 {2*vdd - 0.1}
-vvcp_ls vcp_ls 0 {2*vdd - 0.1}
+
+* VCP as the pump leaves it, one rail for the comparator and one for the shifter to read
+* their currents apart
+vvcp vcp_src 0 {2*vdd - 0.1}
+rvcp vcp_src vcp 12.5k
+xcvcp vcp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+vvcp_ls vcp_ls_src 0 {2*vdd - 0.1}
+rvcp_ls vcp_ls_src vcp_ls 12.5k
+xcvcp_ls vcp_ls 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
@@ -14,7 +21,9 @@ rclk clk_src clk_in 500
 xls clk_in clk vin vcp_ls 0 level_shifter
 
 * 5 mV of overdrive, alternating in sign every 2 us
-vinp inp 0 pwl(0 {vref + 0.005} 2u {vref + 0.005} 2.001u {vref - 0.005} 4u {vref - 0.005})
+vinp inp_src 0 pwl(0 {vref + 0.005} 2u {vref + 0.005} 2.001u {vref - 0.005} 4u {vref - 0.005})
+rinp inp_src inp 10
+cinp inp 0 100p
 xcmp inp vref clk out valid vcp 0 comparator
 
 * controller inputs

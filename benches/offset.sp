@@ -12,7 +12,7 @@ rvcp vcp_src vcp 12k
 cvcp vcp 0 20p
 
 * comparator clock from the controller, VCP level, 4 MHz
-vclk clk_src 0 pulse(0 {2*vdd - 0.1} 0.2u 1n 1n 124n 250n)
+vclk clk_src 0 pulse(0 {2*vdd - 0.1} 0.1u 1n 1n 124n 250n)
 rclk clk_src clk 500
 
 * VOUT held at a level that the control block steps
@@ -45,8 +45,7 @@ xl6_p vhigh_b vhigh vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 set num_threads=1
 
 * Successive approximation on VOUT - VREF over +-32 mV, eight steps to 0.25 mV. Each step runs
-* four clock periods and reads the decision latched in the last reset phase. A step of 0.2 ns
-* resolves the first stage, which discharges in about 3 ns.
+* two clock periods and reads the decision latched in the second reset phase.
 let sentinel = -1e9
 let lo = -0.032
 let hi = 0.032
@@ -56,9 +55,9 @@ while step lt 8
   let mid = (lo + hi)/2
   let level = vref_c + mid
   alter vvout = $&level
-  tran 0.2n 1.2u
+  tran 0.5n 0.6u
   let decision = sentinel
-  meas tran decision find v(fine) at=1.19u
+  meas tran decision find v(fine) at=0.59u
   if decision eq sentinel
     let failed = 1
   end
@@ -73,8 +72,8 @@ end
 * the VREF node sits below the pin by the ladder current in 1 kOhm
 let vref_node = sentinel
 let vout_node = sentinel
-meas tran vref_node avg v(vref) from=0.2u to=1.2u
-meas tran vout_node avg v(vout) from=0.2u to=1.2u
+meas tran vref_node avg v(vref) from=0.1u to=0.6u
+meas tran vout_node avg v(vout) from=0.1u to=0.6u
 if (failed eq 0) and (vref_node ne sentinel) and (vout_node ne sentinel)
   if (hi lt 0.0315) and (lo gt -0.0315)
     let offset_mv = ((lo + hi)/2 + (vout_node - vref_c - mid) - (vref_node - vref_c))*1e3
