@@ -22,13 +22,18 @@ xpump vin clk en vcp vcp_good 0 pump
 * remaining fast-mode VCP load: controller, comparators and level shifters
 rload vcp 0 {2*vdd/1.5u}
 xrail vcp vin vref vg 0 gate_rail
-xnap vout_a vg vcp 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
+xcc nsense vout_a sky130_fd_pr__cap_mim_m3_1 w=50 l=100
+xnap vg vcp nsense 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
 
 * unit at VG: fine unit 0 on, VOUT held at VREF
 vouta vout_a_src 0 {vref}
 routa vout_a_src vout_a 1
 xdrv_a vg 0 hi lo lo lo lo lo lo lo lo lo lo lo gfa0 gfa1 gfa2 gfa3 gfa4 gfa5 gfa6 gfa7 gla0 gla1 gla2 gla3 drivers
-xarr_a vin vout_a 0 gfa0 gfa1 gfa2 gfa3 gfa4 gfa5 gfa6 gfa7 gla0 gla1 gla2 gla3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 array
+xarr_a vin vout_a 0 gfa0 gfa1 gfa2 gfa3 gfa4 gfa5 gfa6 gfa7 gla0 gla1 gla2 gla3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
+* the NAP's gate loads, on an array of their own so that a fired unit never counts as unit current
+voutn vout_n_src 0 {vref}
+routn vout_n_src vout_n 1
+xarr_n vin vout_n 0 0 0 0 0 0 0 0 0 0 0 0 0 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 array
 
 * unit at VCP
 voutb vout_b_src 0 {vref}

@@ -93,3 +93,36 @@ Slow sense stages
    The first sense stage runs in weak inversion at 35 to 290 nA a unit, and the VOUT dip grows at
    only 50 mV/ns, so each subthreshold stage gains one e-fold of current about every nanosecond.
    The trip-to-1-mA time was 4.7 ns at tt against 1 ns.
+
+Comparator offset set by the second stage
+   Quadrupling the input pair shrank the offset samples by only 20 %. Shifting one device at a time
+   showed why: a minimum nfet_01v8 has about 55 mV of threshold sigma in this kit, so the
+   0.42/0.15 release devices added 4.3 mV input-referred, and the NOR latch that loaded the
+   regeneration nodes added 2.7 mV with a state-dependent load. The release devices are 1/0.5 now,
+   inverters buffer a NAND set-reset latch, and the input pair is an 8 um2 standard-Vt pair in weak
+   inversion, which also halves the precharge current.
+
+Slow decision at ff_cold
+   A W = 2, L = 4 standard-Vt input pair took 29.5 ns to decide at ff_cold, where a 0.6 V VREF at
+   0 C leaves it deep in weak inversion. The same area at W = 4, L = 2 decides in 15 ns. The
+   slowest decision is at ff_cold, not ss_cold, which matters for the flow's input delays.
+
+Gate rail, second cut
+   The first cut's amplifier drove VG itself and could source only a few microamperes. The
+   amplifier now drives a pfet_01v8 pass device from VCP, C_G is 40 pF, and a 4 pC burst dips VG by
+   about 90 mV. Recovery still takes 2 to 3 us, because the pass device rests in weak inversion and
+   the amplifier moves its gate slowly. The bias now comes from VREF through res_high_po, so the
+   rail has no dead operating point and needs no start-up kick, whose leak had loaded VCP to
+   1.37 V at ss_cold.
+
+No pfet_01v8_lvt at L = 0.15
+   The kit has no pfet_01v8_lvt model at L = 0.15 ("could not find a valid modelname"). Those
+   devices use pfet_01v8 or L = 0.35.
+
+NAP, third cut
+   Long triode pull-downs (L = 1) in the sense gates coupled the sense dip into the gate output
+   through their gate-drain charge and pushed it the wrong way, so 0.42/0.42 units replaced them.
+   The sense supply is now fed a set current through a 1 MOhm res_high_po from VCP rather than a
+   follower, which keeps the rest current at 0.5 to 1 uA over corners, and each sense gate drives
+   its latch directly. The trip to 1 mA fell from 6 ns to 2.3 ns at tt, still above the 1 ns
+   budget, and the first trip moved up to 87 mV of dip.
