@@ -126,3 +126,17 @@ NAP, third cut
    follower, which keeps the rest current at 0.5 to 1 uA over corners, and each sense gate drives
    its latch directly. The trip to 1 mA fell from 6 ns to 2.3 ns at tt, still above the 1 ns
    budget, and the first trip moved up to 87 mV of dip.
+
+Benches
+-------
+
+NAP wired by its old ports
+   The NAP's port list changed when C_C moved to the top level, but kept its length, so two block
+   benches (array_iv and gate_rail) still instantiated it in the old order without any error. The
+   NAP then drew its supply from VG and VOUT, which made the unit current come out negative at
+   ff_hot. Both benches now use the current order, and array_iv gives the NAP's gate outputs an
+   array of their own so that a fired unit is never counted as unit current.
+
+Wake-up longer than the first plateau
+   At ss_cold VOUT reaches VREF about 14 us after EN, while regulate judged the 1 mA plateau from 11
+   to 15 us and printed a 699 mV error. The first plateau now lasts 20 us.
