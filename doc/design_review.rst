@@ -123,8 +123,9 @@ against the design as built.
      - A 50 us filter that also carries the sense gates' supply current drops volts, and starts far
        too slowly for a step soon after wake-up.
      - serious
-     - Only an unloaded reference of VG is filtered. A follower from VCP supplies the sense stages,
-       and the filter resistor is bypassed while arm is low.
+     - No filter carries supply current. The sense stages and their replica are fed a set current
+       from VCP through a 1 MOhm res_high_po, which starts at once, and a start-up copy of the
+       replica precharges the sense node while arm is low.
      - nap_bias (start-up); step_fast
    * - R2-3
      - A fine register reloaded to mid-scale on every carry makes an endless 11 LSB cycle around the
