@@ -65,9 +65,10 @@ First review
      - The NAND trip follows VCP at once while the sense node follows through 50 us, so a burst,
        pump ripple or a SPEED change can fire every armed unit.
      - serious
-     - Sense gates and replica run from a filtered reference of VG. SPEED is resampled on a loop-clock
-       edge.
-     - speed_toggle at every corner
+     - The sense gates and their replica share one supply, fed a set current from VCP, so a rail step
+       moves trip point and bias together and only logarithmically. SPEED is resampled on a
+       loop-clock edge.
+     - speed_toggle at tt and ss_cold (no NAP fire at either)
    * - DR-9
      - At one coarse-low step per decision the climb after a step takes 38 us in fast mode.
      - serious
