@@ -54,7 +54,7 @@ First review
      - Reset while EN or vcp_good is low, asserted at once and released on the loop clock. The
        precharge switch is closed and every gate off while their controls are at 0 V. The cosimulated
        registers start at seeded random values.
-     - enable_toggle at every corner; every whole-circuit bench starts from random register values;
+     - enable_toggle at ss_cold and ff_hot; every whole-circuit bench starts from random register values;
        controller reset test (not yet run)
    * - DR-7
      - With 5 pF flying capacitors the pump droops below the start-up target at ss_cold.
