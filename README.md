@@ -68,8 +68,9 @@ corners. The unit current itself is low at ff (VG = 1.26 V), which leaves the ar
 ## Run time
 
 One 10 us whole-circuit transient at tt (regulate cut to 10 us) took 2 min 15 s of CPU on this
-machine, about 13 s a simulated microsecond. The whole `.ci/run`, on a clean clone with an empty HOME, took 20 min 57 s of wall time (154 min of
-CPU) on 8 cores, most of it in the four 93 us regulate runs.
+machine, about 13 s a simulated microsecond. The whole `.ci/run`, on a clean clone with an empty
+HOME, took 20 min 57 s of wall time (154 min of CPU) on 8 cores, most of it in the four 93 us
+regulate runs.
 
 ## Set-up and use
 
