@@ -77,7 +77,9 @@ let vcp_final = sentinel
 meas tran vcp_final avg v(vcp) from=14u to=15.9u
 if (t_en ne sentinel) and (vg_final ne sentinel)
   echo "vg_v = $&vg_final"
-  echo "vcp_v = $&vcp_final"
+  if vcp_final ne sentinel
+    echo "vcp_v = $&vcp_final"
+  end
 * last time VG was outside 20 mV of its final level before the burst
   let outside = (abs(v(vg) - vg_final) gt 0.02)*(time lt 15.9u)
   let t_settle = vecmax(outside*time)

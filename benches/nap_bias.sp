@@ -47,39 +47,55 @@ xarr_ac vin vout 0 0 0 0 0 0 0 0 0 0 0 0 0 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 a
 set num_threads=1
 tran 5n 30u 0 10n uic
 
+* A failed meas keeps its old value, so every figure starts at a sentinel.
+let sentinel = -1e9
+
 * settled against the bias at the end of the run, so a late jump of the bias also counts
+let vbias = sentinel
 meas tran vbias find v(xnap.nbias) at=29.9u
 let err = abs(v(sense) - vbias)
 let tset = -1
 meas tran tset when err=5m cross=LAST
+let errend = 1e9
+let fmin = sentinel
+let vgend = 1e9
 meas tran errend find err at=29.9u
 meas tran fmin min v(firen0) from=12.5u to=30u
 meas tran vgend find v(vg) at=29.9u
-if (tset gt 0) & (errend lt 5m) & (fmin gt vgend/2)
+if (vbias ne sentinel) & (tset gt 0) & (errend lt 5m) & (fmin gt vgend/2)
   let tus = tset*1e6
   echo "startup_us = $&tus"
 else
   echo "nap_bias: nap_sense never settled, or the NAP fired"
 end
 
-* replica loop opened at the probe
-alter vvg_ac dc = vgend
-op
-alter @vloop[acmag] = 1
-ac dec 20 1k 10g
-let lg = -v(nbias_ac)/v(rgate_ac)
-let lg_db = db(lg)
-let lg_ph = 180/pi*cph(lg)
-meas ac lg_dc find lg_db at=1k
-let f_unity = -1
-meas ac f_unity when lg_db=0 fall=1
-if f_unity gt 0
-  meas ac ph_unity find lg_ph at=f_unity
-  let phase_margin_deg = 180 + ph_unity
-  echo "loop_gain_db = $&lg_dc"
-  echo "phase_margin_deg = $&phase_margin_deg"
+* replica loop opened at the probe, at the VG that the transient settled to
+if vgend lt 1e8
+  alter vvg_ac dc = vgend
+  op
+  alter @vloop[acmag] = 1
+  ac dec 20 1k 10g
+  let lg = -v(nbias_ac)/v(rgate_ac)
+  let lg_db = db(lg)
+  let lg_ph = 180/pi*cph(lg)
+  * the ac plot does not see the transient's vectors, so its sentinel is written out
+  let lg_dc = -1e9
+  meas ac lg_dc find lg_db at=1k
+  let f_unity = -1
+  meas ac f_unity when lg_db=0 fall=1
+  let ph_unity = -1e9
+  if f_unity gt 0
+    meas ac ph_unity find lg_ph at=f_unity
+  end
+  if (f_unity gt 0) & (lg_dc ne -1e9) & (ph_unity ne -1e9)
+    let phase_margin_deg = 180 + ph_unity
+    echo "loop_gain_db = $&lg_dc"
+    echo "phase_margin_deg = $&phase_margin_deg"
+  else
+    echo "nap_bias: loop gain never crossed 0 dB"
+  end
 else
-  echo "nap_bias: loop gain never crossed 0 dB"
+  echo "nap_bias: VG not measured, no loop gain run"
 end
 .endc
 .end

@@ -69,15 +69,30 @@ xarrc vin voutc 0 0 0 0 0 0 0 0 0 0 0 0 0 ghc0 ghc1 ghc2 ghc3 ghc4 ghc5 ghc6 ghc
 set num_threads=1
 tran 0.5n 17u 0 2n uic
 
+* A failed meas keeps its old value, so every figure starts at a sentinel.
+let sentinel = -1e9
+
 * rest current of copy a, armed, VOUT steady
+let icp = sentinel
+let ivg = sentinel
 meas tran icp avg i(vmcpa) from=13u to=13.95u
 meas tran ivg avg i(vmvga) from=13u to=13.95u
-let rest = (icp + ivg)*1e6
-echo "rest_ua = $&rest"
+if (icp ne sentinel) & (ivg ne sentinel)
+  let rest = (icp + ivg)*1e6
+  echo "rest_ua = $&rest"
+else
+  echo "nap_drive: rest current not measured"
+end
 
 * static trip level of nap_sense, then trip to 1 mA of coarse-high current
-meas tran vgc find v(vgc) at=13.9u
-let half = vgc/2
+* (vg_c, not vgc: a vector named after a node would replace that node's waveform)
+let vg_c = sentinel
+meas tran vg_c find v(vgc) at=13.9u
+if vg_c eq sentinel
+  echo "nap_drive: VG of copy c not measured"
+  let vg_c = 1e9
+end
+let half = vg_c/2
 let strip = -1
 meas tran strip find v(sensec) when v(firenc0)=half fall=1 from=14u
 let ttrip = -1
@@ -94,23 +109,31 @@ else
 end
 
 * no copy may fire before the step
+let famin = sentinel
+let fbmin = sentinel
 meas tran famin min v(firena0) from=12.5u to=14u
 meas tran fbmin min v(firenb0) from=12.5u to=17u
 
 * undershoot from the settled level, with and without C_C
+let va0 = sentinel
+let vb0 = sentinel
+let vamin = sentinel
+let vbmin = sentinel
 meas tran va0 avg v(vouta) from=13.5u to=13.99u
 meas tran vb0 avg v(voutb) from=13.5u to=13.99u
-let vamin = 9
-let vbmin = 9
 meas tran vamin min v(vouta) from=14u to=17u
 meas tran vbmin min v(voutb) from=14u to=17u
-if (vamin lt 9) & (vbmin lt 9) & (famin gt half) & (fbmin gt half)
-  let ua = (va0 - vamin)*1e3
-  let ub = (vb0 - vbmin)*1e3
-  echo "undershoot_mv = $&ua"
-  echo "undershoot_open_mv = $&ub"
+if (va0 eq sentinel) | (vb0 eq sentinel) | (vamin eq sentinel) | (vbmin eq sentinel)
+  echo "nap_drive: VOUT of copies a and b not measured"
 else
-  echo "nap_drive: a NAP fired before the step"
+  if (famin gt half) & (fbmin gt half)
+    let ua = (va0 - vamin)*1e3
+    let ub = (vb0 - vbmin)*1e3
+    echo "undershoot_mv = $&ua"
+    echo "undershoot_open_mv = $&ub"
+  else
+    echo "nap_drive: a NAP fired before the step"
+  end
 end
 .endc
 .end

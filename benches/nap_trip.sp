@@ -39,45 +39,57 @@ xarray vin vout 0 0 0 0 0 0 0 0 0 0 0 0 0 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh
 .control
 set num_threads=1
 tran 5n 17u 0 10n uic
+* A failed meas keeps its old value, so every figure starts at a sentinel.
+let sentinel = -1e9
+let vset = sentinel
+let vgset = sentinel
+let fmin = sentinel
 meas tran vset find v(vout) at=13.9u
 meas tran vgset find v(vg) at=13.9u
-let half = vgset/2
-
-* nothing may fire before the ramp
-let early = 0
 meas tran fmin min v(firen0) from=12.5u to=14u
-if fmin lt half
-  let early = 1
-end
 
-let t1 = -1
-let t2 = -1
-let t3 = -1
-let t4 = -1
-meas tran t1 when v(firen0)=half fall=1 from=14u
-meas tran t2 when v(firen1)=half fall=1 from=14u
-meas tran t3 when v(firen2)=half fall=1 from=14u
-meas tran t4 when v(firen3)=half fall=1 from=14u
-if (t1 gt 0) & (t2 gt 0) & (t3 gt 0) & (t4 gt 0) & (early eq 0)
-  meas tran v1 find v(vout) at=t1
-  meas tran v2 find v(vout) at=t2
-  meas tran v3 find v(vout) at=t3
-  meas tran v4 find v(vout) at=t4
-  let trip1 = (vset - v1)*1e3
-  let trip2 = (vset - v2)*1e3
-  let trip3 = (vset - v3)*1e3
-  let trip4 = (vset - v4)*1e3
-  echo "trip1_mv = $&trip1"
-  echo "trip2_mv = $&trip2"
-  echo "trip3_mv = $&trip3"
-  echo "trip4_mv = $&trip4"
-  let order = 0
-  if (t1 lt t2) & (t2 lt t3) & (t3 lt t4)
-    let order = 1
-  end
-  echo "order_ok = $&order"
+if (vset eq sentinel) | (vgset eq sentinel) | (fmin eq sentinel)
+  echo "nap_trip: the settled levels were not measured"
 else
-  echo "nap_trip: a fire_n fell before the ramp or never fell"
+  let half = vgset/2
+  let t1 = -1
+  let t2 = -1
+  let t3 = -1
+  let t4 = -1
+  meas tran t1 when v(firen0)=half fall=1 from=14u
+  meas tran t2 when v(firen1)=half fall=1 from=14u
+  meas tran t3 when v(firen2)=half fall=1 from=14u
+  meas tran t4 when v(firen3)=half fall=1 from=14u
+* nothing may fire before the ramp
+  if (t1 gt 0) & (t2 gt 0) & (t3 gt 0) & (t4 gt 0) & (fmin gt half)
+    let v1 = sentinel
+    let v2 = sentinel
+    let v3 = sentinel
+    let v4 = sentinel
+    meas tran v1 find v(vout) at=t1
+    meas tran v2 find v(vout) at=t2
+    meas tran v3 find v(vout) at=t3
+    meas tran v4 find v(vout) at=t4
+    if (v1 ne sentinel) & (v2 ne sentinel) & (v3 ne sentinel) & (v4 ne sentinel)
+      let trip1 = (vset - v1)*1e3
+      let trip2 = (vset - v2)*1e3
+      let trip3 = (vset - v3)*1e3
+      let trip4 = (vset - v4)*1e3
+      echo "trip1_mv = $&trip1"
+      echo "trip2_mv = $&trip2"
+      echo "trip3_mv = $&trip3"
+      echo "trip4_mv = $&trip4"
+      let order = 0
+      if (t1 lt t2) & (t2 lt t3) & (t3 lt t4)
+        let order = 1
+      end
+      echo "order_ok = $&order"
+    else
+      echo "nap_trip: VOUT at a trip was not measured"
+    end
+  else
+    echo "nap_trip: a fire_n fell before the ramp or never fell"
+  end
 end
 .endc
 .end

@@ -8,7 +8,7 @@ xck_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 * input filters
 * The input pair draws channel charge at each evaluation. A local capacitor behind a series
 * resistor on both inputs makes the two dips equal, whatever the source impedance (VREF has
-* up to 1 kOhm, a ladder tap about 80 kOhm, VOUT 100 pF).
+* up to 1 kOhm, a ladder tap about 95 kOhm, VOUT 100 pF).
 xrf_p inp fp vss sky130_fd_pr__res_high_po_0p35 l=7.5
 xrf_n inn fn vss sky130_fd_pr__res_high_po_0p35 l=7.5
 xcf_p fp vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31

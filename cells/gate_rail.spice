@@ -38,7 +38,7 @@ xrep30 rep29 vg rep30 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 xrep31 rep30 vg src vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias
-* (VREF - Vgs of xbias)/R_b, about 0.15 uA from VREF (10,600 squares). It does not depend on
+* (VREF - Vgs of xbias)/R_b, about 70 nA from VREF at tt (3.8 MOhm, 9,860 squares). It does not depend on
 * the loop, so the rail has no dead operating point and needs no start-up circuit.
 xrb vref bias vss sky130_fd_pr__res_high_po_0p35 l=3450
 xbias_a bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6

@@ -2,7 +2,7 @@
 .include cells/core.spice
 
 .subckt veldo vin vss vout vref clk en speed
-* NAP coupling capacitor C_C, 10 pF: tau = R_B x C_C = 50 us with a 5 MOhm R_B
+* NAP coupling capacitor C_C, 10 pF: tau = R_B x C_C = 59 us with the 5.9 MOhm R_B at tt
 xcc sense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100 m=1
 * bottom plate on vout, about 15 % of C_C
 ccc_bottom vout vss 1.5p

@@ -3,7 +3,7 @@
 
 * ladders
 * Sixteen equal units a side put the tap at 15/16 (k = 6.25 %), with the contact resistance
-* in every unit so it drops out of the ratio. About 88 kOhm a unit, 0.5 uA a side at 0.7 V.
+* in every unit so it drops out of the ratio. About 100 kOhm a unit at tt, 0.43 uA a side at 0.7 V.
 xr00 vref vref_tap vss sky130_fd_pr__res_high_po_0p35 l=91.5
 xr01 vref_tap r2 vss sky130_fd_pr__res_high_po_0p35 l=91.5
 xr02 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=91.5

@@ -31,6 +31,16 @@ Icarus and array parameters
    Icarus 13 rejects unpacked and packed array parameters, so the coarse-high weights are a flat
    vector of bytes, indexed with ``+:``. A unit test checks them against ``sizing/weights.txt``.
 
+Fine loop too slow to close an error inside the window
+   The window is about 44 mV either side of VREF, and inside it only the fine loop moves, one LSB
+   of about 4 uA a decision. With the controller built that way, VOUT ended the 1 mA plateau of
+   regulate 36.2 mV from VREF at tt and never came within 20 mV, so no wake-up time was printed
+   (``signoff sim signoff/veldo.toml regulate --corner tt``, on a copy of the controller without the
+   fix below). The fine loop now gears up: after 8 decisions the same way it steps by a coarse-low
+   unit, after 16 by a coarse-high unit, and it is back to single LSBs at the first reversal. With
+   it the same plateau ends 2.1 mV from VREF. This departs from the plan, whose coarse steps come
+   only while VOUT is outside the window.
+
 Array and gate rail
 -------------------
 
@@ -67,7 +77,7 @@ No ss model for a long narrow device
 
 Kickback offset
    The input pair's channel charge kicked the 1 kOhm VREF side but not the stiff VOUT side, about
-   -20 mV of systematic offset. Both comparator inputs now go through 10 kOhm and 2 pF inside the
+   -20 mV of systematic offset. Both comparator inputs now go through 9 kOhm and 2 pF inside the
    cell, so both sides see the same impedance.
 
 Decisions that followed the time step
@@ -122,8 +132,9 @@ No pfet_01v8_lvt at L = 0.15
 NAP, third cut
    Long triode pull-downs (L = 1) in the sense gates coupled the sense dip into the gate output
    through their gate-drain charge and pushed it the wrong way, so 0.42/0.42 units replaced them.
-   The sense supply is now fed a set current through a 1 MOhm res_high_po from VCP rather than a
-   follower, which keeps the rest current at 0.5 to 1 uA over corners, and each sense gate drives
+   The sense supply is now fed a set current through a 1.2 MOhm res_high_po from VCP rather than a
+   follower, which holds the rest current to 0.5 to 1 uA at tt and ss_cold (but not at ff: 1.65 uA
+   at ff_cold and 14.8 uA at ff_hot in the whole sign-off run, still open), and each sense gate drives
    its latch directly. The trip to 1 mA fell from 6 ns to 2.3 ns at tt, still above the 1 ns
    budget, and the first trip moved up to 87 mV of dip.
 

@@ -125,7 +125,7 @@ against the design as built.
        too slowly for a step soon after wake-up.
      - serious
      - No filter carries supply current. The sense stages and their replica are fed a set current
-       from VCP through a 1 MOhm res_high_po, which starts at once, and a start-up copy of the
+       from VCP through a 1.2 MOhm res_high_po, which starts at once, and a start-up copy of the
        replica precharges the sense node while arm is low.
      - nap_bias (start-up); step_fast
    * - R2-3

@@ -63,12 +63,14 @@ def main():
             "* vsen is fed a set current from VCP, so the sense gates and replica settle wherever their",
             "* summed current matches it. That fixes the per-unit current over corners and leaves VCP and",
             "* VG ripple only a logarithmic effect on the trip points.",
-            f"xrs vcp vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}  ; 1 MOhm, about 0.8 uA at tt",
+            f"xrs vcp vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}  ; 1.2 MOhm at tt, about 0.8 uA",
             fet("sdec", "vss", "vsen", "vss", "vss", "nfet_01v8", 10, 10, "0.9 pF holds vsen through a trip"),
             ""]
 
     np_, nn = REPLICA
     units = np_ + sum(p for p, n in GATES)
+    out += [f"* Every sense unit is W = {UNIT_W:g}, L = {UNIT_L:g}: its small gate-drain charge keeps the sense",
+            "* dip from coupling into the gate output the wrong way."]
     out += [f"* replica, {np_} pull-ups and {nn} pull-down; nbias is its trip point shifted up"]
     out += [sense_unit("rp", "nbias", "rgate", "vsen", "pfet_01v8_lvt", k) for k in range(np_)]
     out += [sense_unit("rn", "nbias", "rgate", "vss", "nfet_01v8_lvt", k) for k in range(nn)]
@@ -88,12 +90,12 @@ def main():
     out += [fet("bsn", "bn", "armb", "vss", "vss", "nfet_01v8_lvt", 8, 0.15, "source switch, microvolts of drop"), ""]
 
     out += ["* R_B and precharge",
-            "xrb nbias sense vss sky130_fd_pr__res_high_po_0p35 l=5380  ; 5 MOhm, 50 us with C_C",
+            "xrb nbias sense vss sky130_fd_pr__res_high_po_0p35 l=5380  ; 5.9 MOhm at tt, 59 us with C_C",
             fet("pre", "sense", "armb", "nbias", "vss", "nfet_01v8_lvt", 1, 0.15, "closed while arm is low"),
             ""]
 
     for k, (p, n) in enumerate(GATES):
-        out += [f"* sense gate {k}, {p} pull-up and {n} pull-downs"]
+        out += [f"* sense gate {k}, {p} pull-up and {n} pull-downs; more pull-downs trip at a deeper dip"]
         out += [sense_unit(f"s{k}p", f"o{k}", "sense", "vsen", "pfet_01v8_lvt", j) for j in range(p)]
         out += [sense_unit(f"s{k}n", f"o{k}", "sense", "vss", "nfet_01v8_lvt", j) for j in range(n)]
         out += ["",
@@ -110,7 +112,9 @@ def main():
                 ""]
 
     out += ["* NAND2 per coarse-high unit",
-            "* The firen pull-up is sized to the unit's gate, about 2 fF per um of unit width."]
+            "* The firen pull-up is sized to the unit's gate, about 2 fF per um of unit width. The choff",
+            "* pull-up and the series pull-downs are minimum: choff moves only at a decision, when the",
+            "* controller turns a unit on or off at the loop's pace."]
     for i, w in enumerate(ARRAY_W):
         wp = round(w / 8.0, 1)
         out += [fet(f"g{i}f", f"gh{i}", f"firen{i % 4}", "vg", "vg", "pfet_01v8_lvt", wp, 0.35, f"{w} um unit"),
