@@ -2,8 +2,8 @@ VELDO fast-mode 5 mA step with the NAP coupling capacitor left out
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/veldo_ctrl" "+seed=21"]
 .include cells/veldo.spice
 .include benches/pins.inc
-* the top level without C_C: the NAP sense node is left to its bias resistor
-xdut vin 0 vout vref clk en speed sense veldo_blocks
+* C_C's VOUT plate on ground: the NAP sees no dip
+xdut vin 0 vout 0 vref clk en speed veldo_blocks
 
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vspeed speed_src 0 {vdd}

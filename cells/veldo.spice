@@ -2,17 +2,15 @@
 .include cells/core.spice
 
 .subckt veldo vin vss vout vref clk en speed
-* NAP coupling capacitor C_C, 10 pF: tau = R_B x C_C = 59 us with the 5.9 MOhm R_B at tt
-xcc sense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100 m=1
-* bottom plate on vout, about 15 % of C_C
-ccc_bottom vout vss 1.5p
-xblocks vin vss vout vref clk en speed sense veldo_blocks
+xblocks vin vss vout vout vref clk en speed veldo_blocks
 .ends veldo
 
-.subckt veldo_blocks vin vss vout vref clk en speed sense
+* vcc is the VOUT plate of the NAP's coupling capacitor
+.subckt veldo_blocks vin vss vout vcc vref clk en speed
 
 * supplies
 xpump vin clk en vcp vcp_good vss pump
+xrail vcp vin vref vg vss gate_rail
 
 * pin level shifters
 xls_clk clk clk_hv vin vcp vss level_shifter
@@ -22,13 +20,14 @@ xls_speed speed speed_hv vin vcp vss level_shifter
 * comparators on the window ladder
 xwindow vout vref cmp_clk fine low high vfine vlow vhigh vcp vss window
 
-xcore vin vout vref vcp sense arm
+xcore vin vout vcc vg vcp arm
 + inf0 inf1 inf2 inf3 inf4 inf5 inf6 inf7 inl0 inl1 inl2 inl3
 + choff0 choff1 choff2 choff3 choff4 choff5 choff6 choff7
 + choff8 choff9 choff10 choff11 choff12 choff13 choff14 choff15
 + firen0 firen1 firen2 firen3 vss core
 
 * estimated wire loads
+xcore_wires vcc vss core_wires
 cw_cmp_clk cmp_clk vss 20f
 cw_arm arm vss 30f
 
