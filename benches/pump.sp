@@ -75,6 +75,8 @@ if (vcp_avg ne sentinel) and (ivin_avg ne sentinel)
   let ivin_ua = -ivin_avg*1e6
   echo "vcp_v = $&vcp_avg"
   echo "ivin_ua = $&ivin_ua"
+  let margin_mv = (vcp_avg - target)*1e3
+  echo "vcp_margin_mv = $&margin_mv"
 end
 
 let vcp_min = sentinel

@@ -21,9 +21,3 @@ xnap vg vcp sense vss arm
 xarray vin vout vss gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3
 + gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
 .ends core
-
-* estimated wiring of the core while it is a schematic
-* The MIM model has no bottom plate: C_C's is about 15 % of C_C, on vcc.
-.subckt core_wires vcc vss
-ccc_bottom vcc vss 1.5p
-.ends core_wires

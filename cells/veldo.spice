@@ -51,3 +51,9 @@ adrive [d_cmp_clk d_arm d_inf7 d_inf6 d_inf5 d_inf4 d_inf3 d_inf2 d_inf1 d_inf0 
 .model ctrl_in adc_bridge(in_low=0.6 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model ctrl_out dac_bridge(out_low=0 out_high={2*vdd-0.1} t_rise=200p t_fall=200p)
 .ends veldo_blocks
+
+* estimated wiring of the core while it is a schematic
+* The MIM model has no bottom plate: C_C's is about 15 % of C_C, on vcc.
+.subckt core_wires vcc vss
+ccc_bottom vcc vss 1.5p
+.ends core_wires
