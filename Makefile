@@ -2,9 +2,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl sizing test check signoff clean
+.PHONY: all setup ctrl layout sizing test check signoff clean
 
-all: ctrl
+all: ctrl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,6 +16,12 @@ build/veldo_ctrl: rtl/veldo_ctrl.sv rtl/veldo_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s veldo_ctrl_cosim $^
 
+# drawn core, through Magic
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py cells/core.spice cells/array.spice cells/drivers.spice cells/nap.spice
+	$(PYTHON) layout/core.py
+
 # gm/ID and unit-current tables, unit sizes and coarse-high weights
 sizing:
 	$(PYTHON) sizing/size_array.py
@@ -26,9 +32,17 @@ test:
 signoff: ctrl
 	signoff run signoff/veldo.toml
 
-check: ctrl test
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; signoff run $$config || status=1; \
+# every configuration at once, so they share the cores; each log is printed whole when it ends
+check: ctrl layout test
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff_$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+		pid=$${entry%%:*}; name=$${entry#*:}; \
+		wait $$pid || status=1; \
+		echo "== signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; \
 	done; \
 	echo "== pending rows"; cat signoff/pending; exit $$status
 

@@ -14,19 +14,19 @@ SD = 0.33
 PITCH = 0.48
 SEGMENT_GAP = 0.6
 ROWS = 8
-ROW_PITCH = 2.7
-
-# rows are stacked from y = 0: tap strip, finger diffusion, gate strip
 TAP = (-0.06, 0.35)
-DIFF = (0.75, 1.75)
-SD_CONTACT = (0.85, 1.65)
-SD_METAL = (0.79, 1.71)
-DRAIN_VIA_Y = 0.95
-SOURCE_VIA_Y = 1.45
-GATE_POLY = (1.93, 2.26)
-GATE_CONTACT = (2.01, 2.18)
-GATE_METAL = (1.98, 2.21)
-GATE_VIA_Y = 2.095
+
+
+def row_levels(width):
+    """Heights in a row of array fingers of the given width, from its tap strip at y = 0: the
+    finger diffusion, a drain bus and a source bus across it in metal2, and the gate strip."""
+    if width < 1.0:
+        raise ValueError(f"array fingers of {width} um leave no room for both buses")
+    top = 0.75 + width
+    return {"diff": (0.75, top), "sd_contact": (0.85, top - 0.1), "sd_metal": (0.79, top - 0.04),
+            "drain_via": 0.95, "source_via": top - 0.3, "gate_poly": (top + 0.18, top + 0.51),
+            "gate_contact": (top + 0.26, top + 0.43), "gate_metal": (top + 0.23, top + 0.46),
+            "gate_via": top + 0.345, "pitch": top + 0.95}
 
 
 def r2(value):
@@ -131,8 +131,9 @@ def array_units(path):
         if not fields or not fields[0].lower().startswith("xg"):
             continue
         params = dict(field.split("=") for field in fields[6:])
-        fingers = int(params.get("nf", 1))
-        units.append((fields[0][1:], fields[2], fingers, float(params["w"]) / fingers, float(params["l"])))
+        folds = int(params.get("nf", 1))
+        fingers = folds * int(params.get("m", 1))
+        units.append((fields[0][1:], fields[2], fingers, float(params["w"]) / folds, float(params["l"])))
     return header, units
 
 
@@ -180,42 +181,46 @@ def array_plan(units):
     return left + centre + right
 
 
-def draw_segment(magic, x0, y0, fingers, gate_net, dummy=False):
+def draw_segment(magic, levels, x0, y0, fingers, dummy=False):
     """One row segment of parallel fingers sharing a gate. Even contact columns are sources (VOUT
     bus), odd ones drains (VIN bus); a dummy ties both to the VSS bus below it. Returns the gate
     via point."""
     width = SD + fingers * PITCH
-    magic.paint("ndiff", x0, y0 + DIFF[0], x0 + width, y0 + DIFF[1])
+    magic.paint("ndiff", x0, y0 + levels["diff"][0], x0 + width, y0 + levels["diff"][1])
     for column in range(fingers + 1):
         xs = x0 + column * PITCH
-        magic.paint("ndiffc", xs + 0.08, y0 + SD_CONTACT[0], xs + 0.25, y0 + SD_CONTACT[1])
-        magic.paint("li", xs + 0.08, y0 + DIFF[0], xs + 0.25, y0 + DIFF[1])
-        magic.paint("mcon", xs + 0.08, y0 + SD_CONTACT[0], xs + 0.25, y0 + SD_CONTACT[1])
-        magic.paint("m1", xs + 0.05, y0 + SD_METAL[0], xs + 0.28, y0 + SD_METAL[1])
+        magic.paint("ndiffc", xs + 0.08, y0 + levels["sd_contact"][0], xs + 0.25, y0 + levels["sd_contact"][1])
+        magic.paint("li", xs + 0.08, y0 + levels["diff"][0], xs + 0.25, y0 + levels["diff"][1])
+        magic.paint("mcon", xs + 0.08, y0 + levels["sd_contact"][0], xs + 0.25, y0 + levels["sd_contact"][1])
+        magic.paint("m1", xs + 0.05, y0 + levels["sd_metal"][0], xs + 0.28, y0 + levels["sd_metal"][1])
         if dummy:
-            magic.paint("m1", xs + 0.05, y0 + 0.03, xs + 0.28, y0 + SD_METAL[1])
+            magic.paint("m1", xs + 0.05, y0 + 0.03, xs + 0.28, y0 + levels["sd_metal"][1])
         else:
             source = column % 2 == 0
-            magic.via("via1", xs + 0.165, y0 + (SOURCE_VIA_Y if source else DRAIN_VIA_Y))
+            magic.via("via1", xs + 0.165, y0 + (levels["source_via"] if source else levels["drain_via"]))
         if column < fingers:
             xg = xs + SD
-            magic.paint("nmoslvt", xg, y0 + DIFF[0], xg + 0.15, y0 + DIFF[1])
-            magic.paint("poly", xg, y0 + DIFF[0] - 0.13, xg + 0.15, y0 + DIFF[0])
-            magic.paint("poly", xg, y0 + DIFF[1], xg + 0.15, y0 + GATE_POLY[0])
+            magic.paint("nmoslvt", xg, y0 + levels["diff"][0], xg + 0.15, y0 + levels["diff"][1])
+            magic.paint("poly", xg, y0 + levels["diff"][0] - 0.13, xg + 0.15, y0 + levels["diff"][0])
+            magic.paint("poly", xg, y0 + levels["diff"][1], xg + 0.15, y0 + levels["gate_poly"][0])
     # gate strip: poly, contacts over each finger, li, metal1
     left = x0 + 0.2
     right = max(x0 + SD + (fingers - 1) * PITCH + 0.15 + 0.09, x0 + 0.62)
-    magic.paint("poly", left, y0 + GATE_POLY[0], right, y0 + GATE_POLY[1])
-    magic.paint("li", left + 0.01, y0 + GATE_POLY[0], right - 0.01, y0 + GATE_POLY[1])
-    magic.paint("m1", left, y0 + GATE_METAL[0], right, y0 + GATE_METAL[1])
+    magic.paint("poly", left, y0 + levels["gate_poly"][0], right, y0 + levels["gate_poly"][1])
+    magic.paint("li", left + 0.01, y0 + levels["gate_poly"][0], right - 0.01, y0 + levels["gate_poly"][1])
+    magic.paint("m1", left, y0 + levels["gate_metal"][0], right, y0 + levels["gate_metal"][1])
     for finger in range(fingers):
         xc = x0 + SD + finger * PITCH + 0.075
-        magic.paint("polycont", xc - 0.085, y0 + GATE_CONTACT[0], xc + 0.085, y0 + GATE_CONTACT[1])
-        magic.paint("mcon", xc - 0.085, y0 + GATE_CONTACT[0], xc + 0.085, y0 + GATE_CONTACT[1])
-    return x0 + SD + 0.075, y0 + GATE_VIA_Y, right
+        magic.paint("polycont", xc - 0.085, y0 + levels["gate_contact"][0], xc + 0.085, y0 + levels["gate_contact"][1])
+        magic.paint("mcon", xc - 0.085, y0 + levels["gate_contact"][0], xc + 0.085, y0 + levels["gate_contact"][1])
+    return x0 + SD + 0.075, y0 + levels["gate_via"], right
 
 
 def draw_array(magic, units):
+    widths_um = {round(unit[3], 3) for unit in units}
+    if len(widths_um) != 1:
+        raise ValueError(f"array units of several finger widths: {sorted(widths_um)}")
+    levels = row_levels(widths_um.pop())
     plan = array_plan(units)
     widths = []
     for net, counts in plan:
@@ -231,7 +236,7 @@ def draw_array(magic, units):
     tracks = {}
 
     for row in range(ROWS):
-        y0 = row * ROW_PITCH
+        y0 = row * levels["pitch"]
         # tap strip with the VSS bus
         magic.paint("psubdiff", x_start - 2.0, y0 + TAP[0], x_end + 2.0, y0 + TAP[1])
         x = x_start - 1.8
@@ -244,26 +249,26 @@ def draw_array(magic, units):
 
         # dummies at both ends, gates on VSS
         for xd in (x_start, x_end - dummy_width):
-            _, _, right = draw_segment(magic, xd, y0, 1, None, dummy=True)
-        magic.paint("m1", x_start - 2.0, y0 + GATE_METAL[0], x_start + 0.3, y0 + GATE_METAL[1])
-        magic.paint("m1", x_end - dummy_width + 0.3, y0 + GATE_METAL[0], x_end + 2.0, y0 + GATE_METAL[1])
+            draw_segment(magic, levels, xd, y0, 1, dummy=True)
+        magic.paint("m1", x_start - 2.0, y0 + levels["gate_metal"][0], x_start + 0.3, y0 + levels["gate_metal"][1])
+        magic.paint("m1", x_end - dummy_width + 0.3, y0 + levels["gate_metal"][0], x_end + 2.0, y0 + levels["gate_metal"][1])
 
         for (net, counts), x0 in zip(plan, columns):
             count = counts[row]
             if count == 0:
                 continue
-            xv, yv, _ = draw_segment(magic, x0, y0, count, net)
+            xv, yv, _ = draw_segment(magic, levels, x0, y0, count)
             magic.stack(xv, yv, 3)
             tracks.setdefault(net, set()).add(round(xv, 3))
 
         # VIN and VOUT buses along the row, out to the straps at the ends
-        magic.paint("m2", x_start - 5.0, y0 + DRAIN_VIA_Y - 0.18, x_end - 0.2, y0 + DRAIN_VIA_Y + 0.18)
-        magic.paint("m2", x_start + 0.2, y0 + SOURCE_VIA_Y - 0.18, x_end + 5.0, y0 + SOURCE_VIA_Y + 0.18)
+        magic.paint("m2", x_start - 5.0, y0 + levels["drain_via"] - 0.18, x_end - 0.2, y0 + levels["drain_via"] + 0.18)
+        magic.paint("m2", x_start + 0.2, y0 + levels["source_via"] - 0.18, x_end + 5.0, y0 + levels["source_via"] + 0.18)
         for offset in (0.0, 0.6, 1.2):
-            magic.via("via2", x_start - 4.6 + offset, y0 + DRAIN_VIA_Y)
-            magic.via("via2", x_end + 3.4 + offset, y0 + SOURCE_VIA_Y)
+            magic.via("via2", x_start - 4.6 + offset, y0 + levels["drain_via"])
+            magic.via("via2", x_end + 3.4 + offset, y0 + levels["source_via"])
 
-    top = ROWS * ROW_PITCH
+    top = ROWS * levels["pitch"]
     # closing tap strip
     magic.paint("psubdiff", x_start - 2.0, top + TAP[0], x_end + 2.0, top + TAP[1])
     x = x_start - 1.8
@@ -285,7 +290,7 @@ def draw_array(magic, units):
     for line, (net, points) in enumerate(sorted(tracks.items(), key=lambda item: min(item[1]))):
         y_line = crossbar + line * 0.8
         for xv in points:
-            magic.paint("m3", xv - 0.19, GATE_VIA_Y - 0.19, xv + 0.19, crossbar + len(tracks) * 0.8)
+            magic.paint("m3", xv - 0.19, levels["gate_via"] - 0.19, xv + 0.19, crossbar + len(tracks) * 0.8)
         if len(points) > 1:
             magic.paint("m4", min(points) - 0.2, y_line - 0.2, max(points) + 0.2, y_line + 0.2)
             for xv in points:
@@ -323,7 +328,7 @@ def mos_geometry(x0, device):
     """Fingers, finger width, diffusion right edge and stub columns (x, net, terminal) of a
     transistor whose diffusion starts at x0."""
     _, model, (drain, gate, source, body), params = device
-    width, length = float(params["w"]), float(params["l"])
+    width, length = float(params["w"]) * int(params.get("m", 1)), float(params["l"])
     fingers = int(max(1, -(-width // FINGER_MAX)))
     finger = round(width / fingers / 0.005) * 0.005
     x1 = x0 + SD + fingers * (SD + length)
