@@ -4,7 +4,11 @@ VELDO enable toggle: EN low for 1 us under a 1 mA load, then high again
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd} 12u {vdd} 12.001u 0 13u 0 13.001u {vdd})
+* Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the
+* NAP bias from them. EN is low for the first 0.2 us, so the controller leaves reset as after a wake.
+.ic v(xdut.xblocks.vcp)={2*vdd-0.1} v(vout)={vref}
+
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd})
 vspeed speed_src 0 {vdd}
 vset set 0 1
 
@@ -14,7 +18,7 @@ vset set 0 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 30u
+tran 2n 24u
 wrdata waves.txt v(vout) v(vref) v(en) v(set) i(vload)
 .endc
 .end

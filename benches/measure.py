@@ -125,23 +125,62 @@ def edge(waves, name, level, rising, index=0):
 
 SETTLE_BAND = 0.025
 WAKE_BAND = 0.020
-BEFORE = 2e-6
-TAIL = 4e-6
+# VOUT must be within READY_BAND of VREF for READY_TIME before each event
+READY_BAND = 0.025
+READY_TIME = 1e-6
+# highest load of the static error, in mA of the load setting
+STATIC_LOAD = 5.0
 # windows end just ahead of the next event, whose first sample already belongs to it
 GUARD = 1e-9
 
 
-def step_response(waves, overshoot):
-    """Undershoot after the first load step, overshoot after the second, and the slower settling."""
+def warn(message):
+    print(f"measure.py: {message}", file=sys.stderr)
+
+
+def ready(time, vout, vref, event):
+    """True when VOUT was within READY_BAND of VREF for READY_TIME before the event."""
+    error = worst_error(time, vout, vref, event - READY_TIME, event - GUARD)
+    if abs(error) > READY_BAND:
+        warn(f"not regulating before the event at {1e6 * event:.3f} us: VOUT - VREF reached "
+             f"{1e3 * error:.1f} mV")
+        return False
+    return True
+
+
+def plateaus(time, setting, events, tail):
+    """(start, stop) of the judged end of each plateau that ends at an event or at the end of the
+    run, for plateaus whose load setting is within the static error's range."""
+    stops = [event - GUARD for event in events] + [float(time[-1])]
+    judged = []
+    for stop in stops:
+        load = float(setting[np.searchsorted(time, stop) - 1])
+        if load <= STATIC_LOAD + 1e-6:
+            judged.append((stop - tail, stop))
+    return judged
+
+
+def static_error(time, vout, vref, judged):
+    return 1e3 * max(abs(worst_error(time, vout, vref, start, stop)) for start, stop in judged)
+
+
+def step_response(waves, overshoot, tail):
+    """Undershoot after the first load step, overshoot after the second, the slower settling, and
+    the static error over the plateaus in the static range. A step taken while VOUT was not
+    regulating gives no figure from then on."""
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
-    events = steps(time, column(waves, "v(set)"))
-    if len(events) < (2 if overshoot else 1):
-        raise MeasureError(f"{len(events)} load steps found")
+    setting = column(waves, "v(set)")
+    events = steps(time, setting)
+    wanted = 2 if overshoot else 1
+    if len(events) != wanted:
+        raise MeasureError(f"{len(events)} load steps found, {wanted} expected")
     bounds = [event - GUARD for event in events] + [float(time[-1])]
     figures, settles = {}, []
-    for number, kind in enumerate(["undershoot", "overshoot"][: 2 if overshoot else 1]):
+    for number, kind in enumerate(["undershoot", "overshoot"][:wanted]):
         start, stop = events[number], bounds[number + 1]
-        level = mean(time, vout, start - BEFORE, start - GUARD)
+        if not ready(time, vout, vref, start):
+            break
+        level = mean(time, vout, start - READY_TIME, start - GUARD)
         settle = settle_time(time, vout, vref, SETTLE_BAND, start, stop)
         until = stop if settle is None else start + settle
         until = max(until, start + 50e-9)
@@ -150,44 +189,73 @@ def step_response(waves, overshoot):
         else:
             figures["overshoot_mv"] = 1e3 * (peak(time, vout, start, until, lowest=False) - level)
         settles.append(settle)
-    if all(settle is not None for settle in settles):
-        figures["settle_us"] = 1e6 * max(settles)
+    else:
+        if all(settle is not None for settle in settles):
+            figures["settle_us"] = 1e6 * max(settles)
+        figures["static_error_mv"] = static_error(time, vout, vref, plateaus(time, setting, events, tail))
     return figures
 
 
-def regulate(waves, vdd):
+def regulate(waves, vdd, tail):
+    """Wake-up from EN, the error at the end of the first plateau, and the static error over every
+    plateau, each plateau ending while VOUT is regulating."""
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    setting = column(waves, "v(set)")
     enable = edge(waves, "v(en)", vdd / 2, rising=True)
-    events = [t for t in steps(time, column(waves, "v(set)")) if t > enable]
+    events = [t for t in steps(time, setting) if t > enable]
     events += [float(t) for t in crossings(time, column(waves, "v(speed)"), vdd / 2, rising=False)]
-    bounds = [event - GUARD for event in sorted(events)] + [float(time[-1])]
+    events = sorted(events)
+    if not events:
+        raise MeasureError("no load step or speed change after EN")
     figures = {}
-    wake = settle_time(time, vout, vref, WAKE_BAND, enable, bounds[0])
-    if wake is not None:
-        figures["wake_us"] = 1e6 * wake
-    figures["error_mv"] = 1e3 * abs(worst_error(time, vout, vref, bounds[0] - TAIL, bounds[0]))
-    worst = max(abs(worst_error(time, vout, vref, stop - TAIL, stop)) for stop in bounds)
-    figures["static_error_mv"] = 1e3 * worst
+    wake = settle_time(time, vout, vref, WAKE_BAND, enable, events[0] - GUARD)
+    if wake is None:
+        warn(f"VOUT not within {1e3 * WAKE_BAND:.0f} mV of VREF before the first event")
+        return figures
+    figures["wake_us"] = 1e6 * wake
+    if all(ready(time, vout, vref, event) for event in events):
+        figures["error_mv"] = 1e3 * abs(worst_error(time, vout, vref, events[0] - tail, events[0] - GUARD))
+        figures["static_error_mv"] = static_error(time, vout, vref, plateaus(time, setting, events, tail))
     return figures
 
 
 def wake_again(waves, vdd):
-    """Re-wake after EN was low: from the second EN rise to VOUT within 20 mV of VREF."""
+    """Re-wake after EN was low: from the second EN rise to VOUT within 20 mV of VREF, taken only
+    when VOUT was regulating as EN fell."""
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    fall = edge(waves, "v(en)", vdd / 2, rising=False)
     enable = edge(waves, "v(en)", vdd / 2, rising=True, index=1)
+    if not ready(time, vout, vref, fall):
+        return {}
     wake = settle_time(time, vout, vref, WAKE_BAND, enable, float(time[-1]))
     return {} if wake is None else {"wake_us": 1e6 * wake}
 
 
+IQ_WINDOW = 10e-6
+
+
 def quiescent(waves):
-    time = column(waves, "time")
+    """Supply current from VIN and VREF averaged over the last 10 us, while VOUT stays within
+    READY_BAND of VREF throughout."""
+    time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    stop = float(time[-1])
+    start = stop - IQ_WINDOW
+    error = worst_error(time, vout, vref, start, stop)
+    if abs(error) > READY_BAND:
+        warn(f"not regulating while the current is averaged: VOUT - VREF reached {1e3 * error:.1f} mV")
+        return {}
     supply = -column(waves, "i(vsup)") - column(waves, "i(vrefsup)")
-    return {"iq_ua": 1e6 * mean(time, supply, float(time[-1]) - 10e-6, float(time[-1]))}
+    return {"iq_ua": 1e6 * mean(time, supply, start, stop)}
 
 
 def speed_toggle(waves, vdd):
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
-    first = float(crossings(time, column(waves, "v(speed)"), vdd / 2, rising=False)[0])
+    toggles = crossings(time, column(waves, "v(speed)"), vdd / 2, rising=False)
+    if toggles.size == 0:
+        raise MeasureError("SPEED never falls")
+    first = float(toggles[0])
+    if not ready(time, vout, vref, first):
+        return {}
     fires = 0
     for line in range(4):
         name = f"v(xdut.xblocks.firen{line})"
@@ -197,11 +265,19 @@ def speed_toggle(waves, vdd):
     return {"fires": fires, "error_mv": 1e3 * abs(worst_error(time, vout, vref, first, float(time[-1])))}
 
 
+# the static error is judged over the last 2 us of a fast-mode plateau and 4 us of a slow one
+FAST_TAIL = 2e-6
+SLOW_TAIL = 4e-6
+
+def undershoot_only(figures):
+    return {name: value for name, value in figures.items() if name == "undershoot_mv"}
+
+
 BENCHES = {
-    "regulate": lambda waves, vdd: regulate(waves, vdd),
-    "step_fast": lambda waves, vdd: step_response(waves, overshoot=True),
-    "step_slow": lambda waves, vdd: step_response(waves, overshoot=False),
-    "step_open": lambda waves, vdd: step_response(waves, overshoot=False),
+    "regulate": lambda waves, vdd: regulate(waves, vdd, FAST_TAIL),
+    "step_fast": lambda waves, vdd: step_response(waves, overshoot=True, tail=FAST_TAIL),
+    "step_slow": lambda waves, vdd: step_response(waves, overshoot=False, tail=SLOW_TAIL),
+    "step_open": lambda waves, vdd: undershoot_only(step_response(waves, overshoot=False, tail=FAST_TAIL)),
     "iq": lambda waves, vdd: quiescent(waves),
     "enable_toggle": lambda waves, vdd: wake_again(waves, vdd),
     "speed_toggle": lambda waves, vdd: speed_toggle(waves, vdd),

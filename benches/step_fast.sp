@@ -4,17 +4,21 @@ VELDO fast-mode load steps: 0.2 to 5.2 mA and back in 3 ns
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vspeed speed_src 0 {vdd}
-vset set 0 pwl(0 0.2 12u 0.2 12.003u 5.2 22u 5.2 22.003u 0.2)
+* Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the
+* NAP bias from them. EN is low for the first 0.2 us, so the controller leaves reset as after a wake.
+.ic v(xdut.xblocks.vcp)={2*vdd-0.1} v(vout)={vref}
 
-.save v(vout) v(vref) v(set) i(vload)
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vspeed speed_src 0 {vdd}
+vset set 0 pwl(0 0.2 6u 0.2 6.003u 5.2 14u 5.2 14.003u 0.2)
+
+.save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 32u
-wrdata waves.txt v(vout) v(vref) v(set) i(vload)
+tran 2n 22u
+wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .endc
 .end

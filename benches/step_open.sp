@@ -4,18 +4,20 @@ VELDO fast-mode 5 mA step with the NAP coupling capacitor left out
 .include benches/pins.inc
 * C_C's VOUT plate on ground: the NAP sees no dip
 xdut vin 0 vout 0 vref clk en speed veldo_blocks
+* charged rails, as in step_fast
+.ic v(xdut.vcp)={2*vdd-0.1} v(vout)={vref}
 
-ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 {vdd}
-vset set 0 pwl(0 0.2 12u 0.2 12.003u 5.2)
+vset set 0 pwl(0 0.2 6u 0.2 6.003u 5.2)
 
-.save v(vout) v(vref) v(set) i(vload)
+.save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 25u
-wrdata waves.txt v(vout) v(vref) v(set) i(vload)
+tran 2n 12u
+wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .endc
 .end

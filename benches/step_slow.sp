@@ -4,18 +4,22 @@ VELDO slow-mode load step: 0.2 to 2.2 mA in 3 ns
 .include benches/pins.inc
 xdut vin 0 vout vref clk en speed veldo
 
-* wakes in fast mode, slow from 10 us
-ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
-vspeed speed_src 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
-vset set 0 pwl(0 0.2 15u 0.2 15.003u 2.2)
+* Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the
+* NAP bias from them. EN is low for the first 0.2 us, so the controller leaves reset as after a wake.
+.ic v(xdut.xblocks.vcp)={2*vdd-0.1} v(vout)={vref}
 
-.save v(vout) v(vref) v(set) i(vload)
+* settles in fast mode, slow from 3 us
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+vspeed speed_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vset set 0 pwl(0 0.2 8u 0.2 8.003u 2.2)
+
+.save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 45u
-wrdata waves.txt v(vout) v(vref) v(set) i(vload)
+tran 2n 24u
+wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .endc
 .end

@@ -1,11 +1,25 @@
-// VELDO loop controller. The comparators fire on the rising edge of the loop clock and every register
-// samples their latched outputs on the falling edge, half a period later, moving only when all three
-// decided. The fine loop steps one LSB a decision and carries so that the count moves to its nearest
-// neighbour, gearing up to coarse steps after a long run of decisions the same way. Outside the window
-// the coarse loop steps whole coarse units, drops to coarse-low steps at its first reversal and stops
-// at the second. Units fired by the NAP are adopted into the coarse-high register at the next
-// decision, after which the NAP is disarmed for one decision and re-armed inside the window.
+// VELDO loop controller. The comparators fire on the rising edge of the loop clock and the registers
+// take their latched outputs half a period later, on the falling edge, only when all three decided.
+// Each decision moves the whole count (fine, coarse-low and coarse-high units) by a step that doubles
+// while decisions keep the same direction and halves at each reversal, down to one LSB, and carries
+// between the registers go to the nearest count. Units fired by the NAP are adopted into the
+// coarse-high register at the next decision. The registers are clocked only when a decision lands.
 `timescale 1ns/1ps
+
+// Latch-based clock gate: the enable passes while clk is low and is held while it is high, so gclk
+// carries no glitch. It has the function of sky130_fd_sc_hd__dlclkp and is meant to map onto it.
+module veldo_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+    logic enable_held;
+
+    always_latch
+        if (!clk) enable_held = enable;
+
+    assign gclk = clk & enable_held;
+endmodule
 
 module veldo_ctrl #(
     parameter int FINE_UNITS = 8,
@@ -13,8 +27,8 @@ module veldo_ctrl #(
     parameter int LOW_WEIGHT = 8,
     parameter int HIGH_UNITS = 16,
     parameter int FIRE_LINES = 4,
-    // decisions the same way before the fine loop steps by a coarse-low unit (twice that: coarse-high)
-    parameter int GEAR_RUN = 8,
+    // largest step, as a power of two LSB
+    parameter int STEP_LIMIT = 8,
     // coarse-high weights in fine LSB, unit 0 in the low byte (sizing/weights.txt)
     parameter logic [HIGH_UNITS*8-1:0] HIGH_WEIGHT = {
         8'd139, 8'd128, 8'd119, 8'd110, 8'd101, 8'd94, 8'd87, 8'd80,
@@ -42,11 +56,17 @@ module veldo_ctrl #(
 
     typedef enum logic [1:0] {DISARMED, ARMED, CLEARING} nap_state_t;
 
-    // reset: asserted at once, released on the loop clock
+    // Every register takes the falling edge of clk, so the clock gates run on its inverse.
+    wire clk_n = !clk;
+
+    // reset: asserted at once, released on the loop clock, clocked only until released
     logic reset_sync_0, reset_sync_n;
     wire  reset_raw_n = en & vcp_good;
+    logic reset_clk;
 
-    always_ff @(negedge clk or negedge reset_raw_n) begin
+    veldo_clock_gate reset_gate (.clk(clk_n), .enable(!reset_sync_n), .gclk(reset_clk));
+
+    always_ff @(posedge reset_clk or negedge reset_raw_n) begin
         if (!reset_raw_n) begin
             reset_sync_0 <= 1'b0;
             reset_sync_n <= 1'b0;
@@ -61,7 +81,7 @@ module veldo_ctrl #(
     logic [1:0] divider;
     logic       fire_enable;
 
-    always_ff @(negedge clk or negedge reset_sync_n) begin
+    always_ff @(posedge clk_n or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             speed_q <= 1'b1;
             divider <= 2'd0;
@@ -77,18 +97,19 @@ module veldo_ctrl #(
     assign cmp_clk = clk & fire_enable;
 
     wire decided = fire_enable & valid_fine & valid_low & valid_high;
-    wire go_up = !dec_fine;
     wire outside = dec_low | dec_high;
+    // outside the window the window comparator gives the direction
+    wire go_up = outside ? dec_low : !dec_fine;
 
     // registers
     logic [3:0]            fine_count;
     logic [2:0]            low_count;
     logic [HIGH_UNITS-1:0] high_on;
-    logic [1:0]            coarse_level;
-    logic                  coarse_up_last;
-    logic                  coarse_moved;
-    logic [4:0]            run_length;
-    logic                  run_up;
+    logic [3:0]            step_size;
+    logic                  last_up;
+    logic                  last_same;
+    logic                  last_moved;
+    logic                  searching;
     nap_state_t            nap_state;
 
     // units the NAP has turned on: off in the register, their fire line low
@@ -100,178 +121,159 @@ module veldo_ctrl #(
 
     wire [HIGH_UNITS-1:0] adopted = arm ? (high_on | fired) : high_on;
 
-    // lowest off unit and highest on unit of the adopted register
-    logic [3:0] next_on, last_on;
-    logic       any_off, any_on;
-    always_comb begin
-        next_on = '0;
-        any_off = 1'b0;
-        for (int i = HIGH_UNITS - 1; i >= 0; i--)
-            if (!adopted[i]) begin
-                next_on = 4'(i);
-                any_off = 1'b1;
-            end
-        last_on = '0;
-        any_on = 1'b0;
-        for (int i = 0; i < HIGH_UNITS; i++)
-            if (adopted[i]) begin
-                last_on = 4'(i);
-                any_on = 1'b1;
-            end
-    end
-
-    function automatic logic [6:0] clamp_low(input int value);
-        if (value < 0) return 7'd0;
-        if (value > LOW_SPAN) return 7'(LOW_SPAN);
-        return 7'(value);
-    endfunction
-
     // split a low-register count into fine and coarse-low parts, fine kept at one or more where it can be
-    function automatic logic [6:0] split_low(input logic [6:0] count);
-        logic [2:0] coarse;
-        logic [3:0] fine;
-        coarse = (count > 0) ? 3'((int'(count) - 1) / LOW_WEIGHT) : 3'd0;
-        if (coarse > 3'(LOW_UNITS)) coarse = 3'(LOW_UNITS);
-        fine = 4'(count - coarse * LOW_WEIGHT);
-        return {coarse, fine};
+    function automatic logic [6:0] split_low(input int count);
+        int coarse;
+        coarse = (count > 0) ? (count - 1) / LOW_WEIGHT : 0;
+        if (coarse > LOW_UNITS) coarse = LOW_UNITS;
+        return {3'(coarse), 4'(count - coarse * LOW_WEIGHT)};
     endfunction
 
-    // step size: the coarse loop outside the window, else the fine loop, which gears up to
-    // coarse-low and then coarse-high steps after a long run of decisions the same way
-    typedef enum logic [1:0] {STEP_FINE, STEP_LOW, STEP_HIGH} step_t;
-
-    logic       reversal;
-    logic [1:0] level_next;
-    logic [4:0] run_next;
-    logic       step_up;
-    step_t      step;
+    // Step size. While tracking, the step doubles on a run of decisions the same way (outside the
+    // window at once, inside from the third decision of the run, so the LSB dither at rest does not
+    // grow it). A reversal brackets the count: the step then halves at every decision, either way,
+    // down to one LSB, and tracking resumes. A step that moved nothing does not grow it.
+    logic       same;
+    logic       grow;
+    logic       search_next;
+    logic [3:0] size_next;
 
     always_comb begin
-        reversal = outside && coarse_moved && coarse_up_last != dec_low;
-        level_next = (reversal && coarse_level != 2'd0) ? coarse_level - 2'd1 : coarse_level;
-        run_next = (go_up == run_up) ? ((run_length == 5'd31) ? 5'd31 : run_length + 5'd1) : 5'd1;
-
-        if (outside && level_next != 2'd0) begin
-            step_up = dec_low;
-            if (level_next == 2'd2) step = STEP_HIGH;
-            else step = STEP_LOW;
-        end else begin
-            step_up = go_up;
-            if (run_next >= 5'(2 * GEAR_RUN)) step = STEP_HIGH;
-            else if (run_next >= 5'(GEAR_RUN)) step = STEP_LOW;
-            else step = STEP_FINE;
+        same = go_up == last_up;
+        grow = same && last_moved && (outside || (last_same && !searching));
+        search_next = searching;
+        size_next = step_size;
+        if (outside && grow) begin
+            search_next = 1'b0;
+            if (step_size < 4'(STEP_LIMIT)) size_next = step_size + 4'd1;
+        end else if (!same || searching) begin
+            search_next = step_size > 4'd1;
+            if (step_size != 4'd0) size_next = step_size - 4'd1;
+        end else if (grow && step_size < 4'(STEP_LIMIT)) begin
+            size_next = step_size + 4'd1;
         end
     end
 
-    // next state of the count
+    // next count: the low register takes the step where it can, and coarse-high units are switched
+    // while the rest is out of its reach and switching brings the count nearer its target. The
+    // first unit is switched regardless when the low register is already at its end, so a step
+    // always moves the count unless every unit is on or off. A step never more than doubles or
+    // halves the count, which bounds the VOUT swing it causes at light load. At a decision that
+    // adopts fired units no coarse-high unit is switched, because a unit whose fire line is still
+    // latched low stays on whatever the register says.
     logic [3:0]            fine_next;
     logic [2:0]            low_next;
     logic [HIGH_UNITS-1:0] high_next;
-    logic [6:0]            low_total;
+    logic                  moved;
+    wire                   adopting = arm && |fired;
 
     always_comb begin
-        fine_next = fine_count;
-        low_next = low_count;
-        high_next = adopted;
-        low_total = 7'(fine_count) + 7'(low_count) * 7'(LOW_WEIGHT);
+        int low_total, total, step, target, weight;
+        logic switched;
 
-        case (step)
-            STEP_HIGH:
-                // coarse-low first, then whole coarse-high units
-                if (step_up) begin
-                    if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
-                    else if (any_off) high_next[next_on] = 1'b1;
-                end else begin
-                    if (low_count > 3'd0) low_next = low_count - 3'd1;
-                    else if (any_on) high_next[last_on] = 1'b0;
+        low_total = int'(fine_count) + int'(low_count) * LOW_WEIGHT;
+        total = low_total;
+        for (int i = 0; i < HIGH_UNITS; i++)
+            if (adopted[i]) total = total + int'(HIGH_WEIGHT[8*i +: 8]);
+
+        step = 1 << size_next;
+        if (go_up && step > total) step = (total > 0) ? total : 1;
+        if (!go_up && step > total / 2) step = (total > 1) ? total / 2 : 1;
+
+        target = go_up ? low_total + step : low_total - step;
+        high_next = adopted;
+        switched = 1'b0;
+
+        if (go_up && !adopting) begin
+            for (int i = 0; i < HIGH_UNITS; i++) begin
+                weight = int'(HIGH_WEIGHT[8*i +: 8]);
+                if (!high_next[i] && target > LOW_SPAN
+                        && (weight - target <= target - LOW_SPAN
+                            || (!switched && low_total == LOW_SPAN))) begin
+                    high_next[i] = 1'b1;
+                    target = target - weight;
+                    switched = 1'b1;
                 end
-            STEP_LOW:
-                // coarse-low steps, carrying to the nearest count a coarse-low weight away
-                if (step_up) begin
-                    if (low_count < 3'(LOW_UNITS)) low_next = low_count + 3'd1;
-                    else if (any_off) begin
-                        high_next[next_on] = 1'b1;
-                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) + LOW_WEIGHT
-                            - int'(HIGH_WEIGHT[8*next_on +: 8])));
-                    end
-                end else begin
-                    if (low_count > 3'd0) low_next = low_count - 3'd1;
-                    else if (any_on) begin
-                        high_next[last_on] = 1'b0;
-                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) - LOW_WEIGHT
-                            + int'(HIGH_WEIGHT[8*last_on +: 8])));
-                    end
+            end
+        end else if (!adopting) begin
+            for (int i = HIGH_UNITS - 1; i >= 0; i--) begin
+                weight = int'(HIGH_WEIGHT[8*i +: 8]);
+                if (high_next[i] && target < 0
+                        && (target + weight - LOW_SPAN <= -target
+                            || (!switched && low_total == 0))) begin
+                    high_next[i] = 1'b0;
+                    target = target + weight;
+                    switched = 1'b1;
                 end
+            end
+        end
+
+        if (target < 0) target = 0;
+        if (target > LOW_SPAN) target = LOW_SPAN;
+        {low_next, fine_next} = split_low(target);
+        moved = switched || target != low_total;
+    end
+
+    // NAP: adopt, then clear the fire latches for one decision, re-arm inside the window
+    nap_state_t nap_next;
+    logic       arm_next;
+
+    always_comb begin
+        nap_next = nap_state;
+        arm_next = arm;
+        case (nap_state)
+            ARMED:
+                if (|fired) nap_next = CLEARING;
+            CLEARING: begin
+                nap_next = DISARMED;
+                arm_next = 1'b0;
+            end
             default:
-                // fine steps, carrying to the nearest count
-                if (step_up) begin
-                    if (fine_count < 4'(FINE_UNITS)) fine_next = fine_count + 4'd1;
-                    else if (low_count < 3'(LOW_UNITS)) begin
-                        low_next = low_count + 3'd1;
-                        fine_next = 4'd1;
-                    end else if (any_off) begin
-                        high_next[next_on] = 1'b1;
-                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) + 1
-                            - int'(HIGH_WEIGHT[8*next_on +: 8])));
-                    end
-                end else begin
-                    if (fine_count > 4'd0) fine_next = fine_count - 4'd1;
-                    else if (low_count > 3'd0) begin
-                        low_next = low_count - 3'd1;
-                        fine_next = 4'(FINE_UNITS - 1);
-                    end else if (any_on) begin
-                        high_next[last_on] = 1'b0;
-                        {low_next, fine_next} = split_low(clamp_low(int'(low_total) - 1
-                            + int'(HIGH_WEIGHT[8*last_on +: 8])));
-                    end
+                if (!outside) begin
+                    nap_next = ARMED;
+                    arm_next = 1'b1;
                 end
         endcase
     end
 
-    always_ff @(negedge clk or negedge reset_sync_n) begin
+    // Two clock gates: the loop registers tick at every decision, the coarse-high register and
+    // the NAP state only at a decision that changes them. The second gate runs on the first one's
+    // output, so it sees no clock between decisions.
+    logic loop_clk, high_clk;
+    wire  high_change = high_next != high_on || nap_next != nap_state || arm_next != arm;
+
+    veldo_clock_gate loop_gate (.clk(clk_n), .enable(decided), .gclk(loop_clk));
+    veldo_clock_gate high_gate (.clk(loop_clk), .enable(high_change), .gclk(high_clk));
+
+    always_ff @(posedge loop_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             fine_count <= '0;
             low_count <= '0;
-            high_on <= '0;
-            coarse_level <= 2'd2;
-            coarse_up_last <= 1'b1;
-            coarse_moved <= 1'b0;
-            run_length <= '0;
-            run_up <= 1'b1;
-            nap_state <= DISARMED;
-            arm <= 1'b0;
-        end else if (decided) begin
+            step_size <= '0;
+            last_up <= 1'b1;
+            last_same <= 1'b0;
+            last_moved <= 1'b0;
+            searching <= 1'b0;
+        end else begin
             fine_count <= fine_next;
             low_count <= low_next;
+            step_size <= size_next;
+            last_up <= go_up;
+            last_same <= same;
+            last_moved <= moved;
+            searching <= search_next;
+        end
+    end
+
+    always_ff @(posedge high_clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            high_on <= '0;
+            nap_state <= DISARMED;
+            arm <= 1'b0;
+        end else begin
             high_on <= high_next;
-
-            run_length <= (outside && level_next != 2'd0) ? 5'd0 : run_next;
-            run_up <= step_up;
-
-            // coarse loop: a smaller step at each reversal, full size again inside the window
-            if (!outside) begin
-                coarse_level <= 2'd2;
-                coarse_moved <= 1'b0;
-            end else begin
-                coarse_level <= level_next;
-                coarse_up_last <= dec_low;
-                coarse_moved <= level_next != 2'd0;
-            end
-
-            // NAP: adopt, then clear the fire latches for one decision, re-arm in the window
-            case (nap_state)
-                ARMED:
-                    if (|fired) nap_state <= CLEARING;
-                CLEARING: begin
-                    nap_state <= DISARMED;
-                    arm <= 1'b0;
-                end
-                default:
-                    if (!outside) begin
-                        nap_state <= ARMED;
-                        arm <= 1'b1;
-                    end
-            endcase
+            nap_state <= nap_next;
+            arm <= arm_next;
         end
     end
 

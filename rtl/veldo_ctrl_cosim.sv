@@ -34,12 +34,16 @@ module veldo_ctrl_cosim (
         dut.fine_count = $urandom % 9;
         dut.low_count = $urandom % 5;
         dut.high_on = $urandom;
-        dut.coarse_level = $urandom;
-        dut.coarse_up_last = $urandom;
-        dut.coarse_moved = $urandom;
-        dut.run_length = $urandom;
-        dut.run_up = $urandom;
+        dut.step_size = $urandom % 9;
+        dut.last_up = $urandom;
+        dut.last_same = $urandom;
+        dut.last_moved = $urandom;
+        dut.searching = $urandom;
+        dut.nap_state = dut.nap_state.first();
         dut.arm = $urandom;
+        dut.reset_gate.enable_held = $urandom;
+        dut.loop_gate.enable_held = $urandom;
+        dut.high_gate.enable_held = $urandom;
         $display("veldo_ctrl_cosim: seed %0d, fine %0d, low %0d, high %b, arm %b", seed,
                  dut.fine_count, dut.low_count, dut.high_on, dut.arm);
     end
@@ -49,8 +53,8 @@ module veldo_ctrl_cosim (
     initial trace = $test$plusargs("trace");
     always @(negedge in_vec[13])
         if (trace && dut.decided)
-            $display("ctrl %0t ns: fine %b low %b high %b | count %0d %0d %b arm %b", $time,
+            $display("ctrl %0t ns: fine %b low %b high %b | count %0d %0d %b step %0d arm %b", $time,
                      dut.dec_fine, dut.dec_low, dut.dec_high, dut.fine_count, dut.low_count,
-                     dut.high_on, dut.arm);
+                     dut.high_on, dut.step_size, dut.arm);
 
 endmodule

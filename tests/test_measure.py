@@ -9,6 +9,7 @@ import measure  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 0.85
+TAIL = 2e-6
 
 
 def write(path, columns):
@@ -44,7 +45,7 @@ def step_waves(undershoot, overshoot, settle, tmp_path, settle_back=None):
 
 
 def test_step_known_answer(tmp_path):
-    figures = measure.step_response(step_waves(0.150, 0.080, 4e-6, tmp_path), overshoot=True)
+    figures = measure.step_response(step_waves(0.150, 0.080, 4e-6, tmp_path), overshoot=True, tail=TAIL)
     assert figures["undershoot_mv"] == pytest.approx(150, abs=1)
     assert figures["overshoot_mv"] == pytest.approx(80, abs=1)
     # 150 mV falling linearly to 0 over 4 us is inside 25 mV after 4 us x (1 - 25/150)
@@ -52,7 +53,7 @@ def test_step_known_answer(tmp_path):
 
 
 def test_step_sign_and_order(tmp_path):
-    small_first = measure.step_response(step_waves(0.050, 0.200, 2e-6, tmp_path, 3e-6), overshoot=True)
+    small_first = measure.step_response(step_waves(0.050, 0.200, 2e-6, tmp_path, 3e-6), overshoot=True, tail=TAIL)
     assert small_first["undershoot_mv"] == pytest.approx(50, abs=1)
     assert small_first["overshoot_mv"] == pytest.approx(200, abs=1)
     # the overshoot step settles later here, and the worst settle must come from it
@@ -60,7 +61,7 @@ def test_step_sign_and_order(tmp_path):
 
 
 def test_step_not_settled_has_no_settle(tmp_path):
-    figures = measure.step_response(step_waves(0.150, 0.080, 60e-6, tmp_path), overshoot=True)
+    figures = measure.step_response(step_waves(0.150, 0.080, 60e-6, tmp_path), overshoot=True, tail=TAIL)
     assert "settle_us" not in figures
     assert figures["undershoot_mv"] == pytest.approx(150, abs=1)
 
@@ -89,7 +90,7 @@ def regulate_waves(tmp_path, offset_first, offset_last):
 
 
 def test_regulate_known_answer(tmp_path):
-    figures = measure.regulate(regulate_waves(tmp_path, 0.004, -0.012), VDD)
+    figures = measure.regulate(regulate_waves(tmp_path, 0.004, -0.012), VDD, TAIL)
     # 0.70 V ramp over 5 us enters 20 mV of VREF at 5 us x 0.68/0.70
     assert figures["wake_us"] == pytest.approx(5 * 0.68 / 0.70, abs=0.01)
     assert figures["error_mv"] == pytest.approx(4, abs=0.1)
@@ -97,16 +98,31 @@ def test_regulate_known_answer(tmp_path):
 
 
 def test_regulate_worst_plateau_either_order(tmp_path):
-    figures = measure.regulate(regulate_waves(tmp_path, -0.015, 0.005), VDD)
+    figures = measure.regulate(regulate_waves(tmp_path, -0.015, 0.005), VDD, TAIL)
     assert figures["error_mv"] == pytest.approx(15, abs=0.1)
     assert figures["static_error_mv"] == pytest.approx(15, abs=0.1)
 
 
-def test_quiescent_current(tmp_path):
+def iq_waves(tmp_path, dip_at=None):
     time = np.linspace(0, 30e-6, 3001)
-    columns = {"time": time, "i(vsup)": np.full_like(time, -6e-6), "i(vrefsup)": np.full_like(time, -0.5e-6)}
-    figures = measure.quiescent(measure.read_waves(write(tmp_path / "waves.txt", columns)))
-    assert figures["iq_ua"] == pytest.approx(6.5, abs=0.01)
+    vout = np.full_like(time, 0.70)
+    if dip_at is not None:
+        vout[(time > dip_at) & (time < dip_at + 0.5e-6)] = 0.66
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70),
+               "i(vsup)": np.where(time < 25e-6, -6e-6, -8e-6), "i(vrefsup)": np.full_like(time, -0.5e-6)}
+    return measure.read_waves(write(tmp_path / "waves.txt", columns))
+
+
+def test_quiescent_current(tmp_path):
+    # last 10 us: half at 6.5 uA, half at 8.5 uA
+    figures = measure.quiescent(iq_waves(tmp_path))
+    assert figures["iq_ua"] == pytest.approx(7.5, abs=0.02)
+
+
+def test_quiescent_current_needs_regulation(tmp_path):
+    assert measure.quiescent(iq_waves(tmp_path, dip_at=25e-6)) == {}
+    # a dip before the averaging window does not matter
+    assert "iq_ua" in measure.quiescent(iq_waves(tmp_path, dip_at=5e-6))
 
 
 def test_load_steps_found_in_order():
@@ -138,7 +154,7 @@ def test_missing_column_fails(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     waves = measure.read_waves(write(tmp_path / "waves.txt", {"time": time, "v(vout)": time}))
     with pytest.raises(measure.MeasureError):
-        measure.step_response(waves, overshoot=True)
+        measure.step_response(waves, overshoot=True, tail=TAIL)
 
 
 def test_main_fails_without_waves(tmp_path, monkeypatch, capsys):
@@ -174,3 +190,106 @@ def test_speed_toggle_counts_fires_after_the_toggle(tmp_path):
     figures = measure.speed_toggle(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD)
     assert figures["fires"] == 2
     assert figures["error_mv"] == pytest.approx(40, abs=0.1)
+
+
+def late_waves(tmp_path, late_first):
+    """Steps at 10 and 30 us as in step_waves, with VOUT still 40 mV low 0.5 us before one of them."""
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    time, vout = waves["time"], waves["v(vout)"]
+    at = 10e-6 if late_first else 30e-6
+    vout[(time > at - 0.5e-6) & (time < at)] -= 0.040
+    return waves
+
+
+def test_step_taken_while_not_regulating_gives_nothing(tmp_path):
+    assert measure.step_response(late_waves(tmp_path, late_first=True), overshoot=True, tail=TAIL) == {}
+
+
+def test_second_step_not_regulating_keeps_only_the_first(tmp_path):
+    figures = measure.step_response(late_waves(tmp_path, late_first=False), overshoot=True, tail=TAIL)
+    assert figures == {"undershoot_mv": pytest.approx(150, abs=1)}
+
+
+def plateau_waves(tmp_path, errors, loads):
+    """Plateaus of 10 us with the given loads (mA) and VOUT - VREF (V), load steps in between."""
+    time = np.linspace(0, 10e-6 * len(loads), 10001 * len(loads))
+    setting = np.zeros_like(time)
+    vout = np.full_like(time, 0.70)
+    for number, (error, load) in enumerate(zip(errors, loads)):
+        span = time >= 10e-6 * number
+        setting[span] = load
+        vout[span] = 0.70 + error
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(set)": setting}
+    return measure.read_waves(write(tmp_path / "waves.txt", columns))
+
+
+def test_static_error_skips_loads_above_range(tmp_path):
+    # the 5.2 mA plateau is outside the 0.2 to 5 mA range and its 20 mV does not count
+    waves = plateau_waves(tmp_path, [0.003, -0.020, 0.008], [0.2, 5.2, 0.2])
+    figures = measure.step_response(waves, overshoot=True, tail=TAIL)
+    assert figures["static_error_mv"] == pytest.approx(8, abs=0.01)
+
+
+@pytest.mark.parametrize("errors, worst", [([0.012, -0.004], 12), ([-0.004, 0.012], 12),
+                                           ([0.004, -0.012], 12), ([-0.012, 0.004], 12)])
+def test_static_error_worst_plateau_either_order(tmp_path, errors, worst):
+    waves = plateau_waves(tmp_path, errors, [0.2, 2.2])
+    figures = measure.step_response(waves, overshoot=False, tail=4e-6)
+    assert figures["static_error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_static_error_judges_only_the_tail(tmp_path):
+    # 30 mV early in the last plateau, 5 mV over its last 2 us
+    waves = plateau_waves(tmp_path, [0.0, 0.005], [0.2, 2.2])
+    waves["v(vout)"][(waves["time"] > 12e-6) & (waves["time"] < 17e-6)] += 0.025
+    figures = measure.step_response(waves, overshoot=False, tail=TAIL)
+    assert figures["static_error_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_regulate_plateau_not_settled_gives_only_wake(tmp_path):
+    # VOUT 30 mV low at the end of the first plateau: the static figures cannot be taken
+    figures = measure.regulate(regulate_waves(tmp_path, -0.030, 0.0), VDD, TAIL)
+    assert set(figures) == {"wake_us"} or figures == {}
+    assert "static_error_mv" not in figures and "error_mv" not in figures
+
+
+def test_regulate_not_woken_gives_nothing(tmp_path):
+    waves = regulate_waves(tmp_path, 0.0, 0.0)
+    waves["v(vout)"][:] = 0.30
+    assert measure.regulate(waves, VDD, TAIL) == {}
+
+
+def test_wake_again_needs_regulation_before_enable_falls(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    en = np.where((time < 1e-6) | ((time > 12e-6) & (time < 13e-6)), 0.0, VDD)
+    vout = np.full_like(time, 0.70)
+    vout[(time > 11.5e-6) & (time < 17e-6)] = 0.30
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en}
+    assert measure.wake_again(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD) == {}
+
+
+def test_speed_toggle_needs_regulation_before_the_toggle(tmp_path):
+    time = np.linspace(0, 25e-6, 25001)
+    speed = np.where((time > 10e-6) & (time < 15e-6), 0.0, VDD)
+    columns = {"time": time, "v(vout)": np.where(time < 10e-6, 0.74, 0.70),
+               "v(vref)": np.full_like(time, 0.70), "v(speed)": speed}
+    for line in range(4):
+        columns[f"v(xdut.xblocks.firen{line})"] = np.full_like(time, 1.3)
+    assert measure.speed_toggle(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD) == {}
+
+
+def test_main_prints_nothing_when_not_regulating(tmp_path, monkeypatch, capsys):
+    waves = late_waves(tmp_path, late_first=True)
+    write(tmp_path / "waves.txt", {name: waves[name] for name in ["time", "v(vout)", "v(vref)", "v(set)"]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.85")
+    assert measure.main(["measure.py", "step_fast"]) == 0
+    output = capsys.readouterr()
+    assert "=" not in output.out
+    assert "not regulating" in output.err
+
+
+def test_wrong_number_of_steps_fails(tmp_path):
+    waves = plateau_waves(tmp_path, [0.0, 0.0, 0.0], [0.2, 2.2, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(waves, overshoot=False, tail=TAIL)
