@@ -197,8 +197,8 @@ def step_response(waves, overshoot, tail):
 
 
 def regulate(waves, vdd, tail):
-    """Wake-up from EN, the error at the end of the first plateau, and the static error over every
-    plateau, each plateau ending while VOUT is regulating."""
+    """Wake-up from EN, the error at the end of the first plateau when it ends regulating, and the
+    static error over every plateau when they all do."""
     time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
     setting = column(waves, "v(set)")
     enable = edge(waves, "v(en)", vdd / 2, rising=True)
@@ -213,8 +213,10 @@ def regulate(waves, vdd, tail):
         warn(f"VOUT not within {1e3 * WAKE_BAND:.0f} mV of VREF before the first event")
         return figures
     figures["wake_us"] = 1e6 * wake
-    if all(ready(time, vout, vref, event) for event in events):
+    settled = [ready(time, vout, vref, event) for event in events]
+    if settled[0]:
         figures["error_mv"] = 1e3 * abs(worst_error(time, vout, vref, events[0] - tail, events[0] - GUARD))
+    if all(settled):
         figures["static_error_mv"] = static_error(time, vout, vref, plateaus(time, setting, events, tail))
     return figures
 

@@ -246,11 +246,23 @@ def test_static_error_judges_only_the_tail(tmp_path):
     assert figures["static_error_mv"] == pytest.approx(5, abs=0.01)
 
 
-def test_regulate_plateau_not_settled_gives_only_wake(tmp_path):
-    # VOUT 30 mV low at the end of the first plateau: the static figures cannot be taken
-    figures = measure.regulate(regulate_waves(tmp_path, -0.030, 0.0), VDD, TAIL)
-    assert set(figures) == {"wake_us"} or figures == {}
-    assert "static_error_mv" not in figures and "error_mv" not in figures
+def test_regulate_first_plateau_not_settled_gives_nothing(tmp_path):
+    # VOUT 30 mV low from 6.5 us to the end of the first plateau: no wake-up and no error figure
+    waves = regulate_waves(tmp_path, 0.0, 0.0)
+    time = waves["time"]
+    waves["v(vout)"][(time > 6.5e-6) & (time < 20e-6)] -= 0.030
+    assert measure.regulate(waves, VDD, TAIL) == {}
+
+
+def test_regulate_later_plateau_not_settled_keeps_error(tmp_path):
+    # a second step at 30 us taken while VOUT is 30 mV high: the 1 mA figure stays, the static goes
+    waves = regulate_waves(tmp_path, 0.004, 0.0)
+    time = waves["time"]
+    waves["v(set)"][time > 30e-6] = 2.0
+    waves["v(vout)"][(time > 29e-6) & (time < 30e-6)] += 0.030
+    figures = measure.regulate(waves, VDD, TAIL)
+    assert figures["error_mv"] == pytest.approx(4, abs=0.1)
+    assert "static_error_mv" not in figures
 
 
 def test_regulate_not_woken_gives_nothing(tmp_path):
