@@ -107,9 +107,10 @@ module veldo_ctrl #(
     logic [HIGH_UNITS-1:0] high_on;
     logic [3:0]            step_size;
     logic                  last_up;
-    logic                  last_same;
+    logic [1:0]            run_length;
     logic                  last_moved;
     logic                  searching;
+    logic                  pulse;
     nap_state_t            nap_state;
 
     // units the NAP has turned on: off in the register, their fire line low
@@ -129,26 +130,30 @@ module veldo_ctrl #(
         return {3'(coarse), 4'(count - coarse * LOW_WEIGHT)};
     endfunction
 
-    // Step size. While tracking, the step doubles on a run of decisions the same way (outside the
-    // window at once, inside from the third decision of the run, so the LSB dither at rest does not
-    // grow it). A reversal brackets the count: the step then halves at every decision, either way,
-    // down to one LSB, and tracking resumes. A step that moved nothing does not grow it.
+    // Step size. While tracking, the step doubles on a run of decisions the same way: outside the
+    // window at once, inside from the third decision of a run, so that the LSB dither at rest and a
+    // slow response of VOUT do not grow it. A reversal brackets the count, and the step then halves
+    // at every decision, either way, down to one LSB, after which a new run starts. A step that
+    // moved nothing does not grow it.
     logic       same;
     logic       grow;
     logic       search_next;
     logic [3:0] size_next;
+    logic [1:0] run_next;
 
     always_comb begin
         same = go_up == last_up;
-        grow = same && last_moved && (outside || (last_same && !searching));
+        grow = same && last_moved && (outside || (run_length >= 2'd2 && !searching));
         search_next = searching;
         size_next = step_size;
+        run_next = !same ? 2'd1 : (run_length == 2'd3) ? 2'd3 : run_length + 2'd1;
         if (outside && grow) begin
             search_next = 1'b0;
             if (step_size < 4'(STEP_LIMIT)) size_next = step_size + 4'd1;
         end else if (!same || searching) begin
             search_next = step_size > 4'd1;
             if (step_size != 4'd0) size_next = step_size - 4'd1;
+            if (searching && !search_next) run_next = 2'd0;
         end else if (grow && step_size < 4'(STEP_LIMIT)) begin
             size_next = step_size + 4'd1;
         end
@@ -165,6 +170,7 @@ module veldo_ctrl #(
     logic [2:0]            low_next;
     logic [HIGH_UNITS-1:0] high_next;
     logic                  moved;
+    logic                  pulse_next;
     wire                   adopting = arm && |fired;
 
     always_comb begin
@@ -177,8 +183,17 @@ module veldo_ctrl #(
             if (adopted[i]) total = total + int'(HIGH_WEIGHT[8*i +: 8]);
 
         step = 1 << size_next;
+        pulse_next = 1'b0;
         if (go_up && step > total) step = (total > 0) ? total : 1;
         if (!go_up && step > total / 2) step = (total > 1) ? total / 2 : 1;
+
+        // In slow mode one LSB held for a whole decision moves an unloaded VOUT by about 40 mV, so
+        // the first step up from an empty count only pulses the unit for one clock cycle. A second
+        // decision up in a row takes the step.
+        if (!speed_q && go_up && total == 0 && !(last_up && !last_moved)) begin
+            pulse_next = 1'b1;
+            step = 0;
+        end
 
         target = go_up ? low_total + step : low_total - step;
         high_next = adopted;
@@ -251,17 +266,19 @@ module veldo_ctrl #(
             low_count <= '0;
             step_size <= '0;
             last_up <= 1'b1;
-            last_same <= 1'b0;
+            run_length <= '0;
             last_moved <= 1'b0;
             searching <= 1'b0;
+            pulse <= 1'b0;
         end else begin
             fine_count <= fine_next;
             low_count <= low_next;
             step_size <= size_next;
             last_up <= go_up;
-            last_same <= same;
+            run_length <= run_next;
             last_moved <= moved;
             searching <= search_next;
+            pulse <= pulse_next;
         end
     end
 
@@ -279,6 +296,8 @@ module veldo_ctrl #(
 
     always_comb begin
         for (int i = 0; i < FINE_UNITS; i++) fine_on[i] = 4'(i) < fine_count;
+        // one clock cycle after the decision; divider moves by one bit there, so the pulse is clean
+        if (pulse && !speed_q && divider == 2'd1) fine_on[0] = 1'b1;
         for (int i = 0; i < LOW_UNITS; i++) low_on[i] = 3'(i) < low_count;
     end
     assign high_off = ~high_on;

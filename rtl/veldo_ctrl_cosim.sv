@@ -36,9 +36,10 @@ module veldo_ctrl_cosim (
         dut.high_on = $urandom;
         dut.step_size = $urandom % 9;
         dut.last_up = $urandom;
-        dut.last_same = $urandom;
+        dut.run_length = $urandom;
         dut.last_moved = $urandom;
         dut.searching = $urandom;
+        dut.pulse = $urandom;
         dut.nap_state = dut.nap_state.first();
         dut.arm = $urandom;
         dut.reset_gate.enable_held = $urandom;
