@@ -188,9 +188,9 @@ module veldo_ctrl #(
         if (!go_up && step > total / 2) step = (total > 1) ? total / 2 : 1;
 
         // In slow mode one LSB held for a whole decision moves an unloaded VOUT by about 40 mV, so
-        // the first step up from an empty count only pulses the unit for one clock cycle. A second
-        // decision up in a row takes the step.
-        if (!speed_q && go_up && total == 0 && !(last_up && !last_moved)) begin
+        // the first two steps up from an empty count only pulse the unit for one clock cycle. A
+        // third decision up in a row takes the step.
+        if (!speed_q && go_up && total == 0 && !(last_up && !last_moved && run_length >= 2'd2)) begin
             pulse_next = 1'b1;
             step = 0;
         end
