@@ -8,7 +8,7 @@ xdut vin 0 vout vref clk en speed veldo
 * corner, then 5, 2.5 and 0.2 mA. The slow-mode plateaus are judged in step_slow.
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vspeed speed_src 0 {vdd}
-vset set 0 pwl(0 1 20u 1 20.003u 5 26u 5 26.003u 2.5 31u 2.5 31.003u 0.2)
+vset set 0 pwl(0 1 20u 1 20.003u 5 26u 5 26.003u 2.5 33u 2.5 33.003u 0.2)
 
 .save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .options interp
@@ -16,7 +16,7 @@ vset set 0 pwl(0 1 20u 1 20.003u 5 26u 5 26.003u 2.5 31u 2.5 31.003u 0.2)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 38u
+tran 2n 40u
 wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .endc
 .end

@@ -1,8 +1,8 @@
 // VELDO loop controller. The comparators fire on the rising edge of the loop clock and the registers
 // take their latched outputs half a period later, on the falling edge, only when all three decided.
 // Each decision moves the whole count (fine, coarse-low and coarse-high units) by a step that doubles
-// while decisions keep the same direction and halves at each reversal, down to one LSB, and carries
-// between the registers go to the nearest count. Units fired by the NAP are adopted into the
+// while decisions keep the same direction, and after a reversal halves at every decision down to one
+// LSB. Carries between the registers go to the nearest count. Units fired by the NAP are adopted into the
 // coarse-high register at the next decision. The registers are clocked only when a decision lands.
 `timescale 1ns/1ps
 
@@ -131,10 +131,10 @@ module veldo_ctrl #(
     endfunction
 
     // Step size. While tracking, the step doubles on a run of decisions the same way: outside the
-    // window at once, inside from the third decision of a run, so that the LSB dither at rest and a
-    // slow response of VOUT do not grow it. A reversal brackets the count, and the step then halves
-    // at every decision, either way, down to one LSB, after which a new run starts. A step that
-    // moved nothing does not grow it.
+    // window at once, inside from the second decision of a run, so that the LSB dither at rest does
+    // not grow it. A reversal brackets the count, and the step then halves at every decision,
+    // either way, down to one LSB, after which a new run starts. A step that moved nothing does not
+    // grow it.
     logic       same;
     logic       grow;
     logic       search_next;
@@ -143,7 +143,7 @@ module veldo_ctrl #(
 
     always_comb begin
         same = go_up == last_up;
-        grow = same && last_moved && (outside || (run_length >= 2'd2 && !searching));
+        grow = same && last_moved && (outside || (run_length >= 2'd1 && !searching));
         search_next = searching;
         size_next = step_size;
         run_next = !same ? 2'd1 : (run_length == 2'd3) ? 2'd3 : run_length + 2'd1;
