@@ -39,9 +39,12 @@ cw_arm arm vss 30f
 * slow mode: 4 flip-flops and 2 gates at 4 MHz, 15 flip-flops and 1 gate at 1 MHz: 2.0 uW, 1.3 uA
 * fast mode: the same with the 15 at 4 MHz: 5.4 uW, 3.4 uA
 * The 19 coarse-high and NAP flip-flops have a gate of their own and are idle at a steady load.
+* The fast-mode share is switched in by SPEED and vcp_good, because the loop registers are held in
+* reset, with their clock gate shut, until vcp_good rises.
 rctrl_supply vcp vss 1.25meg
 rctrl_fast vcp ctrl_fast 770k
-xctrl_fast ctrl_fast speed_hv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xctrl_fast ctrl_fast speed_hv ctrl_fast_good vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xctrl_good ctrl_fast_good vcp_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * controller: d_cosim of rtl/veldo_ctrl.sv; each bench gives the model ctrl_logic its power-up seed
 aread [clk_hv en_hv vcp_good speed_hv fine low high vfine vlow vhigh firen3 firen2 firen1 firen0]
