@@ -131,10 +131,10 @@ module veldo_ctrl #(
     endfunction
 
     // Step size. While tracking, the step doubles on a run of decisions the same way: outside the
-    // window at once, inside from the second decision of a run, so that the LSB dither at rest does
-    // not grow it. A reversal brackets the count, and the step then halves at every decision,
-    // either way, down to one LSB, after which a new run starts. A step that moved nothing does not
-    // grow it.
+    // window at once, inside from the third decision of a run, so that the LSB dither at rest and
+    // the slow drift of VOUT while the gate rail recovers do not grow it. A reversal brackets the
+    // count, and the step then halves at every decision, either way, down to one LSB, after which
+    // a new run starts. A step that moved nothing does not grow it.
     logic       same;
     logic       grow;
     logic       search_next;
@@ -143,7 +143,7 @@ module veldo_ctrl #(
 
     always_comb begin
         same = go_up == last_up;
-        grow = same && last_moved && (outside || (run_length >= 2'd1 && !searching));
+        grow = same && last_moved && (outside || (run_length >= 2'd2 && !searching));
         search_next = searching;
         size_next = step_size;
         run_next = !same ? 2'd1 : (run_length == 2'd3) ? 2'd3 : run_length + 2'd1;
