@@ -60,6 +60,8 @@ adrive [d_cmp_clk d_arm d_inf7 d_inf6 d_inf5 d_inf4 d_inf3 d_inf2 d_inf1 d_inf0 
 + choff15 choff14 choff13 choff12 choff11 choff10 choff9 choff8
 + choff7 choff6 choff5 choff4 choff3 choff2 choff1 choff0] ctrl_out
 
-.model ctrl_in adc_bridge(in_low=0.6 in_high=0.7 rise_delay=1p fall_delay=1p)
+* One threshold: a bridge input between in_low and in_high reads as unknown, and a clock that
+* passes through unknown on a slow edge clocked the registers twice.
+.model ctrl_in adc_bridge(in_low=0.65 in_high=0.65 rise_delay=1p fall_delay=1p)
 .model ctrl_out dac_bridge(out_low=0 out_high={2*vdd-0.1} t_rise=200p t_fall=200p)
 .ends veldo_blocks
