@@ -8,7 +8,7 @@ xdut vin 0 vout vref clk en speed veldo
 * NAP bias from them. EN is low for the first 0.2 us, so the controller leaves reset as after a wake.
 .ic v(xdut.xblocks.vcp)={2*vdd-0.1} v(vout)={vref}
 
-* settles in fast mode, slow from 3 us; the step comes once VCP has settled at the slow-mode load
+* settles in fast mode, slow from 3 us, with the step once VCP has settled at the slow-mode load
 ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vset set 0 pwl(0 0.2 10u 0.2 10.003u 2.2)
