@@ -1,9 +1,8 @@
-// VELDO loop controller. The comparators fire on the rising edge of the loop clock and the registers
-// take their latched outputs half a period later, on the falling edge, only when all three decided.
-// Each decision moves the whole count (fine, coarse-low and coarse-high units) by a step that doubles
-// while decisions keep the same direction, and after a reversal halves at every decision down to one
-// LSB. Carries between the registers go to the nearest count. Units fired by the NAP are adopted into the
-// coarse-high register at the next decision. The registers are clocked only when a decision lands.
+// VELDO loop controller. The comparators fire on the rising edge of the loop clock, and the registers
+// take their latched outputs on the falling edge when all three decided, through clock gates that
+// open only then. Each decision moves the whole count of fine, coarse-low and coarse-high units by a
+// step that doubles on a run and halves at every decision after a reversal, with carries to the
+// nearest count. Units fired by the NAP are adopted into the coarse-high register at the next decision.
 `timescale 1ns/1ps
 
 // Latch-based clock gate: the enable passes while clk is low and is held while it is high, so gclk
