@@ -31,8 +31,20 @@ xcore_wires vcc vss core_wires
 cw_cmp_clk cmp_clk vss 20f
 cw_arm arm vss 30f
 
-* the cosimulated controller draws nothing from VCP, so its estimated 0.3 uA at 1 MHz stands here
-rctrl_supply vcp vss 5.3meg
+* controller supply stand-in
+* The cosimulated controller draws nothing, so its current from VCP stands here, estimated from the
+* sky130_fd_sc_hd tt_025C_1v80 Liberty with energies scaled by (1.6/1.8)^2 to VCP. A clock cycle
+* costs 0.041 pJ at a flip-flop's clock pin and 0.026 pJ at a clock gate's, plus C x VCP^2 of
+* clock net (pins and 10 fF of wire), and we allow 0.5 pJ of logic switching a decision.
+* slow mode: 4 flip-flops and 2 gates at 4 MHz, 15 flip-flops and 1 gate at 1 MHz: 2.0 uW, 1.3 uA
+* fast mode: the same with the 15 at 4 MHz: 5.4 uW, 3.4 uA
+* The 19 coarse-high and NAP flip-flops have a gate of their own and are idle at a steady load.
+* The fast-mode share is switched in by SPEED and vcp_good, because the loop registers are held in
+* reset, with their clock gate shut, until vcp_good rises.
+rctrl_supply vcp vss 1.25meg
+rctrl_fast vcp ctrl_fast 770k
+xctrl_fast ctrl_fast speed_hv ctrl_fast_good vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xctrl_good ctrl_fast_good vcp_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * controller: d_cosim of rtl/veldo_ctrl.sv; each bench gives the model ctrl_logic its power-up seed
 aread [clk_hv en_hv vcp_good speed_hv fine low high vfine vlow vhigh firen3 firen2 firen1 firen0]
@@ -48,7 +60,9 @@ adrive [d_cmp_clk d_arm d_inf7 d_inf6 d_inf5 d_inf4 d_inf3 d_inf2 d_inf1 d_inf0 
 + choff15 choff14 choff13 choff12 choff11 choff10 choff9 choff8
 + choff7 choff6 choff5 choff4 choff3 choff2 choff1 choff0] ctrl_out
 
-.model ctrl_in adc_bridge(in_low=0.6 in_high=0.7 rise_delay=1p fall_delay=1p)
+* One threshold: a bridge input between in_low and in_high reads as unknown, and a clock that
+* passes through unknown on a slow edge clocked the registers twice.
+.model ctrl_in adc_bridge(in_low=0.65 in_high=0.65 rise_delay=1p fall_delay=1p)
 .model ctrl_out dac_bridge(out_low=0 out_high={2*vdd-0.1} t_rise=200p t_fall=200p)
 .ends veldo_blocks
 
