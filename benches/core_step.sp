@@ -16,16 +16,20 @@ ren en_src en 500
 xpump vin clk en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 
+* Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the
+* NAP bias from them.
+.ic v(vcp)={2*vdd-0.1} v(vout)={vref}
+
 * controller levels on VCP, through 500 Ohm with 200 ps edges
-* 4 fine and 2 coarse-low units hold the 0.2 mA, every coarse-high unit is off, arm rises at 12 us
+* 8 fine and 2 coarse-low units hold the 0.2 mA, every coarse-high unit is off, arm rises at 1 us
 vhi hi_src 0 {2*vdd-0.1}
 rhi hi_src hi 500
 rlo lo 0 500
-varm arm_src 0 pwl(0 0 12u 0 12.0002u {2*vdd-0.1})
+varm arm_src 0 pwl(0 0 1u 0 1.0002u {2*vdd-0.1})
 rarm arm_src arm 500
 
 xcore vin vout vout vg vcp arm
-+ hi hi hi hi lo lo lo lo hi hi lo lo
++ hi hi hi hi hi hi hi hi hi hi lo lo
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
 + firen0 firen1 firen2 firen3 0 core
 
@@ -37,13 +41,13 @@ cf3 firen3 0 10f
 
 * 100 pF on-chip load and the step
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500
-iload vout 0 pwl(0 0 8u 0 9u 0.2m 14u 0.2m 14.003u 5.2m)
+iload vout 0 pwl(0 0.2m 3u 0.2m 3.003u 5.2m)
 
 .save v(vout) v(vg) v(vcp) v(arm) v(firen0) v(firen1) v(firen2) v(firen3)
 
 .control
 set num_threads=1
-tran 0.5n 15u
+tran 0.5n 3.6u
 
 * A failed meas keeps its old value, so every figure starts at a sentinel.
 let sentinel = -1e9
@@ -53,33 +57,33 @@ let v_early = sentinel
 let v_before = sentinel
 let fire_min = sentinel
 let vg_before = sentinel
-meas tran v_early avg v(vout) from=12.9u to=13.0u
-meas tran v_before avg v(vout) from=13.9u to=13.99u
-meas tran vg_before avg v(vg) from=13.9u to=13.99u
+meas tran v_early avg v(vout) from=1.9u to=2.0u
+meas tran v_before avg v(vout) from=2.9u to=2.99u
+meas tran vg_before avg v(vg) from=2.9u to=2.99u
 let fire_min = 1e9
 let fmin = sentinel
-meas tran fmin min v(firen0) from=12.5u to=13.99u
+meas tran fmin min v(firen0) from=1.5u to=2.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 let fmin = sentinel
-meas tran fmin min v(firen1) from=12.5u to=13.99u
+meas tran fmin min v(firen1) from=1.5u to=2.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 let fmin = sentinel
-meas tran fmin min v(firen2) from=12.5u to=13.99u
+meas tran fmin min v(firen2) from=1.5u to=2.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 let fmin = sentinel
-meas tran fmin min v(firen3) from=12.5u to=13.99u
+meas tran fmin min v(firen3) from=1.5u to=2.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 
 let v_min = sentinel
-meas tran v_min min v(vout) from=14u to=15u
+meas tran v_min min v(vout) from=3u to=3.6u
 
 if (v_early eq sentinel) | (v_before eq sentinel) | (vg_before eq sentinel) | (v_min eq sentinel)
   echo "core_step: VOUT or VG not measured"

@@ -487,9 +487,16 @@ def draw_resistor(magic, stubs, x0, y0, device, segment_max=60.0):
 
 
 def draw_channel(magic, stubs, y_base, ports):
-    """One metal3 track a net, each stub a metal2 column from its terminal to the track."""
-    nets = sorted({net for _, _, net in stubs.columns},
-                  key=lambda net: min(x for x, _, other in stubs.columns if other == net))
+    """One metal3 track a net, each stub a metal2 column from its terminal to the track. Nets that
+    reach down to the array take the lowest tracks; the others follow from the longest to the
+    shortest, so the short local nets of the rows get the shortest stubs."""
+
+    def order(net):
+        columns = [(x, y) for x, y, other in stubs.columns if other == net]
+        span = max(x for x, _ in columns) - min(x for x, _ in columns)
+        return (0 if any(y < y_base for _, y in columns) else 1, -span)
+
+    nets = sorted({net for _, _, net in stubs.columns}, key=order)
     tracks = {}
     for index, net in enumerate(nets):
         y = y_base + index * TRACK_PITCH
