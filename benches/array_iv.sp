@@ -35,6 +35,15 @@ voutn vout_n_src 0 {vref}
 routn vout_n_src vout_n 1
 xarr_n vin vout_n 0 0 0 0 0 0 0 0 0 0 0 0 0 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 array
 
+* capacity: every unit on, VOUT held 10 mV under VREF, drains on a VIN pin of their own
+* The coarse-high gates sit at VG as a NAND2 output does at DC with its unit's ch_off low.
+vinf vin_f_src 0 {vdd}
+rinf vin_f_src vin_f 1
+voutf vout_f_src 0 {vref-0.01}
+routf vout_f_src vout_f 0.05
+xdrv_f vg 0 hi hi hi hi hi hi hi hi hi hi hi hi gff0 gff1 gff2 gff3 gff4 gff5 gff6 gff7 glf0 glf1 glf2 glf3 drivers
+xarr_f vin_f vout_f 0 gff0 gff1 gff2 gff3 gff4 gff5 gff6 gff7 glf0 glf1 glf2 glf3 vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg array
+
 * unit at VCP
 voutb vout_b_src 0 {vref}
 routb vout_b_src vout_b 1
@@ -42,7 +51,7 @@ xarr_b vin vout_b 0 vcp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ar
 
 * LSB step: a copy of the fine and coarse-low units near VREF at 0.2 mA, one fine unit added at 20 us
 * The on count per corner (nl coarse-low units and nf fine units) is taken from the sized unit currents.
-.param nt={(vdd > 0.875) ? 21 : ((vdd > 0.825) ? 26 : 39)}
+.param nt={(vdd > 0.875) ? 18 : ((vdd > 0.825) ? 31 : 39)}
 .param nl={floor(nt/8)}
 .param nf={nt - 8*floor(nt/8)}
 vfs0 sf0 0 pwl(0 {(0 < nf) ? vh : 0} 20u {(0 < nf) ? vh : 0} 20.001u {(0 < nf+1) ? vh : 0})
@@ -65,7 +74,8 @@ cload vout_c 0 100p
 .ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(vout_c)={vref}
 
 .csparam nt_c={nt}
-.save v(vg) v(vcp) i(vouta) i(voutb) v(vout_c)
+.csparam vref_c={vref}
+.save v(vg) v(vcp) i(vouta) i(voutb) i(voutf) v(vout_f) v(vout_c)
 
 .control
 set num_threads=1
@@ -75,7 +85,6 @@ tran 5n 24u
 * coarse-high weights, as in the sizing output
 compose weights values 43 46 50 54 59 63 68 74 80 87 94 101 110 119 128 139
 let first_on = 40
-let total = first_on + mean(weights)*length(weights)
 
 let ia = sentinel
 meas tran ia avg i(vouta) from=17u to=20u
@@ -83,18 +92,43 @@ let ib = sentinel
 meas tran ib avg i(voutb) from=17u to=20u
 let vg_avg = sentinel
 meas tran vg_avg avg v(vg) from=17u to=20u
+let vg_early = sentinel
+meas tran vg_early avg v(vg) from=14u to=17u
+let i_full = sentinel
+meas tran i_full avg i(voutf) from=17u to=20u
+let v_full = sentinel
+meas tran v_full avg v(vout_f) from=17u to=20u
 let v_before = sentinel
 meas tran v_before avg v(vout_c) from=19u to=20u
 let v_after = sentinel
 meas tran v_after avg v(vout_c) from=22u to=24u
 
-if (ia ne sentinel) and (ib ne sentinel) and (vg_avg ne sentinel)
+* VG settled: the two windows before the step agree within 5 mV
+let settled = 0
+if (vg_avg ne sentinel) and (vg_early ne sentinel)
+  if abs(vg_avg - vg_early) lt 5m
+    let settled = 1
+  end
+end
+if settled eq 0
+  echo "array_iv: VG not settled by 17 us, nothing measured"
+end
+
+if (settled eq 1) and (i_full ne sentinel) and (v_full ne sentinel)
+  if abs(v_full - (vref_c - 0.01)) lt 2m
+    let capacity_ma = i_full*1e3
+    echo "capacity_ma = $&capacity_ma"
+    echo "capacity_vout_v = $&v_full"
+  else
+    echo "array_iv: full array's VOUT off its 10 mV mark, no capacity"
+  end
+end
+
+if (settled eq 1) and (ia ne sentinel) and (ib ne sentinel)
   let i_lsb_ua = ia*1e6
   let i_lsb_vcp_ua = ib*1e6
-  let capacity_ma = total*i_lsb_ua*1e-3
   echo "i_lsb_ua = $&i_lsb_ua"
   echo "i_lsb_vcp_ua = $&i_lsb_vcp_ua"
-  echo "capacity_ma = $&capacity_ma"
   echo "vg_v = $&vg_avg"
   if (v_before ne sentinel) and (v_after ne sentinel)
     let lsb_step_mv = (v_after - v_before)*1e3

@@ -51,16 +51,18 @@ xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xac vcpa vina vrefa vga 0 asrc asense gate_rail_core
 vprobe asense asrc dc 0 ac 1
 * the copy's load: drivers and NAP, the NAP on a VCP of its own so the rail current is alone
+* The NAP is held disarmed here: armed, its trip latches have fired states that the operating
+* point can land on, with a latch left half-way and drawing crowbar current from VG.
 vcpn vcpn 0 {2*vdd-0.05}
 xdrv_ac vga 0 hi hi hi hi lo lo lo lo hi hi lo lo af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 drivers
 xarr_ac vin vout 0 af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
 xcc_ac nsense_ac vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
-xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+xnap_ac vga vcpn nsense_ac 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
 
 .ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0
 
 .csparam vdd_c={vdd}
-.save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) i(vina) i(vrefa) i(vcp_ac)
+.save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) i(vina) i(vrefa) i(vcp_ac)
 
 .control
 set num_threads=1
@@ -134,17 +136,20 @@ let vga_op = v(vga)
 let vcpa_op = v(vcpa)
 let headroom_op = (vcpa_op - vga_op)*1e3
 set headroom = "$&headroom_op"
+let error_op = abs(v(asrc) - v(vrefa))*1e3
+set error_ac = "$&error_op"
 echo "vg_ac_v = $&vga_op"
 echo "vcp_ac_v = $&vcpa_op"
 ac dec 20 10 100meg
 let headroom_mv = $headroom
+let error_ac_mv = $error_ac
 let lg = -v(asrc)/v(asense)
 let lg_db = db(lg)
 let lg_ph = 180*cph(lg)/pi
 let lg_dc = lg_db[0]
 echo "loop_gain_db = $&lg_dc"
 * In dropout the amplifier is saturated with the pass gate low: no loop to measure.
-if (headroom_mv gt 20) and (lg_dc gt 0)
+if (headroom_mv gt 20) and (lg_dc gt 0) and (error_ac_mv lt 20)
   let f_unity = sentinel
   meas ac f_unity when lg_db=0 fall=1
   let ph_unity = sentinel
@@ -156,7 +161,7 @@ if (headroom_mv gt 20) and (lg_dc gt 0)
     echo "phase_margin_deg = $&phase_margin_deg"
   end
 else
-  echo "gate_rail: in dropout (VG within 20 mV of VCP), no loop gain to measure"
+  echo "gate_rail: copy not regulating (in dropout, or replica source $&error_ac_mv mV from VREF), no loop gain to measure"
 end
 .endc
 .end
