@@ -47,14 +47,15 @@ xbias bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.15 as=0.1
 xrep_sink src bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 m=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * error amplifier
-* tail, half the bias branch
+* tail, half the bias branch; it sets the loop's unity-gain frequency, which must stay well
+* under the pass gate pole at ff_cold
 xtail tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * input pair, lvt for the headroom under VREF; weak inversion
 xin_ref pa vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xin_rep pb sense tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xload_a pa pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_b pb pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* output on the pass gate, 1 : 2 mirrors, so the pass gate can swing about 0.8 V
+* output on the pass gate, 1 : 2 mirrors into R_X
 xcopy_b pg pb vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xcopy_a nd pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,12 +63,14 @@ xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.
 
 * pass gate load
 * R_X sets the amplifier gain low enough that C_G stays the dominant pole. xgd holds its far end near the pass gate's resting level.
-xrx pg pgb vss sky130_fd_pr__res_high_po_0p35 l=5380
+xrx pg pgb vss sky130_fd_pr__res_high_po_0p35 l=2690
 xgd pgb pgb vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgd_bias pgb bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
-* pass device, several mA at 1 V of gate drive, and the NAP's leakage from VG at ff_hot
-xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* pass device, several mA at 1 V of gate drive
+* Its gate capacitance with R_X is the loop's second pole, about 1 MHz at ff_cold, so it is
+* kept no wider than this.
+xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * static pull-down, half the bias branch, keeps the pass device near threshold
 xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
@@ -78,7 +81,9 @@ xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6
 * ramp and after the pass device's recovery from a gate-charge burst, and is off at rest.
 xcopy_c pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
-xdis vg pdn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about 20 to 40 uA at full gate drive: fast enough for C_G, slow enough that VG does not
+* fall far below its level in the few nanoseconds pdn takes to let go
+xdis vg pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up precharge from VIN
 * Until VCP passes VIN + |Vtp| (about 1.2 V), xpre ties VG to VIN with its gate at VCP and xhold
@@ -89,9 +94,11 @@ xdet det vin vcp vcp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1
 xdet_n det bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * holds det low while VCP ramps, against the coupling of the inverter's gate
 xdet_c det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* latch: once tripped, det stays at VCP through the pass device's first pull on the pump
+xdet_l det preg vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpre_ip preg det vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpre_in preg det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpre vin preg vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre vin preg vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold pg det vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold capacitor C_G, 40 pF in two plates; metal3 plate on VSS, about 1 % bottom-plate parasitic on VG
