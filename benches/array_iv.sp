@@ -49,19 +49,19 @@ voutb vout_b_src 0 {vref}
 routb vout_b_src vout_b 1
 xarr_b vin vout_b 0 vcp 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 array
 
-* LSB step: a copy of the fine and coarse-low units near VREF at 0.2 mA, one fine unit added at 20 us
+* LSB step: a copy of the fine and coarse-low units near VREF at 0.2 mA, one fine unit added at 30 us
 * The on count per corner (nl coarse-low units and nf fine units) is taken from the sized unit currents.
 .param nt={(vdd > 0.875) ? 18 : ((vdd > 0.825) ? 31 : 39)}
 .param nl={floor(nt/8)}
 .param nf={nt - 8*floor(nt/8)}
-vfs0 sf0 0 pwl(0 {(0 < nf) ? vh : 0} 20u {(0 < nf) ? vh : 0} 20.001u {(0 < nf+1) ? vh : 0})
-vfs1 sf1 0 pwl(0 {(1 < nf) ? vh : 0} 20u {(1 < nf) ? vh : 0} 20.001u {(1 < nf+1) ? vh : 0})
-vfs2 sf2 0 pwl(0 {(2 < nf) ? vh : 0} 20u {(2 < nf) ? vh : 0} 20.001u {(2 < nf+1) ? vh : 0})
-vfs3 sf3 0 pwl(0 {(3 < nf) ? vh : 0} 20u {(3 < nf) ? vh : 0} 20.001u {(3 < nf+1) ? vh : 0})
-vfs4 sf4 0 pwl(0 {(4 < nf) ? vh : 0} 20u {(4 < nf) ? vh : 0} 20.001u {(4 < nf+1) ? vh : 0})
-vfs5 sf5 0 pwl(0 {(5 < nf) ? vh : 0} 20u {(5 < nf) ? vh : 0} 20.001u {(5 < nf+1) ? vh : 0})
-vfs6 sf6 0 pwl(0 {(6 < nf) ? vh : 0} 20u {(6 < nf) ? vh : 0} 20.001u {(6 < nf+1) ? vh : 0})
-vfs7 sf7 0 pwl(0 {(7 < nf) ? vh : 0} 20u {(7 < nf) ? vh : 0} 20.001u {(7 < nf+1) ? vh : 0})
+vfs0 sf0 0 pwl(0 {(0 < nf) ? vh : 0} 30u {(0 < nf) ? vh : 0} 30.001u {(0 < nf+1) ? vh : 0})
+vfs1 sf1 0 pwl(0 {(1 < nf) ? vh : 0} 30u {(1 < nf) ? vh : 0} 30.001u {(1 < nf+1) ? vh : 0})
+vfs2 sf2 0 pwl(0 {(2 < nf) ? vh : 0} 30u {(2 < nf) ? vh : 0} 30.001u {(2 < nf+1) ? vh : 0})
+vfs3 sf3 0 pwl(0 {(3 < nf) ? vh : 0} 30u {(3 < nf) ? vh : 0} 30.001u {(3 < nf+1) ? vh : 0})
+vfs4 sf4 0 pwl(0 {(4 < nf) ? vh : 0} 30u {(4 < nf) ? vh : 0} 30.001u {(4 < nf+1) ? vh : 0})
+vfs5 sf5 0 pwl(0 {(5 < nf) ? vh : 0} 30u {(5 < nf) ? vh : 0} 30.001u {(5 < nf+1) ? vh : 0})
+vfs6 sf6 0 pwl(0 {(6 < nf) ? vh : 0} 30u {(6 < nf) ? vh : 0} 30.001u {(6 < nf+1) ? vh : 0})
+vfs7 sf7 0 pwl(0 {(7 < nf) ? vh : 0} 30u {(7 < nf) ? vh : 0} 30.001u {(7 < nf+1) ? vh : 0})
 vls0 sl0 0 {(0 < nl) ? vh : 0}
 vls1 sl1 0 {(1 < nl) ? vh : 0}
 vls2 sl2 0 {(2 < nl) ? vh : 0}
@@ -80,28 +80,28 @@ cload vout_c 0 100p
 .control
 set num_threads=1
 let sentinel = -1e9
-tran 5n 24u
+tran 5n 34u
 
 * coarse-high weights, as in the sizing output
 compose weights values 43 46 50 54 59 63 68 74 80 87 94 101 110 119 128 139
 let first_on = 40
 
 let ia = sentinel
-meas tran ia avg i(vouta) from=17u to=20u
+meas tran ia avg i(vouta) from=27u to=30u
 let ib = sentinel
-meas tran ib avg i(voutb) from=17u to=20u
+meas tran ib avg i(voutb) from=27u to=30u
 let vg_avg = sentinel
-meas tran vg_avg avg v(vg) from=17u to=20u
+meas tran vg_avg avg v(vg) from=27u to=30u
 let vg_early = sentinel
-meas tran vg_early avg v(vg) from=14u to=17u
+meas tran vg_early avg v(vg) from=24u to=27u
 let i_full = sentinel
-meas tran i_full avg i(voutf) from=17u to=20u
+meas tran i_full avg i(voutf) from=27u to=30u
 let v_full = sentinel
-meas tran v_full avg v(vout_f) from=17u to=20u
+meas tran v_full avg v(vout_f) from=27u to=30u
 let v_before = sentinel
-meas tran v_before avg v(vout_c) from=19u to=20u
+meas tran v_before avg v(vout_c) from=29u to=30u
 let v_after = sentinel
-meas tran v_after avg v(vout_c) from=22u to=24u
+meas tran v_after avg v(vout_c) from=32u to=34u
 
 * VG settled: the two windows before the step agree within 5 mV
 let settled = 0
@@ -111,7 +111,7 @@ if (vg_avg ne sentinel) and (vg_early ne sentinel)
   end
 end
 if settled eq 0
-  echo "array_iv: VG not settled by 17 us, nothing measured"
+  echo "array_iv: VG not settled by 27 us, nothing measured"
 end
 
 if (settled eq 1) and (i_full ne sentinel) and (v_full ne sentinel)

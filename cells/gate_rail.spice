@@ -53,13 +53,16 @@ xtail tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd
 * input pair, lvt for the headroom under VREF; weak inversion
 xin_ref pa vref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xin_rep pb sense tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xload_a pa pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_b pb pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_a pa pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_b pb pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output on the pass gate, 1 : 2 mirrors into R_X
-xcopy_b pg pb vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xcopy_a nd pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* Ratioed mirrors are m copies of the diode's device: a W = 2 device sits in another model bin
+* and gave 0.46 and 1.3 of the intended ratios at ss_cold, an offset that put VG in dropout.
+* L = 4 keeps the unequal VDS of mirror and diode from adding offset of its own.
+xcopy_b pg pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_a nd pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pass gate load
 * R_X sets the amplifier gain low enough that C_G stays the dominant pole. xgd holds its far end near the pass gate's resting level.
@@ -76,11 +79,12 @@ xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10
 xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * overshoot pull-down
-* The sense-side load current is compared with 1.5 times the reference side, so xdis turns on
-* only once the replica source is about 15 mV above VREF. It discharges C_G after the start-up
+* The sense-side load current is compared with twice the reference side, so xdis turns on
+* only once the replica source is about 25 mV above VREF. The amplifier's resting offset must
+* stay below this. It discharges C_G after the start-up
 * ramp and after the pass device's recovery from a gate-charge burst, and is off at rest.
-xcopy_c pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.6 ps=3.6
+xcopy_c pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * about 20 to 40 uA at full gate drive: fast enough for C_G, slow enough that VG does not
 * fall far below its level in the few nanoseconds pdn takes to let go
 xdis vg pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
