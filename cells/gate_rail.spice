@@ -61,8 +61,8 @@ xload_b pb pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * L = 4 keeps the unequal VDS of mirror and diode from adding offset of its own.
 xcopy_b pg pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy_a nd pa vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * pass gate load
 * R_X sets the amplifier gain low enough that C_G stays the dominant pole. xgd holds its far end near the pass gate's resting level.
@@ -79,12 +79,12 @@ xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10
 xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * overshoot pull-down
-* The sense-side load current is compared with twice the reference side, so xdis turns on
-* only once the replica source is about 25 mV above VREF. The amplifier's resting offset must
+* The sense-side load current is compared with 1.5 times the reference side, so xdis turns on
+* only once the replica source is about 15 mV above VREF. The amplifier's resting offset must
 * stay below this. It discharges C_G after the start-up
 * ramp and after the pass device's recovery from a gate-charge burst, and is off at rest.
 xcopy_c pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * about 20 to 40 uA at full gate drive: fast enough for C_G, slow enough that VG does not
 * fall far below its level in the few nanoseconds pdn takes to let go
 xdis vg pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -102,7 +102,7 @@ xdet_c det vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xdet_l det preg vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpre_ip preg det vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpre_in preg det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpre vin preg vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpre vin preg vg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold pg det vcp vcp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold capacitor C_G, 40 pF in two plates; metal3 plate on VSS, about 1 % bottom-plate parasitic on VG
