@@ -65,7 +65,8 @@ xsink_d nd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.15 as=0.15 pd=1
 xsink pg nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * pass gate load
-* R_X sets the amplifier gain low enough that C_G stays the dominant pole. xgd holds its far end near the pass gate's resting level.
+* R_X sets the amplifier gain low enough that C_G stays the dominant pole. xgd holds its far
+* end near the pass gate's resting level.
 xrx pg pgb vss sky130_fd_pr__res_high_po_0p35 l=2690
 xgd pgb pgb vcp vcp sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgd_bias pgb bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6
@@ -80,9 +81,8 @@ xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6
 
 * overshoot pull-down
 * The sense-side load current is compared with 1.5 times the reference side, so xdis turns on
-* only once the replica source is about 15 mV above VREF. The amplifier's resting offset must
-* stay below this. It discharges C_G after the start-up
-* ramp and after the pass device's recovery from a gate-charge burst, and is off at rest.
+* only once the replica source is about 15 mV above VREF, and is off at rest. It discharges C_G
+* after the start-up ramp and after the pass device's recovery from a gate-charge burst.
 xcopy_c pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * about 20 to 40 uA at full gate drive: fast enough for C_G, slow enough that VG does not
