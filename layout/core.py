@@ -563,17 +563,16 @@ def main(argv):
         right, row_top = draw_row(magic, stubs, pfets, x_start - 7.0 - 0.5 * index, row_top + 2.0, body)
         x_logic = max(x_logic, right)
 
-    # resistors above the row, placed where their stubs find free columns
+    # resistors above the rows, side by side, each where its two stubs find free columns
     x, y_res = x_start, row_top + 2.0
     for device in resistors:
         length = float(device[3]["l"])
         count = max(1, int(-(-length // 60.0)))
-        x_centre = x + (count - 1) * 0.83 / 2
-        while not stubs.free([(x_centre - (count - 1) * 0.83 / 2, device[2][0]),
-                              (x_centre + (count - 1) * 0.83 / 2, device[2][1])]):
+        span = (count - 1) * 0.83
+        x_centre = x + 1.0 + span / 2
+        while not stubs.free([(x_centre - span / 2, device[2][0]), (x_centre + span / 2, device[2][1])]):
             x_centre += 0.05
-        segment = length / count
-        left, right, low, high = draw_resistor(magic, stubs, x_centre, y_res + segment / 2 + 3.0, device)
+        left, right, low, high = draw_resistor(magic, stubs, x_centre, y_res + length / count / 2 + 3.0, device)
         x = right + 1.0
 
     tracks, channel_top = draw_channel(magic, stubs, channel, set(ports))
