@@ -44,11 +44,13 @@ let sentinel = -1e9
 let vset = sentinel
 let vgset = sentinel
 let fmin = sentinel
+let fmin2 = sentinel
 meas tran vset find v(vout) at=13.9u
 meas tran vgset find v(vg) at=13.9u
 meas tran fmin min v(firen0) from=12.5u to=14u
+meas tran fmin2 min v(firen2) from=12.5u to=14u
 
-if (vset eq sentinel) | (vgset eq sentinel) | (fmin eq sentinel)
+if (vset eq sentinel) | (vgset eq sentinel) | (fmin eq sentinel) | (fmin2 eq sentinel)
   echo "nap_trip: the settled levels were not measured"
 else
   let half = vgset/2
@@ -60,30 +62,26 @@ else
   meas tran t2 when v(firen1)=half fall=1 from=14u
   meas tran t3 when v(firen2)=half fall=1 from=14u
   meas tran t4 when v(firen3)=half fall=1 from=14u
-* nothing may fire before the ramp
-  if (t1 gt 0) & (t2 gt 0) & (t3 gt 0) & (t4 gt 0) & (fmin gt half)
+* nothing may fire before the ramp, and every line must fire on it
+  if (t1 gt 0) & (t2 gt 0) & (t3 gt 0) & (t4 gt 0) & (fmin gt half) & (fmin2 gt half)
     let v1 = sentinel
-    let v2 = sentinel
     let v3 = sentinel
-    let v4 = sentinel
     meas tran v1 find v(vout) at=t1
-    meas tran v2 find v(vout) at=t2
     meas tran v3 find v(vout) at=t3
-    meas tran v4 find v(vout) at=t4
-    if (v1 ne sentinel) & (v2 ne sentinel) & (v3 ne sentinel) & (v4 ne sentinel)
+    if (v1 ne sentinel) & (v3 ne sentinel)
+* each sense gate's latch drives two fire lines, so lines 0 and 2 stand for the two trips
       let trip1 = (vset - v1)*1e3
-      let trip2 = (vset - v2)*1e3
-      let trip3 = (vset - v3)*1e3
-      let trip4 = (vset - v4)*1e3
+      let trip2 = (vset - v3)*1e3
+      let first = trip1
+      let late = 0
+      if t3 lt t1
+        let first = trip2
+        let late = 1
+      end
       echo "trip1_mv = $&trip1"
       echo "trip2_mv = $&trip2"
-      echo "trip3_mv = $&trip3"
-      echo "trip4_mv = $&trip4"
-      let order = 0
-      if (t1 lt t2) & (t2 lt t3) & (t3 lt t4)
-        let order = 1
-      end
-      echo "order_ok = $&order"
+      echo "first_trip_mv = $&first"
+      echo "out_of_order = $&late"
     else
       echo "nap_trip: VOUT at a trip was not measured"
     end

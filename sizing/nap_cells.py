@@ -2,21 +2,36 @@
 """Write cells/nap.spice: replica, skewed sense gates, trip latches and NAND2 drivers."""
 
 import pathlib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# sense unit, shared by replica and sense gates
-# Small units keep the triode pull-downs' gate-drain charge off the sense outputs.
-UNIT_W = 0.42
-UNIT_L = 0.42
+# sense units, shared by replica, start-up copy and sense gates
+# The pull-up is long for matching (10.9 mV um of threshold slope in this kit) and narrow, so its
+# drain adds little to the gate output. The pull-down stays short: it rests in triode, where half
+# its channel charge sits on the output and couples the dip the wrong way.
+P_UNIT = (0.42, 1.0)
+N_UNIT = (0.42, 0.42)
 
-# sense supply resistor from VCP, res_high_po squares of 0.35 um
-SUPPLY_L = 1080
+# sense supply resistor from VG, res_high_po length in um
+SUPPLY_L = 360
 
-# replica pull-ups and pull-downs, and per sense gate
+# pull-ups and pull-downs of the replica and of each sense gate
 REPLICA = (2, 1)
-GATES = [(1, 3), (1, 5), (1, 8), (1, 13)]
+GATES = [(1, 2), (1, 5)]
+
+# fire lines set by each sense gate's latch
+LINES = [[0, 1], [2, 3]]
+
+# start-up copy, in replicas
 BOOST = 8
+
+# trip latch
+SET_W = 0.42
+KEEP_L = 2
+
+# coarse-high unit width per um of NAND2 pull-up
+NAND_RATIO = 8.0
 
 # coarse-high widths from cells/array.spice
 ARRAY_W = [43, 46, 50, 54, 59, 63, 68, 74, 80, 87, 94, 101, 110, 119, 128, 139]
@@ -32,12 +47,15 @@ def fet(name, d, g, s, b, kind, w, l, note=""):
     return line + (f"  ; {note}" if note else "")
 
 
-def sense_unit(name, d, g, s, kind, k):
-    b = "vsen" if kind.startswith("pfet") else "vss"
-    return fet(f"{name}{k}", d, g, s, b, kind, UNIT_W, UNIT_L)
+def pull_up(name, d, g, s):
+    return fet(name, d, g, s, "vsen", "pfet_01v8_lvt", *P_UNIT)
 
 
-def main():
+def pull_down(name, d, g, s):
+    return fet(name, d, g, s, "vss", "nfet_01v8_lvt", *N_UNIT)
+
+
+def main(path=ROOT / "cells" / "nap.spice"):
     ports = ["vg", "vcp", "sense", "vss", "arm"]
     ports += [f"choff{i}" for i in range(16)] + [f"firen{k}" for k in range(4)] + [f"gh{i}" for i in range(16)]
 
@@ -51,42 +69,42 @@ def main():
            "* NAND-based high-pass analog path",
            "",
            "* nap_core leaves the replica's diode connection open (rgate, nbias) so that a testbench",
-           "* can break the bias loop between them."]
+           "* can break the bias loop between them.",
+           "* A PMOS that rests at Vgs = 0 is standard-Vt, because an lvt PMOS leaks about 0.17 uA/um",
+           "* there at ff_hot. The lvt NAND2 pull-ups are held off by a fire line that rests at VCP."]
     out += header("nap_core", ["rgate", "nbias"]) + [""]
 
     out += ["* arm inverse on VCP",
-            fet("armb_p", "armb", "arm", "vcp", "vcp", "pfet_01v8_lvt", 1, 0.35),
+            fet("armb_p", "armb", "arm", "vcp", "vcp", "pfet_01v8", 1, 0.18),
             fet("armb_n", "armb", "arm", "vss", "vss", "nfet_01v8_lvt", 0.42, 0.15),
             ""]
 
     out += ["* sense supply",
-            "* vsen is fed a set current from VCP, so the sense gates and replica settle wherever their",
-            "* summed current matches it. That fixes the per-unit current over corners and leaves VCP and",
-            "* VG ripple only a logarithmic effect on the trip points.",
-            f"xrs vcp vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}  ; 1.2 MOhm at tt, about 0.8 uA",
+            "* vsen is fed a set current, so the sense gates and replica settle wherever their summed",
+            "* current matches it, and rail ripple moves the trip points only logarithmically. Fed from",
+            "* VG, the current stays within 0.7 to 1.0 uA over the corners, where from VCP it spread",
+            "* over 2.7 times.",
+            f"xrs vg vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}",
             fet("sdec", "vss", "vsen", "vss", "vss", "nfet_01v8", 10, 10, "0.9 pF holds vsen through a trip"),
             ""]
 
     np_, nn = REPLICA
-    units = np_ + sum(p for p, n in GATES)
-    out += [f"* Every sense unit is W = {UNIT_W:g}, L = {UNIT_L:g}: its small gate-drain charge keeps the sense",
-            "* dip from coupling into the gate output the wrong way."]
+    main_ups = np_ + sum(p for p, n in GATES)
     out += [f"* replica, {np_} pull-ups and {nn} pull-down; nbias is its trip point shifted up"]
-    out += [sense_unit("rp", "nbias", "rgate", "vsen", "pfet_01v8_lvt", k) for k in range(np_)]
-    out += [sense_unit("rn", "nbias", "rgate", "vss", "nfet_01v8_lvt", k) for k in range(nn)]
+    out += [pull_up(f"rp{k}", "nbias", "rgate", "vsen") for k in range(np_)]
+    out += [pull_down(f"rn{k}", "nbias", "rgate", "vss") for k in range(nn)]
     out += [""]
 
-    # start-up copy: BOOST replicas fed at the main supply's current per pull-up
-    boost_l = round(SUPPLY_L * units / (BOOST * np_))
+    boost_l = round(SUPPLY_L * main_ups / (BOOST * np_))
     out += [f"* start-up copy, {BOOST} replicas, on only while arm is low",
-            "* The replica alone charges C_C far too slowly at ss. The copy has a supply resistor of its",
-            "* own, scaled to the main supply's current per pull-up, so it settles at the replica's level",
-            "* without loading vsen.",
-            fet("bsw", "bd", "arm", "vcp", "vcp", "pfet_01v8_lvt", 2, 0.35, "drain switch"),
-            f"xrbs bd bsen vss sky130_fd_pr__res_high_po_0p35 l={boost_l}  ; main supply scaled to {BOOST * np_} pull-ups",
-            fet("bdec", "vss", "bsen", "vss", "vss", "nfet_01v8", 4, 4, "settles the copy's supply")]
-    out += [sense_unit("bp", "nbias", "nbias", "bsen", "pfet_01v8_lvt", k) for k in range(BOOST * np_)]
-    out += [sense_unit("bn", "nbias", "nbias", "bn", "nfet_01v8_lvt", k) for k in range(BOOST * nn)]
+            "* The replica alone charges C_C far too slowly at ss. The copy shares vsen with the replica",
+            "* and adds supply current in proportion to its pull-ups, so every unit carries the current",
+            "* it will carry once armed, and nbias does not move when the copy lets go.",
+            fet("bsw", "bd", "arm", "vg", "vcp", "pfet_01v8", 2, 0.18),
+            f"xrbs bd vsen vss sky130_fd_pr__res_high_po_0p35 l={boost_l}  ; supply scaled from {main_ups} to {BOOST * np_} pull-ups"]
+    out += [pull_up(f"bp{k}", "bpd", "nbias", "vsen") for k in range(BOOST * np_)]
+    out += [fet("bps", "bpd", "armb", "nbias", "vss", "nfet_01v8_lvt", 2, 0.15, "in the drain, where its drop is harmless")]
+    out += [pull_down(f"bn{k}", "nbias", "nbias", "bn") for k in range(BOOST * nn)]
     out += [fet("bsn", "bn", "armb", "vss", "vss", "nfet_01v8_lvt", 8, 0.15, "source switch, microvolts of drop"), ""]
 
     out += ["* R_B and precharge",
@@ -95,28 +113,33 @@ def main():
             ""]
 
     for k, (p, n) in enumerate(GATES):
+        lines = " and ".join(str(line) for line in LINES[k])
         out += [f"* sense gate {k}, {p} pull-up and {n} pull-downs; more pull-downs trip at a deeper dip"]
-        out += [sense_unit(f"s{k}p", f"o{k}", "sense", "vsen", "pfet_01v8_lvt", j) for j in range(p)]
-        out += [sense_unit(f"s{k}n", f"o{k}", "sense", "vss", "nfet_01v8_lvt", j) for j in range(n)]
+        out += [pull_up(f"s{k}p{j}", f"o{k}", "sense", "vsen") for j in range(p)]
+        out += [pull_down(f"s{k}n{j}", f"o{k}", "sense", "vss") for j in range(n)]
         out += ["",
-                f"* trip latch {k} on VG, set straight from the sense gate",
-                fet(f"l{k}r", f"x{k}", "arm", "vg", "vg", "pfet_01v8_lvt", 1, 0.35, "reset while arm is low"),
-                fet(f"l{k}s", f"x{k}", f"o{k}", f"xs{k}", "vss", "nfet_01v8_lvt", 0.42, 0.15, "light load on the sense gate"),
+                f"* trip latch {k}, firing lines {lines}",
+                fet(f"l{k}r", f"x{k}", "arm", "vg", "vcp", "pfet_01v8", 1, 0.18, "reset while arm is low"),
+                fet(f"l{k}s", f"x{k}", f"o{k}", f"xs{k}", "vss", "nfet_01v8_lvt", SET_W, 0.15, "least load on the sense gate"),
                 fet(f"l{k}a", f"xs{k}", "arm", "vss", "vss", "nfet_01v8_lvt", 1, 0.15),
-                fet(f"l{k}kp", f"x{k}", f"f{k}", "vg", "vg", "pfet_01v8", 0.42, 2, "weak keeper"),
+                "* The keeper only has to beat leakage. Its gate is tied off, so that it does not load f,",
+                "* and it is short, because its channel charge sits on x.",
+                fet(f"l{k}kp", f"x{k}", "vss", "vg", "vcp", "pfet_01v8", 0.42, KEEP_L),
                 fet(f"l{k}kn", f"x{k}", f"f{k}", f"xs{k}", "vss", "nfet_01v8_lvt", 0.42, 0.15),
                 fet(f"i{k}n", f"f{k}", f"x{k}", "vss", "vss", "nfet_01v8_lvt", 0.42, 0.15),
-                fet(f"i{k}p", f"f{k}", f"x{k}", "vg", "vg", "pfet_01v8_lvt", 2, 0.35, "skewed toward firing"),
-                fet(f"o{k}n", f"firen{k}", f"f{k}", "vss", "vss", "nfet_01v8_lvt", 4, 0.15, "four NAND2 pull-up gates, 110 fF"),
-                fet(f"o{k}p", f"firen{k}", f"f{k}", "vg", "vg", "pfet_01v8_lvt", 1, 0.35),
-                ""]
+                fet(f"i{k}p", f"f{k}", f"x{k}", "vg", "vg", "pfet_01v8", 1, 0.15, "skewed toward firing"),
+                "* fire line buffers on VCP"]
+        for line in LINES[k]:
+            out += [fet(f"o{line}n", f"firen{line}", f"f{k}", "vss", "vss", "nfet_01v8_lvt", 4, 0.15, "four NAND2 pull-up gates, 110 fF"),
+                    fet(f"o{line}p", f"firen{line}", f"f{k}", "vcp", "vcp", "pfet_01v8", 1, 0.18)]
+        out += [""]
 
     out += ["* NAND2 per coarse-high unit",
             "* The firen pull-up is sized to the unit's gate, about 2 fF per um of unit width. The choff",
             "* pull-up and the series pull-downs are minimum: choff moves only at a decision, when the",
             "* controller turns a unit on or off at the loop's pace."]
     for i, w in enumerate(ARRAY_W):
-        wp = round(w / 8.0, 1)
+        wp = round(w / NAND_RATIO, 1)
         out += [fet(f"g{i}f", f"gh{i}", f"firen{i % 4}", "vg", "vg", "pfet_01v8_lvt", wp, 0.35, f"{w} um unit"),
                 fet(f"g{i}c", f"gh{i}", f"choff{i}", "vg", "vg", "pfet_01v8", 1, 0.15),
                 fet(f"g{i}m", f"gh{i}", f"firen{i % 4}", f"gm{i}", "vss", "nfet_01v8", 1, 0.15),
@@ -126,8 +149,8 @@ def main():
     out += ["* the cell: replica diode-connected"]
     out += header("nap", [])
     out += [f"xcore {' '.join(ports)}", "+ nbias nbias nap_core", ".ends nap", ""]
-    (ROOT / "cells" / "nap.spice").write_text("\n".join(out))
+    pathlib.Path(path).write_text("\n".join(out))
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:])
