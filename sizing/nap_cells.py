@@ -13,8 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 P_UNIT = (0.42, 1.0)
 N_UNIT = (0.42, 0.42)
 
-# sense supply resistor from VCP, res_high_po length in um
-SUPPLY_L = 900
+# sense supply resistor from VG, res_high_po length in um
+SUPPLY_L = 360
 
 # pull-ups and pull-downs of the replica and of each sense gate
 REPLICA = (2, 1)
@@ -81,10 +81,11 @@ def main(path=ROOT / "cells" / "nap.spice"):
 
     out += ["* sense supply",
             "* vsen is fed a set current, so the sense gates and replica settle wherever their summed",
-            "* current matches it, and rail ripple moves the trip points only logarithmically. It is fed",
-            "* from VCP rather than VG: from VG the current follows VREF (1.65 uA at ff_hot with VREF at",
-            "* 0.7 V) and the bias starts only once the gate rail has.",
-            f"xrs vcp vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}  ; 0.4 uA at ss_cold to 1.1 uA at ff_hot",
+            "* current matches it, and rail ripple moves the trip points only logarithmically. From VG",
+            "* the current spans 0.7 to 1.1 uA over the corners; from VCP it spanned 0.4 to 1.15 uA, and",
+            "* the starved ss_cold corner lost 40 mV of undershoot. The price is that the current follows",
+            "* VREF through VG, and that the bias starts once the gate rail has.",
+            f"xrs vg vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}",
             fet("sdec", "vss", "vsen", "vss", "vss", "nfet_01v8", 10, 10, "0.9 pF holds vsen through a trip"),
             ""]
 
@@ -100,7 +101,7 @@ def main(path=ROOT / "cells" / "nap.spice"):
             "* The replica alone charges C_C far too slowly at ss. The copy shares vsen with the replica",
             "* and adds supply current in proportion to its pull-ups, so every unit carries the current",
             "* it will carry once armed, and nbias does not move when the copy lets go.",
-            fet("bsw", "bd", "arm", "vcp", "vcp", "pfet_01v8", 2, 0.18),
+            fet("bsw", "bd", "arm", "vg", "vcp", "pfet_01v8", 2, 0.18),
             f"xrbs bd vsen vss sky130_fd_pr__res_high_po_0p35 l={boost_l}  ; supply scaled from {main_ups} to {BOOST * np_} pull-ups"]
     out += [pull_up(f"bp{k}", "bpd", "nbias", "vsen") for k in range(BOOST * np_)]
     out += [fet("bps", "bpd", "armb", "nbias", "vss", "nfet_01v8_lvt", 2, 0.15, "in the drain, where its drop is harmless")]
