@@ -68,8 +68,8 @@ xarrc vin voutc 0 0 0 0 0 0 0 0 0 0 0 0 0 ghc0 ghc1 ghc2 ghc3 ghc4 ghc5 ghc6 ghc
 .control
 set num_threads=1
 * The default truncation tolerance lets the step grow to the 2 ns limit while the sense stage
-* and latch switch. On the first cut that printed 2.3 ns and 175 mV at tt, against 3.3 ns and
-* 211 mV with the step held to 20 ps through the event.
+* and latch switch. On a block deck at tt that gave 2.0 ns and 141 mV where 10 ps steps gave
+* 2.8 ns and 167 mV; trtol=1 comes within 2 mV of the fine steps.
 option trtol=1
 tran 0.5n 17u 0 2n uic
 
