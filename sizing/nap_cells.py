@@ -82,9 +82,9 @@ def main(path=ROOT / "cells" / "nap.spice"):
     out += ["* sense supply",
             "* vsen is fed a set current, so the sense gates and replica settle wherever their summed",
             "* current matches it, and rail ripple moves the trip points only logarithmically. From VG",
-            "* the current spans 0.7 to 1.1 uA over the corners; from VCP it spanned 0.4 to 1.15 uA, and",
-            "* the starved ss_cold corner lost 40 mV of undershoot. The price is that the current follows",
-            "* VREF through VG, and that the bias starts once the gate rail has.",
+            "* the current spans 0.7 to 1.1 uA over the corners. From VCP it spanned 0.4 to 1.15 uA, and",
+            "* the fast-mode undershoot at tt rose from 159 to 185 mV. The price is that the current",
+            "* follows VREF through VG.",
             f"xrs vg vsen vss sky130_fd_pr__res_high_po_0p35 l={SUPPLY_L}",
             fet("sdec", "vss", "vsen", "vss", "vss", "nfet_01v8", 10, 10, "0.9 pF holds vsen through a trip"),
             ""]
