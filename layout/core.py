@@ -600,8 +600,9 @@ def main(argv):
     with open(script, "w") as handle:
         handle.write("\n".join(magic.lines) + "\n")
     rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    for stale in (f"{cell}.mag", f"{cell}.gds"):
-        if os.path.exists(os.path.join(OUT, stale)):
+    # Magic's load reads an existing file of the same name, so every cell of an earlier run goes first
+    for stale in os.listdir(OUT):
+        if stale.startswith(cell) and stale.endswith((".mag", ".gds")):
             os.remove(os.path.join(OUT, stale))
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, f"{cell}.tcl"], cwd=OUT,
                             capture_output=True, text=True, timeout=1800)

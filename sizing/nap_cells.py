@@ -33,8 +33,23 @@ KEEP_L = 2
 # coarse-high unit width per um of NAND2 pull-up
 NAND_RATIO = 8.0
 
-# coarse-high widths from cells/array.spice
-ARRAY_W = [43, 46, 50, 54, 59, 63, 68, 74, 80, 87, 94, 101, 110, 119, 128, 139]
+# NAND2 pull-up gate width per um of fire line pull-down
+BUFFER_RATIO = 9.0
+
+
+
+def array_widths(path=ROOT / "cells" / "array.spice"):
+    """Gate width of each coarse-high unit in um, from cells/array.spice (w times m)."""
+    widths = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xgh"):
+            params = dict(field.split("=") for field in fields[6:] if "=" in field)
+            widths[int(fields[0][3:])] = float(params["w"]) * int(params.get("m", 1))
+    return [widths[index] for index in sorted(widths)]
+
+
+ARRAY_W = array_widths()
 
 
 def geom(w):
@@ -131,7 +146,10 @@ def main(path=ROOT / "cells" / "nap.spice"):
                 fet(f"i{k}p", f"f{k}", f"x{k}", "vg", "vg", "pfet_01v8", 1, 0.15, "skewed toward firing"),
                 "* fire line buffers on VCP"]
         for line in LINES[k]:
-            out += [fet(f"o{line}n", f"firen{line}", f"f{k}", "vss", "vss", "nfet_01v8_lvt", 4, 0.15, "four NAND2 pull-up gates, 110 fF"),
+            load = sum(round(w / NAND_RATIO, 1) for w in ARRAY_W[line::4])
+            width = round(load / BUFFER_RATIO, 1)
+            out += [fet(f"o{line}n", f"firen{line}", f"f{k}", "vss", "vss", "nfet_01v8_lvt", width, 0.15,
+                        f"{load:.1f} um of NAND2 pull-up gates"),
                     fet(f"o{line}p", f"firen{line}", f"f{k}", "vcp", "vcp", "pfet_01v8", 1, 0.18)]
         out += [""]
 
