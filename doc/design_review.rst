@@ -150,3 +150,110 @@ against the design as built.
      - The drawn core gets its own configuration of kind analog with DRC and LVS, and step_fast runs
        on its extracted netlist.
      - not built yet: the core is not drawn; pending
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block on transistors, was read as netlists and as the waveforms of a
+clean-clone sign-off run, and the plan for closing the corners, drawing the core and building the
+model was then read again by a reviewer with no part in it. The table keeps what they showed. P-1
+of the plan review is R3-9 here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Above the window with empty coarse registers a coarse step down moved nothing, and the coarse
+       level only dropped at a reversal that never came. In iq at tt the count stuck at 7 fine
+       units with VOUT at 0.83 V, and the iq and speed_toggle figures were taken in that state.
+     - fatal
+     - Each decision moves the whole count by one step. A step that its own register cannot take
+       carries into the next finer one, down to an empty count.
+     - iq at tt and speed_toggle at tt and ss_cold, each printing only while regulating
+   * - R3-2
+     - The array was short of capacity at ss_cold, ff_cold and ff_hot (4.22, 3.71 and 1.07 mA
+       against 5.2), the replica bias followed VREF and the resistor corner, and capacity was
+       extrapolated from one finger at VOUT = VREF.
+     - fatal
+     - ARRAY_FIX
+     - array_iv at every corner (capacity with every unit on at VREF - 10 mV, at least 6 mA);
+       regulate's 5 mA plateau at every corner
+   * - R3-3
+     - The fast undershoot had no margin (180.4 mV at tt, 189 mV with another seed, 206 mV at
+       ss_cold), the NAP tripped 87 mV into the dip and took 2.3 ns to 1 mA, and the first trip
+       spread 37 mV (3-sigma) under mismatch.
+     - serious
+     - NAP_FIX
+     - nap_drive and step_fast at every corner; nap_trip with 30 mismatch samples; core_step on
+       the extracted core
+   * - R3-4
+     - Inside the window the loop moved one LSB a decision until a gear-up after 8, so plateaus
+       were judged while still settling and the static error reached 31 mV.
+     - serious
+     - The step doubles on a run of decisions the same way (outside the window at once, inside
+       from the third decision) and halves at every decision after a reversal, down to one LSB.
+     - regulate and the plateaus of step_fast and step_slow at every corner
+   * - R3-5
+     - step_fast at ss_cold stepped while VOUT was still waking and printed -42.7 mV, and iq
+       averaged while the controller was stuck.
+     - serious
+     - measure.py prints a figure only when VOUT was within 25 mV of VREF for the microsecond before
+       each event (throughout the window for iq), and says why on stderr otherwise.
+     - every whole-circuit bench; tests/test_measure.py
+   * - R3-6
+     - The NAP drew 14.8 uA at rest at ff_hot, 14.3 uA of it from VG through the off NAND
+       pull-ups, and pulled VCP to 1.54 V.
+     - serious
+     - NAP_REST
+     - nap_drive (rest current) at every corner; iq
+   * - R3-7
+     - The gate rail took 12.8 us to start at ss_cold, the NAP bias 13.6 us at ff_cold and printed
+       nothing at ff_hot.
+     - serious
+     - STARTUP_FIX
+     - gate_rail and nap_bias at every corner; regulate (wake-up)
+   * - R3-8
+     - CI took 36 min on 8 cores, with 840 us of whole-circuit transients.
+     - serious
+     - Every bench but regulate starts from charged rails, the step benches judge their own
+       plateaus, and the whole-circuit runs add up to 460 us with none over 40 us. The two
+       configurations run side by side.
+     - the clean-clone CI time in the README
+   * - R3-9
+     - Every register was clocked at 4 MHz in both modes, about 3.5 uA from VCP against a 0.3 uA
+       stand-in.
+     - fatal
+     - Latch clock gates let the loop registers clock only on a decision and the coarse-high and
+       NAP registers only when they change. The stand-in is 1.3 uA in slow mode and 3.4 uA in
+       fast mode, from the kit's Liberty.
+     - iq at tt; the flow's power report once the flow is set up (not yet run)
+   * - P-2
+     - 0.42/0.42 sense units give the first trip about 50 mV of 3-sigma spread, and adjacent trips
+       invert in about half the samples.
+     - serious
+     - NAP_MISMATCH
+     - nap_trip, 30 samples at tt, and the goal that adds its 3-sigma to the extracted undershoot
+   * - P-3
+     - Splitting regulate would keep 840 us of whole-circuit runs and add lead-ins.
+     - serious
+     - As R3-8.
+     - the clean-clone CI time in the README
+   * - P-4
+     - With C_C inside the drawn core, step_open could no longer leave it out.
+     - serious
+     - C_C's VOUT plate is a port of its own (vcc), strapped to VOUT at the top level and to VSS in
+       step_open.
+     - step_open
+   * - P-5
+     - C_C at half size or a sense gate with one pull-down fewer moves no figure past its limit, so
+       neither makes a planted fault.
+     - serious
+     - The first circuit fault is the pump's cross-coupled NMOS back at W = 2 um, caught by our own
+       row pump_level. The NAP drive fault comes with the model.
+     - the faults check of signoff/veldo.toml
