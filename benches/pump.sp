@@ -14,8 +14,8 @@ xdut vin clk en vcp vcp_good 0 pump
 xgood_n good_b vcp_good 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xgood_p good_b vcp_good vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 
-* fast-mode load, 3 uA at 2 x VIN
-rload vcp 0 {2*vdd/3u}
+* fast-mode load as the whole circuit draws it at 5.2 mA (ss_cold): 7.3 uA at 2 x VIN - 0.15 V
+rload vcp 0 {(2*vdd-0.15)/7.3u}
 
 * NAP burst: a 0.4 pF MIM held discharged, then switched onto VCP at 7.5 us (about 0.6 pC)
 vburst_g burst_g_src 0 pulse({2*vdd} 0 7.5u 1n 1n 1 2)

@@ -39,19 +39,21 @@ xb3_p botb b2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=
 * flying capacitors
 * The metal3 plate faces the substrate, so it goes on the driven side. Its parasitic, about 1 %
 * of C_F (area plus fringe to substrate), is charged from VIN every cycle.
-xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-cpa bota vss 100f
-cpb botb vss 100f
+* 20 pF each: the whole circuit draws 5.2 uA from VCP in fast mode at 0.2 mA and 7.3 uA at
+* 5.2 mA (ss_cold), and with 10 pF VCP fell to 1.43 V there and VG left the array short.
+xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+cpa bota vss 200f
+cpb botb vss 200f
 
 * cross-coupled switches
 * lvt and wide: the gate drive is only VIN and the source sits at VIN, so at ss_cold the body
 * effect leaves about 0.1 V of overdrive (W = 2 stalled VCP at 1.34 V there)
-xsna topa topb vin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xsnb topb topa vin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* output side, bulk on VCP; small, since their gate charge is lost every cycle
-xspa topa topb vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xsna topa topb vin vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xsnb topb topa vin vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* output side, bulk on VCP; their gate charge is lost every cycle
+xspa topa topb vcp vcp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * holding capacitor, metal3 plate on VSS
 xcb vcp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
