@@ -39,12 +39,13 @@ xb3_p botb b2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=
 * flying capacitors
 * The metal3 plate faces the substrate, so it goes on the driven side. Its parasitic, about 1 %
 * of C_F (area plus fringe to substrate), is charged from VIN every cycle.
-* 20 pF each: the whole circuit draws 5.2 uA from VCP in fast mode at 0.2 mA and 7.3 uA at
-* 5.2 mA (ss_cold), and with 10 pF VCP fell to 1.43 V there and VG left the array short.
-xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-cpa bota vss 200f
-cpb botb vss 200f
+* 12 pF each: the whole circuit draws 5.2 uA from VCP in fast mode at 0.2 mA and 7.3 uA at
+* 5.2 mA (ss_cold), and with 10 pF VCP fell to 1.43 V there. The parasitic sets the ceiling
+* on C_F: at 14 pF the slow-mode iq at tt passed 10 uA.
+xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+cpa bota vss 120f
+cpb botb vss 120f
 
 * cross-coupled switches
 * lvt and wide: the gate drive is only VIN and the source sits at VIN, so at ss_cold the body
