@@ -51,18 +51,27 @@ xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xac vcpa vina vrefa vga 0 asrc asense gate_rail_core
 vprobe asense asrc dc 0 ac 1
 * the copy's load: drivers and NAP, the NAP on a VCP of its own so the rail current is alone
-* The NAP is held disarmed here: armed, its trip latches have fired states that the operating
-* point can land on, with a latch left half-way and drawing crowbar current from VG.
+* The NAP is armed, as it is while the rail regulates. Disarmed, its start-up copy draws about
+* 5 uA from VG at ff_hot, which left the replica source 32 mV under VREF.
 vcpn vcpn 0 {2*vdd-0.05}
 xdrv_ac vga 0 hi hi hi hi lo lo lo lo hi hi lo lo af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 drivers
 xarr_ac vin vout 0 af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
 xcc_ac nsense_ac vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
-xnap_ac vga vcpn nsense_ac 0 lo hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
 
+* The armed trip latches are bistable, and a plain operating point lands on the fired state.
+* The copy therefore starts at its resting point, here and in the transient operating point
+* before the loop gain, and both analyses check the latches before using the copy.
+.ic v(vga)={vref+0.64} v(vcpa)={2*vdd-0.17} v(asrc)={vref} v(asense)={vref}
++ v(xac.pg)={vref+0.65} v(xac.det)={2*vdd-0.17} v(xac.preg)=0
++ v(xnap_ac.xcore.x0)={vref+0.64} v(xnap_ac.xcore.x1)={vref+0.64}
++ v(xnap_ac.xcore.f0)=0 v(xnap_ac.xcore.f1)=0
++ v(an0)={2*vdd-0.05} v(an1)={2*vdd-0.05} v(an2)={2*vdd-0.05} v(an3)={2*vdd-0.05}
 .ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0
 
 .csparam vdd_c={vdd}
 .save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) i(vina) i(vrefa) i(vcp_ac)
++ v(xnap_ac.xcore.f0) v(xnap_ac.xcore.f1)
 
 .control
 set num_threads=1
@@ -125,12 +134,26 @@ let i_ref = sentinel
 meas tran i_ref avg i(vrefa) from=10u to=15.9u
 let i_vcp = sentinel
 meas tran i_vcp avg i(vcp_ac) from=10u to=15.9u
-if (i_vin ne sentinel) and (i_ref ne sentinel) and (i_vcp ne sentinel)
+let fired_tran = sentinel
+meas tran fired_tran max v(xnap_ac.xcore.f0) from=10u to=15.9u
+let fired_tran1 = sentinel
+meas tran fired_tran1 max v(xnap_ac.xcore.f1) from=10u to=15.9u
+let copy_at_rest = 0
+if (fired_tran ne sentinel) and (fired_tran1 ne sentinel)
+  if (fired_tran lt 0.1) and (fired_tran1 lt 0.1)
+    let copy_at_rest = 1
+  end
+end
+if copy_at_rest eq 0
+  echo "gate_rail: the copy's NAP latches are not at rest, no idle current"
+end
+if (copy_at_rest eq 1) and (i_vin ne sentinel) and (i_ref ne sentinel) and (i_vcp ne sentinel)
   let iq_ua = -(i_vin + i_ref + 2*i_vcp)*1e6
   echo "iq_ua = $&iq_ua"
 end
 
-* loop gain
+* loop gain, from a transient operating point that starts at the .ic values
+optran 0 0 0 10n 5u 0
 op
 let vga_op = v(vga)
 let vcpa_op = v(vcpa)
@@ -138,18 +161,27 @@ let headroom_op = (vcpa_op - vga_op)*1e3
 set headroom = "$&headroom_op"
 let error_op = abs(v(asrc) - v(vrefa))*1e3
 set error_ac = "$&error_op"
+let fired_op = vecmax(v(xnap_ac.xcore.f0))
+if vecmax(v(xnap_ac.xcore.f1)) gt fired_op
+  let fired_op = vecmax(v(xnap_ac.xcore.f1))
+end
+set fired_ac = "$&fired_op"
 echo "vg_ac_v = $&vga_op"
 echo "vcp_ac_v = $&vcpa_op"
 ac dec 20 10 100meg
 let headroom_mv = $headroom
 let error_ac_mv = $error_ac
+let fired_ac_v = $fired_ac
 let lg = -v(asrc)/v(asense)
 let lg_db = db(lg)
 let lg_ph = 180*cph(lg)/pi
 let lg_dc = lg_db[0]
 echo "loop_gain_db = $&lg_dc"
 * In dropout the amplifier is saturated with the pass gate low: no loop to measure.
-if (headroom_mv gt 20) and (lg_dc gt 0) and (error_ac_mv lt 20)
+if fired_ac_v gt 0.1
+  echo "gate_rail: the copy's NAP latches are fired at the operating point, no loop gain to measure"
+end
+if (fired_ac_v lt 0.1) and (headroom_mv gt 20) and (lg_dc gt 0) and (error_ac_mv lt 20)
   let f_unity = sentinel
   meas ac f_unity when lg_db=0 fall=1
   let ph_unity = sentinel
@@ -160,7 +192,8 @@ if (headroom_mv gt 20) and (lg_dc gt 0) and (error_ac_mv lt 20)
     echo "unity_khz = $&unity_khz"
     echo "phase_margin_deg = $&phase_margin_deg"
   end
-else
+end
+if (headroom_mv le 20) or (lg_dc le 0) or (error_ac_mv ge 20)
   echo "gate_rail: copy not regulating (in dropout, or replica source $&error_ac_mv mV from VREF), no loop gain to measure"
 end
 .endc
