@@ -15,7 +15,9 @@ ren en_src en 500
 vhi hi 0 {vh}
 vlo lo 0 0
 * NAP armed by the controller once regulating
-varm arm 0 pwl(0 0 6u 0 6.0002u {2*vdd-0.1})
+* At ss_cold VG is still ramping at 6 us, and a NAP armed then fired at once and stayed latched,
+* its keepers drawing about 3 uA from VG, which pulled VCP down and the rail into dropout.
+varm arm 0 pwl(0 0 12u 0 12.0002u {2*vdd-0.1})
 
 * rails: the real pump and gate rail, with the drivers and NAP on VG
 xpump vin clk en vcp vcp_good 0 pump
