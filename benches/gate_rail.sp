@@ -71,7 +71,7 @@ xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 
 
 .csparam vdd_c={vdd}
 .save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) i(vina) i(vrefa) i(vcp_ac)
-+ v(xnap_ac.xcore.f0) v(xnap_ac.xcore.f1)
++ v(xnap_ac.xcore.f0) v(xnap_ac.xcore.f1) v(xnap.xcore.f0) v(xnap.xcore.f1)
 
 .control
 set num_threads=1
@@ -86,6 +86,22 @@ let vg_final = sentinel
 meas tran vg_final avg v(vg) from=14u to=15.9u
 let vcp_final = sentinel
 meas tran vcp_final avg v(vcp) from=14u to=15.9u
+* A NAP that fires as it is armed stays latched here, with no controller to clear it, and its
+* keepers then load VG by a few uA: the rail's final level would be a different state.
+let nap_fired = sentinel
+meas tran nap_fired max v(xnap.xcore.f0) from=6u to=15.9u
+let nap_fired1 = sentinel
+meas tran nap_fired1 max v(xnap.xcore.f1) from=6u to=15.9u
+let nap_rest = 0
+if (nap_fired ne sentinel) and (nap_fired1 ne sentinel)
+  if (nap_fired lt 0.1) and (nap_fired1 lt 0.1)
+    let nap_rest = 1
+  end
+end
+if nap_rest eq 0
+  echo "gate_rail: the NAP fired when armed, no start-up or burst figures"
+  let vg_final = sentinel
+end
 if (t_en ne sentinel) and (vg_final ne sentinel)
   echo "vg_v = $&vg_final"
   if vcp_final ne sentinel
