@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures are from the
-schematic at the named corner.
+schematic at the named corner unless the extracted core is named.
 
 Whole circuit
 -------------
@@ -24,6 +24,26 @@ Simulation time
    about 400 transistors, or 25 to 35 s of CPU a simulated microsecond. The whole-circuit schedules
    were cut to 25 to 75 us, with 2 ns output steps.
 
+Unknown clock at the controller's input bridge
+   The adc_bridge into the controller had a band from 0.6 to 0.7 V, and on slow edges the clock
+   sat inside it. A traced ss_cold run double-clocked 3 of 115 decisions. The bridge now has one
+   threshold at 0.65 V. Every whole-circuit figure from before this fix carries that fault.
+
+Controller power slowed the wake-up
+   With the fast-mode share of the controller's supply stand-in drawn from time zero, VOUT at
+   ss_cold only began to rise 14 us after EN. The loop registers are held in reset with their
+   clock gate shut until vcp_good rises, so that share is now switched in by SPEED and vcp_good.
+
+Mode change moves VCP
+   Going to slow mode takes about 2 uA off VCP. At ss_cold VOUT rose 30 mV and then undershot
+   29 mV inside step_slow's static window (28.8 mV). The load step now comes 7 us after the mode
+   change, and the figure is 6.5 mV.
+
+Power-up outputs in a charged start
+   The benches that start from charged rails solve their operating point with the controller's
+   random power-up outputs, so VOUT jumps by up to 38 mV in the first 25 ns, before reset acts.
+   The no-load benches leave 4 us before their first event.
+
 Controller
 ----------
 
@@ -32,14 +52,39 @@ Icarus and array parameters
    vector of bytes, indexed with ``+:``. A unit test checks them against ``sizing/weights.txt``.
 
 Fine loop too slow to close an error inside the window
-   The window is about 44 mV either side of VREF, and inside it only the fine loop moves, one LSB
-   of about 4 uA a decision. With the controller built that way, VOUT ended the 1 mA plateau of
-   regulate 36.2 mV from VREF at tt and never came within 20 mV, so no wake-up time was printed
-   (``signoff sim signoff/veldo.toml regulate --corner tt``, on a copy of the controller without the
-   fix below). The fine loop now gears up: after 8 decisions the same way it steps by a coarse-low
-   unit, after 16 by a coarse-high unit, and it is back to single LSBs at the first reversal. With
-   it the same plateau ends 2.1 mV from VREF. This departs from the plan, whose coarse steps come
-   only while VOUT is outside the window.
+   The window is about 44 mV either side of VREF, and inside it only the fine loop moved, one LSB
+   of about 4 uA a decision. VOUT ended the 1 mA plateau of regulate 36.2 mV from VREF at tt. A
+   first fix geared up to coarse steps after 8 and 16 decisions the same way, but plateaus were
+   still settling when judged (static error up to 31 mV). The controller now treats fine,
+   coarse-low and coarse-high units as one count. The step doubles on a run of decisions the same
+   way (outside the window at once, inside from the third decision) and halves at every decision
+   after a reversal, down to one LSB. regulate at tt now ends its plateaus within 7 mV.
+
+Coarse step that moved nothing
+   In iq at tt a borrow left 7 fine units on and VOUT at 0.83 V. The high comparator was asserted
+   at every decision, but a coarse step down with no coarse unit on changed nothing, and the
+   coarse level only dropped at a reversal that never came. Stepping the whole count as one number
+   fixes it, because a step that a coarse register cannot take carries into the next finer one.
+   A behavioural loop model in Icarus, kept outside the project, emptied the count in 7 us.
+
+Step kept growing after a reversal
+   In that loop model the step kept its size after a reversal and hunted between 290 and 830 LSB
+   after a slow-mode 2 mA step. It now halves at every decision after a reversal.
+
+Step to an empty count fired the NAP
+   In the same model a 256 LSB step at 0.2 mA emptied the count and the NAP fired. The decision
+   that adopted the fired units also switched coarse-high units off whose fire lines were still
+   latched, and the count cycled between 72 and 328 LSB. A step now never more than doubles or
+   halves the count, and no coarse-high unit is switched at a decision that adopts fired units.
+
+One LSB at no load in slow mode
+   At no load one LSB held for a whole 1 us slow-mode cycle lifts VOUT by about 40 mV, and
+   speed_toggle at tt gave 39.7 mV. The first two up decisions from an empty count now pulse the
+   LSB for one 250 ns cycle only, and the figure is 19.1 mV.
+
+Growth from the second decision hunted at light load
+   Letting the step grow from the second decision the same way made the 0.2 mA plateau of
+   regulate hunt by 19 mV at tt while the gate rail recovered. Growth starts at the third.
 
 Array and gate rail
 -------------------
@@ -47,8 +92,42 @@ Array and gate rail
 Units below threshold at W = 0.42 um
    With the source at VOUT and the bulk on VSS, a minimum-width nfet_01v8_lvt needs about 0.85 V of
    Vgs at tt, so 0.25 V of overdrive would put VG above VCP. Fingers of W = 1 um are stronger per
-   micrometre (narrow-width effect) and every weight is built from that finger. The price is a
-   current-to-transconductance ratio of 46 to 62 mV in place of the 125 mV the plan assumed.
+   micrometre (narrow-width effect), and the first cut built every weight from that finger. The
+   price is a current-to-transconductance ratio of 46 to 62 mV in place of the 125 mV the plan
+   assumed.
+
+Multi-finger devices took the wide model bin
+   ngspice picks the model bin by a device's total width, so a unit written as ``w=43 nf=43`` ran
+   the W >= 7 um bin at a 1 um finger. Per finger it carried 2.3 times the current of a single
+   finger at ss_cold and 1.6 times at tt, so the first cut's capacity and weights were wrong.
+   ``w=4 nf=4`` stops ngspice ("Pclm not positive") and ``w=6 nf=6`` gives picoamperes. Units and
+   ratioed mirrors are now m copies of one device. A W = 2 mirror of a W = 1 diode gave 0.46 of
+   its ratio at ss_cold, a 20 mV offset that put VG in dropout.
+
+Array short of current at ss_cold
+   VG sits in dropout near VCP at ss_cold. W = 1.5 um fingers carry 1.3 times the current per
+   micrometre of W = 1 there, so the finger is now 1.5 um with the weights and the 1355 LSB total
+   unchanged. With every unit on at VREF - 10 mV the array gives 8.3 mA at ss_cold (array_iv).
+
+Replica bias followed VREF
+   The replica current was (VREF - Vgs)/R, which gave 2.7 uA units at ff with its 0.6 V VREF and
+   low resistors. It is now (VCP - Vgs)/R through 7 MOhm of res_high_po, with no dead state.
+
+Gate rail overshoot after start-up
+   At tt VG rose about 50 mV high after the pump ramp, and only the 0.2 uA pull-down discharged the
+   40 pF hold capacitor, which took 8 us. A pull-down that switches on only above about 15 mV of
+   replica error now clamps it, and the rail starts in 6.3 us at tt.
+
+Gate rail start-up set by the pump
+   At ss_cold the pump delivers about 10 uA while VCP ramps, and C_G with C_B needs about 65 pC.
+   Precharging VG from VIN with the pass device held off brought the start-up from 12.8 to 10.1 us.
+
+Loop-gain copy on a fired latch
+   In ngspice's HSPICE-compatible mode (``ngbehavior=hsa``, which the sign-off runs set) the
+   operating point of gate_rail's loop-gain copy put an armed NAP latch half-way, drawing 12.7 uA
+   from VG. The copy's NAP is now disarmed, and a phase margin is printed only while the copy
+   regulates. Scratch decks run without that setting gave other operating points, so decks are
+   tried through ``signoff sim``.
 
 A long replica did not track the unit
    A single W = 0.42, L = 4 replica moved 4.6 to 20.7 times against the unit over corners, mostly
@@ -138,6 +217,87 @@ NAP, third cut
    its latch directly. The trip to 1 mA fell from 6 ns to 2.3 ns at tt, still above the 1 ns
    budget, and the first trip moved up to 87 mV of dip.
 
+NAP rest current from off lvt PMOS
+   At ff_hot an lvt PMOS at Vgs = 0 leaks about 0.17 uA/um, and the NAND2 pull-ups and latch
+   inverters drew 14.3 uA from VG. The fire lines now rest at VCP, which holds the lvt NAND2
+   pull-ups off by VCP - VG, and every other PMOS that rests at Vgs = 0 is standard-Vt. The rest
+   current is 0.6 to 1.1 uA over the corners (nap_drive).
+
+Start-up copy off the bias
+   On a supply node of its own, the start-up copy precharged the sense node 8.5 mV off the armed
+   bias, and the gap decayed only with R_B x C_C. The copy now shares the replica's supply with a
+   resistor scaled to its pull-ups, so every unit carries the same current before and after arm.
+   The bias starts in 5.5 us at ff_cold and 3.3 us at ff_hot.
+
+Latch set device starved at ff_hot
+   With 0.42/0.42 pull-ups the sense supply sat at 0.59 V at ff_hot, the set device saw at most
+   0.58 V, and the first fire came 10 ns after the trip. Pull-ups of L = 1 raise the supply and cut
+   the threshold sigma by 1.55.
+
+Keeper channel on the latch node
+   An L = 8 to 16 keeper put up to 29 fF of triode channel on the latch node, and its gate loaded
+   the fire path. It is now 0.42/2 with its gate tied off.
+
+Two sense gates instead of four
+   About 1 uA shared among the replica and four sense gates left each gate 0.13 to 0.16 uA. Two
+   gates at ratios 1:2 and 1:5 cut the NAP-only undershoot at tt from 185 to 170 mV, and each
+   latch drives two interleaved fire lines. A 30-sample mismatch run of nap_trip at tt gave a
+   first-trip 3-sigma of 26.5 mV with no sample out of order.
+
+Sense supply from VCP
+   Fed from VCP through res_high_po, the sense supply spanned 0.4 to 1.15 uA over the corners, and
+   step_fast at tt rose from 158.8 to 184.8 mV. The supply stays on VG. Fed from VG it follows
+   VREF, which at ff_hot with VIN at 0.8 V and VREF at 0.7 V gives 1.65 uA of rest current.
+
+Truncation tolerance in nap_drive
+   With a 2 ns maximum step the default truncation tolerance understated the trip-to-1 mA time and
+   the NAP-only undershoot (2.04 ns and 141 mV at tt against 2.78 ns and 166.6 mV with 10 ps
+   steps). nap_drive now sets trtol = 1, which gives 2.79 ns and 165.1 mV.
+
+NAND2s sized for the old array
+   The NAND2 pull-ups and the fire-line buffers were sized from the first cut's unit widths, which
+   the W = 1.5 um finger made 1.5 times larger. The generator now reads the widths from the array
+   netlist.
+
+Layout
+------
+
+Generators draw at the origin
+   The kit's Magic device generators draw about the origin whatever the box, so every generated
+   resistor and capacitor is a subcell of its own, placed by its bounding box.
+
+Cells of an earlier run
+   Magic's load reads an existing file of the same name, so a second run drew each generated
+   resistor over the one of the first run, and the resistors grew into the device rows. The script
+   now removes every cell of an earlier run first.
+
+Resistor length is compared
+   Resistor lengths take part in the layout-versus-schematic match. The first draft shortened the
+   segments of R_B to make up for their contact heads and was refused (5064 um against 5380 um).
+   The segments now add up to the schematic's length, so each extra pair of heads adds about
+   3 kOhm (about 5 % on R_B, 90 segments).
+
+Fine units shorted by one gate track
+   The first draft put the eight fine units in one column, one a row, under one gate track, which
+   shorted their gates. They now sit on a diagonal, each with a track of its own.
+
+Dummies that were not dropped
+   Dummy fingers with their source and drain on VOUT and their gate on VSS counted as devices in
+   the match. Every terminal of a dummy is now on VSS.
+
+One transistor a finger in the extraction
+   The extraction keeps each finger as a device, about 1800 transistors against about 270 in the
+   schematic. core_step on the extracted core takes about 6 minutes of CPU at tt from charged rails,
+   against 30 s on the schematic.
+
+Long local wiring on the sense gates' outputs
+   The first draft places every transistor in rows over a channel of one track a net, so a net
+   that joins two neighbours still runs down to the channel and back. The sense gates' outputs,
+   which the first stage drives with about 0.25 uA, carry 61 and 122 fF of wiring in the extraction
+   against a few fF of gate in the schematic, and the fire path slows so much that core_step at tt
+   gives about 500 mV on the extracted core against 175 mV on the schematic. The sense gates and
+   their latches need a placement of their own with local wiring.
+
 Benches
 -------
 
@@ -151,3 +311,41 @@ NAP wired by its old ports
 Wake-up longer than the first plateau
    At ss_cold VOUT reaches VREF about 14 us after EN, while regulate judged the 1 mA plateau from 11
    to 15 us and printed a 699 mV error. The first plateau now lasts 20 us.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at crossings of the specification's ranges that
+the locked corners leave out, through ``corners/crossed.toml`` (corners of its own) or ``--at`` on a
+locked corner. The pump, comparator and window rows were run on those blocks as they stood before
+this round's pump change. array_iv, gate_rail, nap_drive and nap_bias were run on the merged array,
+gate rail and NAP, before the last pump change (12 pF flying capacitors). Every figure is from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Crossing
+     - Result
+   * - ss, 70 C (``ss_hot``, and ``ss_cold --at temp=70``)
+     - Pump starts in 2.8 us with 102 mV of margin. Comparator decides in 9.7 ns. Array capacity
+       7.0 mA, gate rail start-up 7.0 us, NAP rest current 0.94 uA, NAP bias start-up 7.8 us.
+   * - ff, 70 C, VIN 0.8 V, VREF 0.70 V (``ff_hot_low``)
+     - **NAP rest current 1.56 uA against 1.2**, because the sense supply hangs from VG, which
+       follows VREF. Array capacity 6.07 mA, gate rail start-up 5.6 us but no phase margin printed,
+       NAP bias 4.0 us. Pump, comparator and window work.
+   * - ss with low resistors and capacitors (``ss_rc_low``)
+     - **Array capacity 1.78 mA against 6.** VCP settles at 1.465 V, so VG (1.44 V) is in dropout
+       and a unit carries 1.0 uA. Gate rail start-up 9.7 us with no phase margin printed, NAP bias
+       8.2 us. Pump starts in 3.5 us with 92 mV of margin on its own bench.
+   * - ff with high resistors and capacitors (``ff_rc_high``)
+     - Array capacity 12.3 mA, gate rail 5.1 us, NAP bias 5.0 us. The comparator's decision is the
+       slowest of all runs, 14.9 ns.
+   * - tt, VREF 0.75 V (``tt_high_ref``, and ``tt --at vref=0.75``)
+     - Array capacity 9.1 mA, gate rail 7.4 us, NAP 174 mV alone with 1.12 uA at rest, NAP bias
+       4.8 us. Pump, comparator and window work.
+
+The two failures stand in ``signoff/pending``. The trip-to-1 mA time of the NAP misses its row at
+every crossing, as at every locked corner.
+

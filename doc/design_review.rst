@@ -140,16 +140,18 @@ against the design as built.
      - No mismatch run covers the NAP trip points, which set the undershoot and the order in which
        units fire.
      - serious
-     - The trip points and their order are measured by nap_trip. Its fixed-seed mismatch run, with the
-       undershoot plus the trip spread held to 180 mV, is not built yet and stands in the pending list.
-     - nap_trip (nominal only); mismatch run not yet built
+     - nap_trip runs 30 fixed-seed mismatch samples at tt. A goal of our own adds the first trip's
+       3-sigma spread to the worst undershoot and holds the sum within 180 mV.
+     - nap_trip (30 samples: 3-sigma 26.5 mV, no sample out of order); the goal
+       undershoot_fast_with_trip_spread
    * - R2-5
      - A single configuration of kind models cannot check the drawn core, so a swapped gate or a
        long sense wire in the layout would pass.
      - serious
-     - The drawn core gets its own configuration of kind analog with DRC and LVS, and step_fast runs
+     - The drawn core gets its own configuration of kind analog with DRC and LVS, and core_step runs
        on its extracted netlist.
-     - not built yet: the core is not drawn; pending
+     - signoff/core.toml (DRC and LVS pass); core_step on the extracted core, still unmet and
+       pending
 
 Review of the first cut
 -----------------------
@@ -181,7 +183,10 @@ of the plan review is R3-9 here.
        against 5.2), the replica bias followed VREF and the resistor corner, and capacity was
        extrapolated from one finger at VOUT = VREF.
      - fatal
-     - ARRAY_FIX
+     - The array is built from W = 1.5 um fingers as m copies (written with nf the units took the
+       wide model bin), sized for the ss_cold dropout. The replica bias is (VCP - Vgs)/R, and
+       capacity is measured with every unit on at VREF - 10 mV against a row of our own of at least
+       6 mA.
      - array_iv at every corner (capacity with every unit on at VREF - 10 mV, at least 6 mA);
        regulate's 5 mA plateau at every corner
    * - R3-3
@@ -189,7 +194,9 @@ of the plan review is R3-9 here.
        ss_cold), the NAP tripped 87 mV into the dip and took 2.3 ns to 1 mA, and the first trip
        spread 37 mV (3-sigma) under mismatch.
      - serious
-     - NAP_FIX
+     - Two larger sense gates at pull-down ratios 1:2 and 1:5 with L = 1 pull-ups, the first trip
+       at about 53 mV of dip, latches on VG and fire lines buffered on VCP. The trip to 1 mA is still
+       about 2.5 ns against 1 ns, and stands in the pending list.
      - nap_drive and step_fast at every corner; nap_trip with 30 mismatch samples; core_step on
        the extracted core
    * - R3-4
@@ -210,13 +217,16 @@ of the plan review is R3-9 here.
      - The NAP drew 14.8 uA at rest at ff_hot, 14.3 uA of it from VG through the off NAND
        pull-ups, and pulled VCP to 1.54 V.
      - serious
-     - NAP_REST
+     - The fire lines rest at VCP, which holds the lvt NAND2 pull-ups off by VCP - VG, and every
+       other PMOS that rests at Vgs = 0 is standard-Vt.
      - nap_drive (rest current) at every corner; iq
    * - R3-7
      - The gate rail took 12.8 us to start at ss_cold, the NAP bias 13.6 us at ff_cold and printed
        nothing at ff_hot.
      - serious
-     - STARTUP_FIX
+     - Gate rail: bias from VCP, a pull-down that clamps the overshoot, and a precharge from VIN
+       while VCP ramps. NAP: the start-up copy shares the replica's supply. Both start-ups stay just
+       over 10 us at ss_cold, set by the pump's current there, and stand in the pending list.
      - gate_rail and nap_bias at every corner; regulate (wake-up)
    * - R3-8
      - CI took 36 min on 8 cores, with 840 us of whole-circuit transients.
@@ -237,7 +247,9 @@ of the plan review is R3-9 here.
      - 0.42/0.42 sense units give the first trip about 50 mV of 3-sigma spread, and adjacent trips
        invert in about half the samples.
      - serious
-     - NAP_MISMATCH
+     - Two sense gates built from identical units, the stagger set by their pull-down ratios,
+       with L = 1 pull-ups. The trip order is printed and not required, because each latch drives
+       interleaved fire lines of about the same weight.
      - nap_trip, 30 samples at tt, and the goal that adds its 3-sigma to the extracted undershoot
    * - P-3
      - Splitting regulate would keep 840 us of whole-circuit runs and add lead-ins.

@@ -3,8 +3,9 @@
 VELDO is a capless digital LDO hard macro for the duty-cycled core rail of a SKY130 microcontroller. From
 a VIN of 0.8 to 0.9 V it makes a VOUT of 0.6 to 0.75 V that follows a bench reference VREF, for loads of
 0.2 to 5.2 mA from 0 to 70 C, wherever VIN is at least VOUT + 100 mV. Twenty-eight nfet_01v8_lvt source
-followers connect VIN to VOUT. Their gates swing to a rail VG that a gate-rail regulator derives from a
-doubler charge pump, so an on unit carries a set current whatever the headroom. Three double-tail
+followers, each a number of 1.5 um fingers, connect VIN to VOUT. Their gates swing to a rail VG that a
+gate-rail regulator derives from a doubler charge pump, so an on unit carries a set current whatever
+the headroom. Three double-tail
 comparators on a res_high_po window ladder feed a SystemVerilog coarse-fine shift-register controller,
 cosimulated in ngspice. Between clock edges a NAND-based high-pass analog path (NAP) turns on coarse
 units as soon as VOUT dips, and the controller adopts them at its next decision.
@@ -21,67 +22,85 @@ units as soon as VOUT dips, and the controller adopts them at its next decision.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from the whole sign-off run
-`signoff run signoff/veldo.toml` on the named bench; regulate was rerun at every corner by
-`signoff sim` after its first plateau was lengthened. The whole-circuit benches run every block as
-transistors with the controller cosimulated from the RTL. "Worst" is the worst of the four corners
-(tt, ss_cold, ff_cold, ff_hot).
+Every figure below comes from one whole sign-off run of both configurations (`make check`) on the
+committed design. Figures marked S are from the schematic, with every analog block as transistors and
+the controller cosimulated from the RTL in the whole-circuit benches; figures marked X are from the
+core's extracted layout (signoff/core.toml). A dash means that the bench printed no figure there,
+because its precondition (regulating before the event) did not hold. Every open row stands in
+`signoff/pending` with its reason and best figure, and `make check` prints that list.
 
-| row | limit | tt | worst corner | bench | status |
-|---|---|---|---|---|---|
-| fast-mode undershoot, 0.2 to 5.2 mA | 180 mV | 180.4 mV | see pending | step_fast | open |
-| slow-mode undershoot, 0.2 to 2.2 mA | 150 mV | 131.7 mV | 131.7 mV (tt) | step_slow | met |
-| overshoot, 5.2 to 0.2 mA | 250 mV | 116.7 mV | 147.3 mV (ff_hot) | step_fast | met |
-| static error, 0.2 to 5 mA, both modes | 25 mV | 23.3 mV | 31.0 mV (ss_cold) | regulate | open |
-| fine comparator offset, 3-sigma of 30 samples | 25 mV | 9.1 mV | | offset | met |
-| main function, 1 mA, fast mode | 25 mV | 2.1 mV | 9.5 mV (ff_hot) | regulate | met at every corner |
-| wake-up from EN, pump discharged | 20 us | 9.6 us | 14.1 us (ss_cold) | regulate | met |
-| quiescent current, slow mode, no load | 10 uA | 7.25 uA | | iq | met |
-| settling after the fast steps | 20 us | 5.0 us | 6.0 us (ff_cold) | step_fast | met |
-| settling after the slow step | 80 us | 9.7 us | 21.9 us (ff_hot) | step_slow | met |
-| pump start-up | 10 us | 1.9 us | 3.9 us (ss_cold) | pump | met |
-| gate rail start-up | 10 us | 9.6 us | 12.8 us (ss_cold) | gate_rail | open |
-| gate rail phase margin | 45 deg | 73.8 deg | 58.2 deg (ff_hot) | gate_rail | met |
-| NAP bias start-up | 10 us | 4.8 us | no value at ff_hot | nap_bias | open |
-| NAP replica loop phase margin | 45 deg | 96.4 deg | 96.2 deg (ss_cold) | nap_bias | met |
-| same 5 mA step, NAP capacitor open (printed) | 180 mV | 331.0 mV | | step_open | printed |
+| row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
+|---|---|---|---|---|---|---|---|
+| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 169.1 | 144.0 | 119.4 | 121.5 | step_fast | met on the schematic |
+| fast-mode undershoot, core alone (X) | 180 mV | 361.2 | 363.3 | 321.9 | 363.7 | core_step | open |
+| the same, core alone (S) | 180 mV | 175.2 | | | | core_step, `--schematic` | |
+| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 111.1 | 107.2 | 106.1 | 108.7 | step_slow | met |
+| overshoot, 5.2 to 0.2 mA (S) | 250 mV | 111.6 | - | 125.6 | 141.1 | step_fast | open at ss_cold |
+| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | 9.2 | 18.7 | 13.0 | 4.0 | regulate | met |
+| static error on the step plateaus, fast (S) | 25 mV | 12.3 | - | 3.1 | 5.1 | step_fast | open at ss_cold |
+| static error on the step plateaus, slow (S) | 25 mV | 3.2 | 16.3 | 6.5 | 7.4 | step_slow | met |
+| static error plus 3-sigma comparator offset | 25 mV | | 27.8 | | | goal | open |
+| main function at 1 mA (S) | 25 mV | 2.9 | 2.4 | 1.8 | 1.5 | regulate | met |
+| wake-up from EN, pump discharged (S) | 20 us | 4.6 | 13.6 | 4.6 | 4.4 | regulate | met |
+| quiescent current, slow mode, no load (S) | 10 uA | 9.96 | | | | iq | met |
+| settling after the fast steps (S) | 20 us | 2.2 | - | 4.1 | 2.6 | step_fast | open at ss_cold |
+| settling after the slow step (S) | 80 us | 0.0 | 3.0 | 8.9 | 8.9 | step_slow | met |
+| pump start-up (S) | 10 us | 1.9 | 4.5 | 1.4 | 1.4 | pump | met |
+| gate rail start-up (S) | 10 us | 5.5 | - | 5.5 | 5.6 | gate_rail | open at ss_cold |
+| gate rail phase margin (S) | 45 deg | 65.9 | 98.7 | 56.4 | 57.1 | gate_rail | met |
+| NAP bias start-up (S) | 10 us | 3.5 | 6.9 | 2.9 | 2.8 | nap_bias | met |
+| NAP replica loop phase margin (S) | 45 deg | 93.7 | 94.1 | 93.9 | 94.1 | nap_bias | met |
+| fine comparator offset, 3-sigma of 30 samples (S) | 25 mV | 9.1 | | | | offset | met |
+| same step, NAP capacitor open (S, printed) | | 241.5 | | | | step_open | printed |
 
-The NAP takes 150 mV off the fast-mode undershoot at tt (180.4 mV against 331.0 mV with C_C
-open), but it is still 0.4 mV over the limit there, because it needs 2.3 ns from its trip to 1 mA
-against a budget of 1 ns. Every open row, with its reason and best figure, is listed in
-`signoff/pending`, which `make check` prints.
+Rows of our own, for the design review's findings:
 
-Other figures from the same runs:
+| row | limit | tt | ss_cold | ff_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| array capacity, every unit on at VREF - 10 mV | at least 6 mA | 7.54 | 5.13 | 15.44 | 14.07 | array_iv |
+| worst carry into the coarse-high register | 10 mV | 3.7 | 3.3 | 3.8 | 4.6 | array_iv |
+| NAP rest current, armed | 1.2 uA | 0.94 | 0.62 | 0.95 | 1.21 | nap_drive |
+| NAP first trip to 1 mA of coarse-high current | 1 ns (tt), 1.5 ns | 2.68 | 3.27 | 2.53 | 2.47 | nap_drive |
+| NAP first trip, referred to VOUT | 35 to 70 mV | 52.8 | 49.9 | 48.7 | 55.1 | nap_trip |
+| first trip over 30 mismatch samples, 3-sigma | | 30.4 | | | | nap_trip |
+| VCP margin over 2 x VIN - 0.15 V, loaded | at least 0 | 62.4 | 41.9 | 57.1 | 51.0 | pump |
+| re-wake after EN low for 1 us | 20 us | | 8.4 | | 3.6 | enable_toggle |
+| VOUT error while SPEED toggles at no load | 25 mV | 23.2 | 25.7 | | | speed_toggle |
 
-| figure | value | bench |
-|---|---|---|
-| R_c = I_LSB(ff_cold) / I_LSB(ss_cold), gate at VG | 0.88 (2.74 uA / 3.12 uA) | array_iv |
-| unit current at VOUT = VREF, tt | 4.0 uA | array_iv |
-| NAP trip to 1 mA of coarse-high current, tt | 2.32 ns | nap_drive |
-| NAP rest current, tt | 1.01 uA | nap_drive |
-| comparator decision at 5 mV, tt | 7.4 ns | comparator_delay (run by `signoff sim`) |
+The NAP takes 72 mV off the fast-mode undershoot at tt (169.1 mV against 241.5 mV with C_C's VOUT
+plate on VSS), but it needs about 2.7 ns from its first trip to 1 mA against a budget of 1 ns, and the
+drawn core does far worse than its schematic. The first layout places every transistor of the drivers
+and the NAP in rows over a channel of one metal3 track a net, which gives the sense gates' weak
+outputs 60 to 120 fF of wiring. The layout is DRC-clean and matches its schematic, and its placement
+is the next step. At ss_cold VCP sags under the whole circuit's 7.3 uA fast-mode load, so VG falls into
+dropout and VOUT stays about 45 mV low at 5.2 mA.
 
-R_c is below 3, so the gate rail does its job of keeping the unit current nearly constant over
-corners. The unit current itself is low at ff (VG = 1.26 V), which leaves the array short of
-5.2 mA there, as pending records.
+![core layout](doc/core_layout.png)
+
+The drawn core (array, gate drivers, NAP with R_B and C_C) is 81,300 um2, drawn by `layout/core.py`
+through Magic. The array is eight rows of 1.5 um fingers, each coarse unit split into mirrored halves
+about the centre with dummies at the row ends, and its gate tracks join on a metal4 crossbar. C_C
+comes from the kit's MIM generator and R_B is a run of res_high_po generator segments.
 
 ## Run time
 
-One 10 us whole-circuit transient at tt (regulate cut to 10 us) took 2 min 15 s of CPU on this
-machine, about 13 s a simulated microsecond. The whole `.ci/run`, on a clean clone with an empty
-HOME, took 20 min 57 s of wall time (154 min of CPU) on 8 cores, most of it in the four 93 us
-regulate runs.
+Most benches start from charged rails, and the whole-circuit transients add up to 460 us, none longer
+than 40 us. `make check` runs both configurations side by side. On this machine (8 cores) the veldo
+configuration took 25 min of wall time and the core configuration 15 min, most of it the four
+core_step runs on the extracted core (about 1,800 transistors, one a finger).
+The clean-clone time of `.ci/run` is given in the closing figures of the run that landed this table.
 
 ## Set-up and use
 
 The tools are those of this machine: `signoff` (the project's sign-off command), ngspice 45, Icarus
-Verilog and Python 3. Two commands set up a fresh clone, one runs the main job and one the tests:
+Verilog, Magic and Python 3, with KLayout's Python module for the layout plot. Two commands set up a
+fresh clone, one runs the main job and one the tests:
 
 ```
 make setup          # Python packages, pinned in requirements.txt
-make                # builds the controller's d_cosim model from rtl/
+make                # the controller's d_cosim model from rtl/, and the drawn core (build/layout)
 make signoff        # the main job: signoff run signoff/veldo.toml
-make check          # unit tests, then signoff run on every configuration in signoff/
+make check          # unit tests, then signoff run on every configuration in signoff/, side by side
 ```
 
 `signoff` is a tool the project needs and does not contain. Its last line is the verdict, and only
@@ -90,7 +109,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 `signoff sim signoff/veldo.toml BENCH --corner tt`.
 
 `make sizing` sweeps the unit tables through ngspice and rewrites `sizing/` (the unit sizes, the
-coarse-high weights and the array netlist).
+coarse-high weights and the array netlist); `python3 sizing/nap_cells.py` regenerates the NAP
+netlist. `make layout` draws the core through Magic from the netlists, and
+`$PYTHON_EXE layout/render.py` makes doc/core_layout.png from it. The crossed corners of
+doc/design_notes.rst are run with `signoff sim corners/crossed.toml BENCH --corner NAME`.
 
 ## Layout of the repository
 
@@ -100,6 +122,8 @@ coarse-high weights and the array netlist).
 | rtl/ | the controller (veldo_ctrl.sv) and its d_cosim shell |
 | benches/ | ngspice decks, one a bench, and measure.py, which takes the whole-circuit figures from their waveforms |
 | sizing/ | the sizing scripts and the tables they generate |
-| signoff/ | the locked specification rows (veldo.limits.toml), the configuration (veldo.toml) and the open items (pending) |
-| doc/ | design review and design notes |
-| tests/ | unit tests of the project's own measurements and of the controller's weights |
+| layout/ | the script that draws the core through Magic, and the one that plots it |
+| signoff/ | the locked specification rows (veldo.limits.toml, core.limits.toml), the configurations (veldo.toml of kind models, core.toml of kind analog for the drawn core) and the open items (pending) |
+| corners/ | a configuration with the crossed corners, run outside CI |
+| doc/ | design review, design notes and the layout plot |
+| tests/ | unit tests of the project's own measurements and of the controller's weights; planted faults in tests/faults |
