@@ -88,7 +88,8 @@ Most benches start from charged rails, and the whole-circuit transients add up t
 than 40 us. `make check` runs both configurations side by side. On this machine (8 cores) the veldo
 configuration took 25 min of wall time and the core configuration 15 min, most of it the four
 core_step runs on the extracted core (about 1,800 transistors, one a finger).
-The clean-clone time of `.ci/run` is given in the closing figures of the run that landed this table.
+The whole `.ci/run` on a clean clone with an empty HOME took 20 min 53 s of wall time on 8 cores and
+ended SIGNOFF OPEN for both configurations, every open item listed.
 
 ## Set-up and use
 
