@@ -216,6 +216,18 @@ def draw_segment(magic, levels, x0, y0, fingers, dummy=False):
     return x0 + SD + 0.075, y0 + levels["gate_via"], right
 
 
+def tap_strip(magic, left, right, y0, tap="psubdiff", contact="psubdiffcont"):
+    """A substrate or well tap along a row, with its metal1 rail on top."""
+    magic.paint(tap, left, y0 + TAP[0], right, y0 + TAP[1])
+    x = left + 0.2
+    while x + 0.17 < right - 0.2:
+        magic.paint(contact, x, y0 + 0.06, x + 0.17, y0 + 0.23)
+        magic.paint("mcon", x, y0 + 0.06, x + 0.17, y0 + 0.23)
+        x += 0.5
+    magic.paint("li", left + 0.1, y0 + 0.06, right - 0.1, y0 + 0.23)
+    magic.paint("m1", left, y0 + 0.03, right, y0 + 0.26)
+
+
 def draw_array(magic, units):
     widths_um = {round(unit[3], 3) for unit in units}
     if len(widths_um) != 1:
@@ -237,15 +249,7 @@ def draw_array(magic, units):
 
     for row in range(ROWS):
         y0 = row * levels["pitch"]
-        # tap strip with the VSS bus
-        magic.paint("psubdiff", x_start - 2.0, y0 + TAP[0], x_end + 2.0, y0 + TAP[1])
-        x = x_start - 1.8
-        while x + 0.17 < x_end + 1.8:
-            magic.paint("psubdiffcont", x, y0 + 0.06, x + 0.17, y0 + 0.23)
-            magic.paint("mcon", x, y0 + 0.06, x + 0.17, y0 + 0.23)
-            x += 0.5
-        magic.paint("li", x_start - 1.9, y0 + 0.06, x_end + 1.9, y0 + 0.23)
-        magic.paint("m1", x_start - 2.0, y0 + 0.03, x_end + 2.0, y0 + 0.26)
+        tap_strip(magic, x_start - 2.0, x_end + 2.0, y0)
 
         # dummies at both ends, gates on VSS
         for xd in (x_start, x_end - dummy_width):
@@ -269,15 +273,7 @@ def draw_array(magic, units):
             magic.via("via2", x_end + 3.4 + offset, y0 + levels["source_via"])
 
     top = ROWS * levels["pitch"]
-    # closing tap strip
-    magic.paint("psubdiff", x_start - 2.0, top + TAP[0], x_end + 2.0, top + TAP[1])
-    x = x_start - 1.8
-    while x + 0.17 < x_end + 1.8:
-        magic.paint("psubdiffcont", x, top + 0.06, x + 0.17, top + 0.23)
-        magic.paint("mcon", x, top + 0.06, x + 0.17, top + 0.23)
-        x += 0.5
-    magic.paint("li", x_start - 1.9, top + 0.06, x_end + 1.9, top + 0.23)
-    magic.paint("m1", x_start - 2.0, top + 0.03, x_end + 2.0, top + 0.26)
+    tap_strip(magic, x_start - 2.0, x_end + 2.0, top)
 
     # straps: VSS on metal1 at both ends, VIN and VOUT on metal3
     magic.paint("m1", x_start - 2.0, TAP[0], x_start - 0.8, top + 0.26)
@@ -441,15 +437,10 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net):
     x_end = max(high for _, high in placed) + 1.0
 
     # tap strip and rail, tied to the channel at its left end
-    tap, contact = ("nsubdiff", "nsubdiffcont") if pmos else ("psubdiff", "psubdiffcont")
-    magic.paint(tap, x_start, y_base - 0.06, x_end, y_base + 0.35)
-    xc = x_start + 0.2
-    while xc + 0.17 < x_end - 0.2:
-        magic.paint(contact, xc, y_base + 0.06, xc + 0.17, y_base + 0.23)
-        magic.paint("mcon", xc, y_base + 0.06, xc + 0.17, y_base + 0.23)
-        xc += 0.5
-    magic.paint("li", x_start + 0.1, y_base + 0.06, x_end - 0.1, y_base + 0.23)
-    magic.paint("m1", x_start, y_base + 0.03, x_end, y_base + 0.26)
+    if pmos:
+        tap_strip(magic, x_start, x_end, y_base, "nsubdiff", "nsubdiffcont")
+    else:
+        tap_strip(magic, x_start, x_end, y_base)
     if pmos:
         magic.paint("nwell", x_start - 0.2, y_base - 0.25, x_end + 0.2, y_d + max(
             mos_geometry(0.0, device)[1] for device in devices) + 0.18)
@@ -496,7 +487,7 @@ def draw_channel(magic, stubs, y_base, ports):
         span = max(x for x, _ in columns) - min(x for x, _ in columns)
         return (0 if any(y < y_base for _, y in columns) else 1, -span)
 
-    nets = sorted({net for _, _, net in stubs.columns}, key=order)
+    nets = sorted({net for _, _, net in stubs.columns}, key=lambda net: (order(net), net))
     tracks = {}
     for index, net in enumerate(nets):
         y = y_base + index * TRACK_PITCH
