@@ -12,7 +12,7 @@ setup:
 # d_cosim model of the controller
 ctrl: build/veldo_ctrl
 
-build/veldo_ctrl: rtl/veldo_ctrl.sv rtl/veldo_ctrl_cosim.sv
+build/veldo_ctrl: rtl/veldo_clock_gate.sv rtl/veldo_ctrl.sv rtl/veldo_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s veldo_ctrl_cosim $^
 

@@ -120,7 +120,7 @@ doc/design_notes.rst are run with `signoff sim corners/crossed.toml BENCH --corn
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: pump, level_shifter, gate_rail, array, drivers, nap, comparator, window; core and veldo are the levels above |
-| rtl/ | the controller (veldo_ctrl.sv) and its d_cosim shell |
+| rtl/ | the controller (veldo_ctrl.sv), its clock gate (veldo_clock_gate.sv) and its d_cosim shell |
 | benches/ | ngspice decks, one a bench, and measure.py, which takes the whole-circuit figures from their waveforms |
 | sizing/ | the sizing scripts and the tables they generate |
 | layout/ | the script that draws the core through Magic, and the one that plots it |
