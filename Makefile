@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl layout sizing test check signoff clean
+.PHONY: all setup ctrl layout sizing test check signoff plots mismatch clean
 
 all: ctrl layout
 
@@ -45,6 +45,14 @@ check: ctrl layout test
 		echo "== signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; \
 	done; \
 	echo "== pending rows"; cat signoff/pending; exit $$status
+
+# datasheet curves from the run folders of the last make check
+plots:
+	$(PYTHON) doc/plots.py build/signoff/veldo
+
+# whole circuit at 1 mA under mismatch, outside CI
+mismatch: ctrl
+	signoff sim corners/mismatch.toml regulate --corner tt -j 2 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -349,3 +349,47 @@ schematic.
 The two failures stand in ``signoff/pending``. The trip-to-1 mA time of the NAP misses its row at
 every crossing, as at every locked corner.
 
+
+Mismatch of the whole circuit
+-----------------------------
+
+The whole circuit was run at tt with five fixed-seed mismatch samples of every device, window
+comparators and ladders included, through ``make mismatch`` (``corners/mismatch.toml``, the regulate
+bench, schematic). The error at the end of the 1 mA plateau and the static error over the fast-mode
+plateaus (1, 5, 2.5 and 0.2 mA) were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Error at 1 mA (mV)
+     - Static error (mV)
+     - Wake-up (us)
+   * - nominal
+     - 2.9
+     - 9.2
+     - 4.6
+   * - sample 1
+     - 7.5
+     - 11.9
+     - 4.6
+   * - sample 2
+     - 3.9
+     - 8.7
+     - 7.4
+   * - sample 3
+     - 3.8
+     - 8.2
+     - 7.7
+   * - sample 4
+     - 1.8
+     - 12.4
+     - 4.9
+   * - sample 5
+     - 3.4
+     - 3.8
+     - 7.4
+
+Over the five samples the 1 mA error has a sigma of 2.1 mV and the static error one of 3.5 mV, so
+the loop holds the specification's 25 mV with the comparators' offset included in these samples.
+Three samples woke about 3 us later than the nominal run, still well inside 20 us.
