@@ -197,7 +197,7 @@ module tb_veldo_ctrl;
     task automatic wait_decisions(input int n);
         int target;
         target = decisions + n;
-        while (decisions < target) @(negedge clk);
+        while (decisions < target) @(decisions);
     endtask
 
     // reset clears every output and register at once
