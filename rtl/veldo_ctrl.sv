@@ -253,7 +253,6 @@ module veldo_ctrl #(
             run_length <= '0;
             last_moved <= 1'b0;
             searching <= 1'b0;
-            pulse <= 1'b0;
         end else begin
             fine_count <= fine_next;
             low_count <= low_next;
@@ -262,8 +261,15 @@ module veldo_ctrl #(
             run_length <= run_next;
             last_moved <= moved;
             searching <= search_next;
-            pulse <= pulse_next;
         end
+    end
+
+    // The pulse register takes every clock edge, so the pulse lasts only the cycle after its
+    // decision. On the loop clock it held through a comparator cycle that did not decide, and the
+    // unit was pulsed again four cycles later.
+    always_ff @(posedge clk_n or negedge reset_sync_n) begin
+        if (!reset_sync_n) pulse <= 1'b0;
+        else pulse <= decided && pulse_next;
     end
 
     always_ff @(posedge high_clk or negedge reset_sync_n) begin
