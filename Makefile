@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl layout sizing test check signoff clean
+.PHONY: all setup ctrl ctrl-bench layout sizing test check signoff clean
 
 all: ctrl layout
 
@@ -15,6 +15,10 @@ ctrl: build/veldo_ctrl
 build/veldo_ctrl: rtl/veldo_clock_gate.sv rtl/veldo_ctrl.sv rtl/veldo_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s veldo_ctrl_cosim $^
+
+# controller bench and reset test in Icarus, outside sign-off
+ctrl-bench:
+	$(PYTHON) benches/ctrl_run.py
 
 # drawn core, through Magic
 layout: build/layout/core.gds
