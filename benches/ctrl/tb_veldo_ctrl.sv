@@ -279,14 +279,29 @@ module tb_veldo_ctrl;
         if (arm !== 1'b1) fail($sformatf("%s: NAP not armed at rest", name));
     endtask
 
-    task automatic closed_loop_steps();
-        case_name = "plant tt steps";
+    // unit current and current over transconductance at each corner from the sizing summary
+    task automatic corner_plant(input string corner);
         plant.random_decisions = 0;
         plant.follower = 1;
+        plant.g_load = 0.0;
         plant.vref = 0.7;
         plant.i_lsb = 6.51e-6;
         plant.i_over_g = 46.8e-3;
-        plant.g_load = 0.0;
+        if (corner == "ff_cold") begin
+            plant.vref = 0.6;
+            plant.i_lsb = 11.65e-6;
+            plant.i_over_g = 48.7e-3;
+        end else if (corner == "ss_cold") begin
+            plant.i_lsb = 4.85e-6;
+            plant.i_over_g = 41.2e-3;
+        end else if (corner != "tt") begin
+            $fatal(1, "no plant for corner %s", corner);
+        end
+    endtask
+
+    task automatic closed_loop_steps();
+        case_name = "plant tt steps";
+        corner_plant("tt");
         plant.vout = 0.0;
         plant.i_load = 0.0;
         plant.set_load(0.0);
@@ -304,6 +319,23 @@ module tb_veldo_ctrl;
         speed = 1;
         plateau("fast mode again", 1.0e-3, 20.0);
         $display("ctrl: NAP trips in the closed-loop steps %0d", plant.trips);
+        power_down();
+        plant.enabled = 0;
+    endtask
+
+    // light load at the strongest units, from reset, in both modes
+    task automatic light_load(input string corner);
+        case_name = {"plant light load ", corner};
+        corner_plant(corner);
+        plant.vout = 0.0;
+        plant.i_load = 0.0;
+        plant.set_load(0.0);
+        plant.enabled = 1;
+        speed = 1;
+        power_up();
+        plateau({corner, ", wake-up, fast"}, 0.2e-3, 30.0);
+        speed = 0;
+        plateau({corner, ", slow"}, 0.2e-3, 30.0);
         power_down();
         plant.enabled = 0;
     endtask
@@ -360,11 +392,7 @@ module tb_veldo_ctrl;
     task automatic first_carry();
         int low_seen, high_seen, c;
         case_name = "first coarse-high carry";
-        plant.random_decisions = 0;
-        plant.follower = 1;
-        plant.vref = 0.7;
-        plant.i_lsb = 6.51e-6;
-        plant.i_over_g = 46.8e-3;
+        corner_plant("tt");
         plant.vout = 0.0;
         plant.set_load(0.0);
         plant.enabled = 1;
@@ -391,12 +419,7 @@ module tb_veldo_ctrl;
     task automatic no_load(input int states);
         int n;
         case_name = "no load from random states";
-        plant.random_decisions = 0;
-        plant.follower = 1;
-        plant.vref = 0.7;
-        plant.i_lsb = 6.51e-6;
-        plant.i_over_g = 46.8e-3;
-        plant.g_load = 0.0;
+        corner_plant("tt");
         plant.set_load(0.0);
         plant.i_load = 0.0;
         plant.enabled = 1;
@@ -518,16 +541,20 @@ module tb_veldo_ctrl;
         speed = 1;
         power_up();
         for (int c = 0; c <= FULL_SCALE; c++)
-            for (int attempt = 0; attempt < 12 && representable[c] && !reached[c]; attempt++) begin
-                waypoint = (attempt % 3 == 2) ? $urandom_range(60) : c + $urandom_range(600) - 300;
+            for (int attempt = 0; attempt < 60 && representable[c] && !reached[c]; attempt++) begin
+                case (attempt % 4)
+                    2: waypoint = $urandom_range(30);
+                    3: waypoint = FULL_SCALE - $urandom_range(30);
+                    default: waypoint = c + $urandom_range(600) - 300;
+                endcase
                 if (waypoint < 0) waypoint = 0;
                 if (waypoint > FULL_SCALE) waypoint = FULL_SCALE;
                 plant.steer = waypoint;
                 plant.steer_far = 16;
-                plant.fire_permille = (attempt % 3 == 1) ? 30 : 0;
+                plant.fire_permille = (attempt % 4 == 1) ? 30 : 0;
                 wait_decisions(20);
                 plant.fire_permille = 0;
-                if (attempt % 3 == 2) begin
+                if (attempt % 4 == 2) begin
                     // one line fired near an empty count
                     n = 0;
                     while (arm !== 1'b1 && n < 20) begin
@@ -535,7 +562,7 @@ module tb_veldo_ctrl;
                         n++;
                     end
                     #37.3;
-                    if (arm === 1'b1) plant.fire_n[$urandom_range(3)] = 1'b0;
+                    if (arm === 1'b1) plant.fire_n[(attempt / 4) % 4] = 1'b0;
                     wait_decisions(2);
                 end
                 plant.steer = c;
@@ -587,9 +614,11 @@ module tb_veldo_ctrl;
         #(3 * PERIOD);
 
         closed_loop_steps();
+        light_load("ff_cold");
+        light_load("ss_cold");
         coarse_step_wide(37.5, 0, 0);
         coarse_step_wide(25.0, 0, 0);
-        coarse_step_wide(9.4, 1, 0);
+        coarse_step_wide(9.4, 1, 1);
         coarse_step_wide(25.0, 1, 1);
         coarse_step_wide(37.5, 1, 1);
         first_carry();

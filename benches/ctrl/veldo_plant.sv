@@ -161,7 +161,7 @@ module veldo_plant (
             sample[2] = outside && !up;
             if (!outside) sample[0] = !up;
             for (int k = 0; k < 3; k++) begin
-                delay[k] = 1.7 + $urandom_range(600) / 10.0;
+                delay[k] = 1.7 + $urandom_range(1200) / 10.0;
                 // no decision before the clock falls
                 if ($urandom_range(999) < undecided_permille) delay[k] = 160.3;
             end
