@@ -51,3 +51,14 @@ def test_crash_after_the_figure_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(ctrl_run, "RUNS", [("tb_veldo_ctrl", ["tests/cases/ctrl_fatal.sv"], "failures")])
     assert ctrl_run.main() != 0
     assert "=" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("controller, unknown", [
+    (["rtl/veldo_clock_gate.sv", "rtl/veldo_ctrl.sv"], False),
+    (["rtl/veldo_clock_gate.sv", "tests/cases/ctrl_unreset.sv"], True),
+])
+def test_reset_test_counts_unknown_outputs(tmp_path, monkeypatch, controller, unknown):
+    monkeypatch.chdir(os.path.join(os.path.dirname(__file__), ".."))
+    monkeypatch.setattr(ctrl_run, "RTL", controller)
+    text = ctrl_run.simulate("tb_veldo_reset", ["benches/ctrl/tb_veldo_reset.sv"], tmp_path)
+    assert (ctrl_run.figure(text, "reset_unknown") > 0) == unknown

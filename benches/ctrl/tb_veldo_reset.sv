@@ -104,7 +104,7 @@ module tb_veldo_reset;
         #(40 * PERIOD);
 
         for (int k = 0; k < CASES; k++) begin
-            $display("reset: [%s] unknown or wrong outputs %0d", names[k], unknown[k]);
+            $display("reset: [%s] unknown outputs %0d", names[k], unknown[k]);
             reset_unknown += unknown[k];
         end
         $display("reset_unknown = %0d", reset_unknown);
