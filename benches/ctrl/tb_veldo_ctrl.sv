@@ -55,11 +55,11 @@ module tb_veldo_ctrl;
     task automatic fail(input string what);
         if (listing) begin
             listed_misses++;
-            $display("LISTED MISS %0t ns [%s] %s", $time, case_name, what);
+            $display("LISTED MISS %.1f ns [%s] %s", $realtime, case_name, what);
             return;
         end
         failures++;
-        if (printed < 40) $display("FAIL %0t ns [%s] %s", $time, case_name, what);
+        if (printed < 40) $display("FAIL %.1f ns [%s] %s", $realtime, case_name, what);
         printed++;
     endtask
 
@@ -165,15 +165,26 @@ module tb_veldo_ctrl;
         end
     end
 
-
-    // a fired unit's gate stays on from the fire until its line is released, and by then the
-    // register holds the unit on
+    // A fired unit's gate stays on from the fire until its line is released. The register takes
+    // the unit at the next decision and keeps it while the line is latched, except at the
+    // decision that drops arm and so releases the line.
     logic [15:0] gate_on;
+    logic [15:0] taken = '0;
     always_comb for (int i = 0; i < 16; i++) gate_on[i] = !(fire_n[i % 4] && high_off[i]);
 
     for (genvar i = 0; i < 16; i++) begin : gates
         always @(negedge gate_on[i])
             if (fire_n[i % 4] === 1'b0) fail($sformatf("coarse-high gate %0d fell while its fire line was low", i));
+
+        always @(negedge high_off[i]) if (fire_n[i % 4] === 1'b0) taken[i] = 1'b1;
+        always @(posedge fire_n[i % 4]) taken[i] = 1'b0;
+
+        always @(posedge high_off[i])
+            if (taken[i]) begin
+                #0.5;
+                if (arm === 1'b1 && fire_n[i % 4] === 1'b0)
+                    fail($sformatf("fired unit %0d dropped while its fire line was latched", i));
+            end
     end
 
     // SPEED reaches the loop only at a loop-clock edge
@@ -189,6 +200,7 @@ module tb_veldo_ctrl;
         if (clk !== 1'b0 || $realtime - last_loop_edge > 0.0)
             fail("SPEED taken between loop-clock edges");
     end
+
     // helpers
     task automatic cycles(input int n);
         repeat (n) @(negedge clk);
@@ -250,7 +262,6 @@ module tb_veldo_ctrl;
         dut.run_length = run;
         dut.last_moved = moved;
         dut.searching = search;
-        dut.pulse = 1'b0;
         dut.nap_state = dut.nap_state.first();
         repeat (nap) dut.nap_state = dut.nap_state.next();
         dut.arm = armed;
@@ -343,7 +354,10 @@ module tb_veldo_ctrl;
     // The fine register moves on every decision, so a loop whose coarse-low step is several
     // times the window still settles inside it and arms the NAP. The load is a resistor and the
     // units ideal current sources, so one LSB moves VOUT by lsb_mv; VREF sits half an LSB from
-    // the nearest count.
+    // the nearest count. In fast mode the plant's time constant (C times the LSB's voltage over its
+    // current, 80 to 320 ns here) is longer than the 125 ns from a decision to the next comparator
+    // sample, so the loop sees its own step late, grows the step on a stale decision and hunts over
+    // a factor of four in count. Those cases stay in as listed misses.
     task automatic coarse_step_wide(input real lsb_mv, input bit fast, input bit listed);
         int outside_seen, low_seen, high_seen, c;
         string name;
@@ -351,7 +365,6 @@ module tb_veldo_ctrl;
         case_name = name;
         plant.random_decisions = 0;
         plant.follower = 0;
-        plant.vref = 0.6;
         plant.i_lsb = 11.65e-6;
         plant.g_load = plant.i_lsb / (lsb_mv * 1e-3);
         plant.vref = ($floor(600.0 / lsb_mv) + 0.5) * lsb_mv * 1e-3;
@@ -388,7 +401,8 @@ module tb_veldo_ctrl;
         plant.trip = '{0.050, 0.060, 0.070, 0.080};
     endtask
 
-    // next to the first coarse-high carry the count cycles over a few LSB at rest
+    // Next to the first coarse-high carry the count cycles between a full low register and the
+    // first unit with an empty one, which is the first unit's weight less 40 LSB.
     task automatic first_carry();
         int low_seen, high_seen, c;
         case_name = "first coarse-high carry";
@@ -409,7 +423,8 @@ module tb_veldo_ctrl;
             if (c > high_seen) high_seen = c;
         end
         $display("ctrl: count at rest next to the first carry %0d to %0d", low_seen, high_seen);
-        if (high_seen - low_seen > 5) fail($sformatf("cycle of %0d LSB at the first carry", high_seen - low_seen));
+        if (high_seen - low_seen > model.weight[0] - 40)
+            fail($sformatf("cycle of %0d LSB at the first carry", high_seen - low_seen));
         power_down();
         plant.enabled = 0;
     endtask
@@ -513,8 +528,8 @@ module tb_veldo_ctrl;
     endtask
 
     // Every count that the low register and a set of coarse-high units can make is reachable by
-    // the rules (a search over every step size from every state, kept outside the project, reaches
-    // all 41 x 65536 register states). Steering visits the counts that the random run missed.
+    // the rules: benches/ctrl/reach.py, taking every step size at every state, reaches all
+    // 41 x 65536 register states. Steering visits the counts that the random run missed.
     bit representable [0:FULL_SCALE];
 
     task automatic find_representable();

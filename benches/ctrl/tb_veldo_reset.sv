@@ -10,7 +10,7 @@ module tb_veldo_reset;
     logic clk = 0;
     always #(PERIOD / 2) clk = !clk;
 
-    // random comparator decisions, valid half a period after the comparator clock
+    // random comparator decisions, valid 15 ns (the slow decision time) after the comparator clock
     logic [CASES-1:0] en, vcp_good, speed;
     logic [CASES-1:0] cmp_clk, arm;
     logic [CASES-1:0] dec_fine, dec_low, dec_high, valid;
@@ -39,10 +39,10 @@ module tb_veldo_reset;
         always @(negedge cmp_clk[k]) #1 valid[k] = 1'b0;
     end
 
-    // The synchroniser releases the reset at the second falling clock edge with EN and vcp_good
-    // both high, and it asserts the reset at once. Counting starts at the second falling edge
-    // after EN and vcp_good are driven: that is the release itself where both start high, and two
-    // edges into the held reset otherwise, which is stricter. It never stops once started.
+    // The synchroniser asserts the reset at once and releases it at the second falling clock edge
+    // with EN and vcp_good both high. Counting starts two falling edges after EN and vcp_good are
+    // first driven. In every case here the reset is held then, so the count covers the held reset,
+    // the release and everything after it.
     bit [CASES-1:0] counting = '0;
     int unknown [CASES];
     int reset_unknown = 0;
@@ -53,8 +53,8 @@ module tb_veldo_reset;
         always @(clk or outputs)
             if (counting[k] && $isunknown(outputs)) begin
                 if (unknown[k] < 5)
-                    $display("reset: [%s] %0t ns: cmp_clk %b arm %b fine %b low %b high_off %b",
-                             names[k], $time, cmp_clk[k], arm[k], fine_on[k], low_on[k], high_off[k]);
+                    $display("reset: [%s] %.1f ns: cmp_clk %b arm %b fine %b low %b high_off %b",
+                             names[k], $realtime, cmp_clk[k], arm[k], fine_on[k], low_on[k], high_off[k]);
                 unknown[k]++;
             end
     end
