@@ -29,17 +29,18 @@ module veldo_plant (
     real i_lsb = 6.51e-6;
     real i_over_g = 46.8e-3;
     real g_load = 0.0;
+    // the comparator's slowest decision, at ff_cold
     real decide_ns = 15.0;
     real nap_tau = 50e-6;
     real trip [4] = '{0.050, 0.060, 0.070, 0.080};
     int  weight [16];
-    int unsigned seed = 1;
 
     // random decisions: chance in 1000 of up, of outside, of a missing valid, of a fire per cycle
     int  up_permille = 500;
     int  outside_permille = 100;
     int  undecided_permille = 20;
     int  fire_permille = 0;
+
     // steering: decisions toward this count, outside the window while further than steer_far,
     // and noise_permille of them at random
     int  steer = -1;
@@ -93,6 +94,8 @@ module veldo_plant (
         real law, overdrive, fraction;
         fraction = ($realtime - load_start) / 3.0;
         i_load = (fraction >= 1.0) ? load_to : load_from + (load_to - load_from) * fraction;
+        // A unit is a source follower in saturation, its current the square of its overdrive, which
+        // is twice I/gm at VREF. Otherwise the units are ideal current sources.
         law = 1.0;
         if (follower) begin
             overdrive = 1.0 + (vref - vout) / (2.0 * i_over_g);
