@@ -238,22 +238,11 @@ module tb_veldo_ctrl;
 
     // A power-up state in every register of both models, from the phase where the clock is high
     // and no edge is near.
-    task automatic random_state();
-        int          fine, low, step, run, nap;
-        bit          up, moved, search, armed;
-        logic [15:0] high;
+    task automatic deposit(input int fine, input int low, input logic [15:0] high, input int step,
+                           input bit up, input int run, input bit moved, input bit search,
+                           input int nap, input bit armed);
         @(posedge clk);
         #30;
-        fine = $urandom_range(15);
-        low = $urandom_range(7);
-        high = $urandom;
-        step = $urandom_range(15);
-        up = $urandom_range(1);
-        run = $urandom_range(3);
-        moved = $urandom_range(1);
-        search = $urandom_range(1);
-        nap = $urandom_range(2);
-        armed = (nap == 0) ? $urandom_range(1) : 1'b1;
         dut.fine_count = fine;
         dut.low_count = low;
         dut.high_on = high;
@@ -270,6 +259,14 @@ module tb_veldo_ctrl;
         adopted_last = nap == 2;
         deposited = 1;
         #1;
+    endtask
+
+    task automatic random_state();
+        int nap;
+        nap = $urandom_range(2);
+        deposit($urandom_range(15), $urandom_range(7), $urandom, $urandom_range(15), $urandom_range(1),
+                $urandom_range(3), $urandom_range(1), $urandom_range(1), nap,
+                (nap == 0) ? $urandom_range(1) : 1'b1);
     endtask
 
     // cases
@@ -429,32 +426,44 @@ module tb_veldo_ctrl;
         plant.enabled = 0;
     endtask
 
-    // at no load the count empties from any register state
+    // At no load the count empties from any register state. Besides random states, each
+    // coarse-high unit is left alone with an empty low register, a 1 LSB step and VOUT inside the
+    // window above VREF, where a step down that cannot borrow would move nothing.
     int worst_empty = 0;
-    task automatic no_load(input int states);
+
+    task automatic empty_at_no_load(input string name, input bit directed, input int unit);
         int n;
-        case_name = "no load from random states";
+        speed = $urandom_range(2) != 0;
+        plant.vout = 0.0;
+        power_up();
+        if (directed) begin
+            deposit(0, 0, 16'(1) << unit, 0, 1'b0, 1, 1'b1, 1'b0, 1, 1'b1);
+            plant.vout = plant.vref + 0.02;
+        end else begin
+            random_state();
+            plant.vout = 0.71 + $urandom_range(140) / 1000.0;
+        end
+        n = 0;
+        while (dut_count() != 0 && n < 200) begin
+            wait_decisions(1);
+            #2;
+            n++;
+        end
+        if (n > worst_empty) worst_empty = n;
+        if (dut_count() != 0) fail($sformatf("%s: count stuck at %0d at no load", name, dut_count()));
+        power_down();
+    endtask
+
+    task automatic no_load(input int states);
+        case_name = "no load";
         corner_plant("tt");
         plant.set_load(0.0);
         plant.i_load = 0.0;
         plant.enabled = 1;
-        for (int s = 0; s < states; s++) begin
-            speed = s % 3 != 0;
-            plant.vout = 0.0;
-            power_up();
-            random_state();
-            plant.vout = 0.71 + $urandom_range(140) / 1000.0;
-            n = 0;
-            while (dut_count() != 0 && n < 200) begin
-                wait_decisions(1);
-                #2;
-                n++;
-            end
-            if (n > worst_empty) worst_empty = n;
-            if (dut_count() != 0) fail($sformatf("state %0d: count stuck at %0d at no load", s, dut_count()));
-            power_down();
-        end
-        $display("ctrl: no load, %0d random states emptied in at most %0d decisions", states, worst_empty);
+        for (int s = 0; s < states; s++) empty_at_no_load($sformatf("random state %0d", s), 0, 0);
+        for (int i = 0; i < 16; i++) empty_at_no_load($sformatf("unit %0d alone", i), 1, i);
+        $display("ctrl: no load, %0d random states and 16 single units emptied in at most %0d decisions",
+                 states, worst_empty);
         plant.enabled = 0;
     endtask
 
