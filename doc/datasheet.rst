@@ -1,0 +1,147 @@
+VELDO capless digital LDO
+=========================
+
+VELDO is a capless digital low-dropout regulator hard macro for the duty-cycled core rail of a
+SKY130 microcontroller. It makes VOUT = VREF (0.6 to 0.75 V) from VIN (0.8 to 0.9 V) for loads of
+0.2 to 5.2 mA, with 100 pF of on-chip load capacitance and no external capacitor. Twenty-eight
+nfet_01v8_lvt source followers connect VIN to VOUT. A 4 MHz loop (1 MHz in slow mode) of three
+comparators and a SystemVerilog controller sets how many of them are on, and a NAND-based
+high-pass analog path (NAP) turns on coarse units within nanoseconds of a load step, between two
+decisions of the loop.
+
+::
+
+    CLK, EN, SPEED -> level shifters -> controller (on VCP) -> drivers -> fine and coarse-low gates (on VG)
+                                          ^ decisions, fire_n   | ch_off, arm
+    VREF -> window ladder -> 3 comparators <- VOUT              v
+                                          NAP: C_C from VOUT, sense gates -> 16 NAND2 -> coarse-high gates
+    VIN -> charge pump -> VCP -> gate rail -> VG
+    VIN -> source-follower array -> VOUT -> load
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Type
+     - Function
+   * - vin
+     - supply
+     - Input supply, 0.8 to 0.9 V, and the drain of every array unit.
+   * - vss
+     - ground
+     - Ground of every block and of the array's substrate.
+   * - vout
+     - output
+     - Regulated output, VOUT = VREF. Carries the load and at least 100 pF of on-chip capacitance.
+   * - vref
+     - analog input
+     - Reference, 0.6 to 0.75 V, from a source of up to 1 kOhm. It feeds the window ladder, the
+       gate rail's replica and the NAP's replica.
+   * - clk
+     - digital input
+     - Loop clock, 4 MHz, at VIN level.
+   * - en
+     - digital input
+     - Enable, at VIN level. Low resets the controller and turns every unit off.
+   * - speed
+     - digital input
+     - High selects fast mode (a decision every clock cycle), low slow mode (every fourth cycle).
+       It is resampled on a loop-clock edge.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VIN
+     - 0.80
+     - 0.85
+     - 0.90
+     - V
+   * - VREF (= VOUT)
+     - 0.60
+     - 0.70
+     - 0.75
+     - V
+   * - VIN - VOUT
+     - 0.10
+     -
+     -
+     - V
+   * - Load current
+     - 0.2
+     -
+     - 5.2
+     - mA
+   * - Load capacitance, on chip
+     -
+     - 100
+     -
+     - pF
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - CLK frequency
+     -
+     - 4
+     -
+     - MHz
+
+Operation
+---------
+
+With EN low the controller is held in reset, every array unit is off, the NAP is disarmed and the
+pump is stopped. When EN rises, the doubler charge pump brings VCP to about 2 VIN, the gate rail
+regulator derives VG = VREF plus the gate-source voltage of a replica unit from it, and the
+controller leaves reset on the loop clock once vcp_good is high. The controller then counts units
+on until VOUT reaches VREF.
+
+In regulation the comparators fire on each rising clock edge and the controller takes their
+decision on the falling edge. The fine comparator decides above or below VREF, and the two window
+comparators (about 6 % either side of VREF) say when VOUT is far off. Each decision moves the
+whole count of fine, coarse-low and coarse-high units by a step that doubles on a run of decisions
+the same way and halves after a reversal, down to one fine unit, so VOUT dithers by one fine unit
+about VREF at a steady load.
+
+The NAP is armed after the first decision inside the window. C_C couples VOUT onto a sense node
+that an R_B bias holds a little above the sense gates' trip points, so a fast dip of VOUT trips
+them within nanoseconds. Each trip pulls a fire line low, and the NAND2s turn on every coarse-high
+unit that is off on that line. The controller adopts the fired units into its register at the
+next decision and re-arms the NAP inside the window. Slow changes of VOUT pass through R_B and do
+not fire the NAP, so the loop alone follows them.
+
+In slow mode the loop decides once every four clock cycles, which saves controller and pump
+current near sleep. The load steps that slow mode must hold are smaller (0.2 to 2.2 mA).
+
+Electrical characteristics
+--------------------------
+
+@@TABLE@@
+
+Curves
+------
+
+@@CURVES@@
+
+Model
+-----
+
+@@MODEL@@
+
+Open items
+----------
+
+@@OPEN@@
