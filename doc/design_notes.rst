@@ -86,6 +86,25 @@ Growth from the second decision hunted at light load
    Letting the step grow from the second decision the same way made the 0.2 mA plateau of
    regulate hunt by 19 mV at tt while the gate rail recovered. Growth starts at the third.
 
+LSB pulse repeated after an undecided cycle
+   The controller bench found that in slow mode, after a pulse decision from an empty count, a
+   comparator cycle whose valid never came pulsed fine unit 0 a second time four cycles later. The
+   pulse register ran on the gated loop clock and kept its value through the undecided cycle. It
+   now takes every falling clock edge and loads the pulse only at a decision, so one flip-flop more
+   runs on the free clock in slow mode.
+
+Hunting with a slow plant in fast mode
+   The controller bench's cases with a coarse-low step of 75 to 300 mV (DR-2) settle inside the
+   window in slow mode but hunt over a factor of four in count in fast mode. A plant whose LSB
+   moves VOUT that far has a time constant of 80 to 320 ns, longer than the 125 ns from a decision
+   to the next sample, and a decision outside the window grows the step at once even while the
+   count is bracketed. The bench's plant began to hunt at about 4 mV an LSB (34 ns), while the array
+   at 0.2 mA has about 1.5 mV an LSB at tt and 2.8 mV at ff_cold (24 ns), so the margin is under
+   1.5 times. These cases stay in the bench as listed misses. The RTL's comment says the step
+   halves at every decision after a reversal, while its code lets an outside decision grow it,
+   and the reference model follows the code. Halving there too shrinks the hunting in a trial run
+   but does not stop it.
+
 Array and gate rail
 -------------------
 
