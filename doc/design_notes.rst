@@ -100,10 +100,8 @@ Hunting with a slow plant in fast mode
    to the next sample, and a decision outside the window grows the step at once even while the
    count is bracketed. The bench's plant began to hunt at about 4 mV an LSB (34 ns), while the array
    at 0.2 mA has about 1.5 mV an LSB at tt and 2.8 mV at ff_cold (24 ns), so the margin is under
-   1.5 times. These cases stay in the bench as listed misses. The RTL's comment says the step
-   halves at every decision after a reversal, while its code lets an outside decision grow it,
-   and the reference model follows the code. Halving there too shrinks the hunting in a trial run
-   but does not stop it.
+   1.5 times. These cases stay in the bench as listed misses. Halving the step after a reversal
+   outside the window too shrank the hunting in a trial run but did not stop it.
 
 Array and gate rail
 -------------------

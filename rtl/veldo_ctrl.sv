@@ -117,8 +117,9 @@ module veldo_ctrl #(
     // Step size. While tracking, the step doubles on a run of decisions the same way: outside the
     // window at once, inside from the third decision of a run, so that the LSB dither at rest and
     // the slow drift of VOUT while the gate rail recovers do not grow it. A reversal brackets the
-    // count, and the step then halves at every decision, either way, down to one LSB, after which
-    // a new run starts. A step that moved nothing does not grow it.
+    // count, and the step then halves at every decision inside the window, either way, down to one
+    // LSB, after which a new run starts. A second decision the same way outside the window grows
+    // the step even then. A step that moved nothing does not grow it.
     logic       same;
     logic       grow;
     logic       search_next;
