@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl layout sizing test check signoff clean
+.PHONY: all setup ctrl layout sizing flow test check signoff clean
 
 all: ctrl layout
 
@@ -21,6 +21,10 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py cells/core.spice cells/array.spice cells/drivers.spice cells/nap.spice
 	$(PYTHON) layout/core.py
+
+# controller through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # gm/ID and unit-current tables, unit sizes and coarse-high weights
 sizing:
