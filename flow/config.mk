@@ -13,6 +13,7 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/veldo_ctrl.sv $(FLOW_DIR)/veldo_clock_
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export PRE_SYNTH_TCL = $(FLOW_DIR)/keep_clock_gates.tcl
 export POST_FLOORPLAN_TCL = $(FLOW_DIR)/release_clock_gates.tcl
+export PRE_CTS_TCL = $(FLOW_DIR)/size_clock_gates.tcl
 # The area script gave shorter decision paths than the speed script, and less power. The period is
 # given here because the SDC sets it through a variable.
 export ABC_AREA = 1

@@ -17,15 +17,16 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # drive and load
-# Every input comes from a minimum inverter on VCP (a level shifter's or a comparator's output
-# buffer), and every output drives a gate of the drivers, the NAP or the comparators.
+# Each input is driven by a small gate of an analog block (a level shifter's or comparator's output
+# stage, a NAP latch, the pump's detector). The outputs carry the top level's estimated wire load
+# on arm, the larger of the two it gives.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]
 set_load 0.03 [all_outputs]
 
 # Comparator outputs. They change only after cmp_clk rises, at the slowest decision time of the
-# comparator bench (15.0 ns at ff_cold) plus the output latch's 0.25 ns at ss_cold. The pin level
-# shifter's fall is slower than its rise at every corner, so it lengthens the high phase and adds
-# nothing here.
+# comparator bench (15.0 ns to valid, at ff_cold) plus 0.25 ns from valid to the latched output at
+# ss_cold, which that bench does not print yet. The pin level shifter's fall was slower than its
+# rise at ss_cold and ff_cold, which lengthens the high phase, so it adds nothing here.
 set decision_ns [expr {15.0 + 0.25}]
 set comparator_outputs [get_ports {dec_fine dec_low dec_high valid_fine valid_low valid_high}]
 set_input_delay -clock cmp_clk -max $decision_ns $comparator_outputs
@@ -44,10 +45,10 @@ set_output_delay -clock clk -max 0.0 $unit_outputs
 set_output_delay -clock clk -min 0.0 $unit_outputs
 
 # Asynchronous inputs. EN and VCP_GOOD assert the reset at once and are released through the reset
-# synchroniser, SPEED is sampled into speed_q a whole period before it is used, and each fire line
-# is latched low by the NAP at any time between decisions. Each keeps a bound of half a period to
-# all of its loads, so an edge that arrives before the comparators fire has settled everywhere by
-# the falling edge that takes their decision.
+# synchroniser. SPEED is taken by speed_q alone, which settles for a whole period before any other
+# register uses it. Each fire line is latched low by the NAP at any time between decisions. Each
+# input keeps a bound of half a period to all of its loads, so an edge that arrives before the
+# comparators fire has settled everywhere by the falling edge that takes their decision.
 set async_inputs [get_ports {en vcp_good speed fire_n[*]}]
 set_input_delay -clock clk 0.0 $async_inputs
 # bound in place of the clocked check
