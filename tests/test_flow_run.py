@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import sys
 
 import pytest
 
@@ -115,3 +116,15 @@ def test_activity_unsettled_fails():
 def test_activity_missing_summary_fails():
     with pytest.raises(flow_run.FlowError):
         flow_run.check_activity("VCD info: dumpfile slow.vcd opened for output.\n", "slow")
+
+
+# failed steps and missing reports
+
+def test_failed_step_fails(tmp_path):
+    with pytest.raises(flow_run.FlowError):
+        flow_run.run([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path / "step.log", tmp_path)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow_run.FlowError):
+        flow_run.read_report(tmp_path / "6_corner_slack.rpt")
