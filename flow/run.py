@@ -14,7 +14,7 @@ DESIGN = "veldo_ctrl"
 CORNERS = ("slow", "fast")
 THREADS = 2
 
-# power corner: typical Liberty at 1.8 V, above the 1.6 V of VCP, so the current is an upper bound
+# power corner: the typical Liberty at 1.8 V, above the 1.6 V of VCP, which overstates the current
 POWER_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 POWER_LIB_VOLTS = 1.8
 
@@ -250,7 +250,8 @@ def supply_currents(work):
     power_dir = work / "power"
     power_dir.mkdir()
 
-    # gate-level model of the routed netlist
+    # Gate-level model of the routed netlist. The kit's functional models have no delays, so
+    # glitches in the count logic are not counted in the activity.
     testbench = power_dir / "activity_tb"
     run([tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-o", str(testbench), "-s", "activity_tb",
          str(verilog / "primitives.v"), str(verilog / "sky130_fd_sc_hd.v"),
