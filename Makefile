@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl ctrl-bench layout sizing test check signoff plots mismatch clean
+.PHONY: all setup ctrl ctrl-bench layout sizing flow test check signoff plots mismatch clean
 
 all: ctrl layout
 
@@ -25,6 +25,10 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py cells/core.spice cells/array.spice cells/drivers.spice cells/nap.spice
 	$(PYTHON) layout/core.py
+
+# controller through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # gm/ID and unit-current tables, unit sizes and coarse-high weights
 sizing:
