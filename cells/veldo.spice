@@ -32,19 +32,16 @@ cw_cmp_clk cmp_clk vss 20f
 cw_arm arm vss 30f
 
 * controller supply stand-in
-* The cosimulated controller draws nothing, so its current from VCP stands here, estimated from the
-* sky130_fd_sc_hd tt_025C_1v80 Liberty with energies scaled by (1.6/1.8)^2 to VCP. A clock cycle
-* costs 0.041 pJ at a flip-flop's clock pin and 0.026 pJ at a clock gate's, plus C x VCP^2 of
-* clock net (pins and 10 fF of wire), and we allow 0.5 pJ of logic switching a decision.
-* slow mode: 4 flip-flops and 2 gates at 4 MHz, 15 flip-flops and 1 gate at 1 MHz: 2.0 uW, 1.3 uA
-* fast mode: the same with the 15 at 4 MHz: 5.4 uW, 3.4 uA
-* The 19 coarse-high and NAP flip-flops have a gate of their own and are idle at a steady load.
-* The fast-mode share is switched in by SPEED and vcp_good, because the loop registers are held in
-* reset, with their clock gate shut, until vcp_good rises.
-rctrl_supply vcp vss 1.25meg
-rctrl_fast vcp ctrl_fast 770k
-xctrl_fast ctrl_fast speed_hv ctrl_fast_good vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xctrl_good ctrl_fast_good vcp_good vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The cosimulated controller draws nothing, so its current from VCP stands here, set from the
+* controller flow's power report (routed netlist, gate-level activity of each mode, tt_025C_1v80):
+* 7.94 uA in slow mode and 27.06 uA in fast mode at 1.8 V. Resistors scale the current with VCP, as
+* C x V x f does. The fast-mode share is switched in by SPEED and vcp_good, because the loop
+* registers are held in reset, with their clock gate shut, until vcp_good rises. The switches are
+* wide enough that the resistor sets the current.
+rctrl_supply vcp vss 227k
+rctrl_fast vcp ctrl_fast 94.2k
+xctrl_fast ctrl_fast speed_hv ctrl_fast_good vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctrl_good ctrl_fast_good vcp_good vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * controller: d_cosim of rtl/veldo_ctrl.sv; each bench gives the model ctrl_logic its power-up seed
 aread [clk_hv en_hv vcp_good speed_hv fine low high vfine vlow vhigh firen3 firen2 firen1 firen0]
