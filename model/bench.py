@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""The model bench: block runs at this corner set the model's parameters, the model predicts the
+static error, ripple, fast-mode undershoot and comparator noise, and at typical the transistor
+step is run beside it for the comparison."""
+
+import os
+import sys
+import threading
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+import spice  # noqa: E402
+import veldo_model as vm  # noqa: E402
+
+WEIGHTS = "sizing/weights.txt"
+# C_C's bottom plate on VOUT, the estimate of the top level's wiring
+C_C_BOTTOM = 1.5e-12
+
+# start of the forced dip in the NAP run
+DIP_START = 5e-6
+
+STEP_TIME = 6e-6
+STEP_END = 14e-6
+LOAD_LOW = 0.2e-3
+LOAD_HIGH = 5.2e-3
+STATIC_LOADS = (0.2e-3, 1e-3, 2.5e-3, 5e-3)
+STATIC_RUN = 10e-6
+STATIC_TAIL = 2e-6
+
+
+def read_columns(path):
+    if not os.path.isfile(path):
+        raise spice.SimulationError(f"no file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise spice.SimulationError(f"{path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise spice.SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def read_weights(root):
+    with open(os.path.join(root, WEIGHTS)) as handle:
+        weights = [int(line) for line in handle if line.strip() and not line.startswith("#")]
+    if len(weights) != 16:
+        raise vm.ModelError(f"{WEIGHTS}: {len(weights)} weights, 16 expected")
+    return tuple(weights)
+
+
+# block runs
+
+def unit_block(folder):
+    figures = spice.run("benches/model_unit.sp", "model_unit")
+    c_out, c_load = spice.need(figures, "model_unit", ["c_out_pf", "c_load_pf"])
+    sweep = read_columns(os.path.join(folder, "model_unit", "unit_iv.txt"))
+    table = vm.table_from_sweep(sweep["v-sweep"], sweep["i(vout_pin)"], sweep["v(gate)"])
+    return table, c_out * 1e-12, c_load * 1e-12
+
+
+def rails_block():
+    figures = spice.run("benches/model_rails.sp", "model_rails")
+    names = ["vcp_v", "vg_rail_v", "pump_kohm", "rail_kohm", "burst_dip_mv", "recovery_us"]
+    return dict(zip(names, spice.need(figures, "model_rails", names)))
+
+
+def nap_block(folder, recovery):
+    names = ["trip0_mv", "trip1_mv", "fire_delay0_ns", "fire_delay1_ns", "h0", "h1", "vg_v", "alpha",
+             "sense_drop0_mv", "ramp_time0_us"]
+    figures = dict(zip(names, spice.need(spice.run("benches/model_nap.sp", "model_nap"), "model_nap", names)))
+    drive = read_columns(os.path.join(folder, "model_nap", "drive.txt"))
+    nap = drive_templates(drive, figures, recovery)
+    return nap, figures
+
+
+def drive_templates(drive, figures, recovery):
+    """Gate share and VG dip after each fire line's fall, from the forced-dip copy."""
+    time, vg = drive["time"], drive["v(vgf)"]
+    fall = (figures["h0"], figures["h1"])
+    if not fall[0] < fall[1]:
+        raise vm.ModelError("the deeper sense gate fired first")
+    span = np.arange(-0.5e-9, 12e-9, 10e-12)
+    shares, dips = [], []
+    vg_before = float(np.interp(fall[0] - 1e-9, time, vg))
+    first_dip = vg_before - np.interp(np.minimum(fall[0] + span, fall[1]), time, vg)
+    for k, column in enumerate(("v(ghf0)", "v(ghf2)")):
+        at = fall[k] + span
+        shares.append(np.clip(np.interp(at, time, drive[column]) / np.interp(at, time, vg), 0, 1))
+    second_dip = (vg_before - np.interp(fall[1] + span, time, vg)) - first_dip[-1]
+    dips = (first_dip, np.maximum(second_dip, 0.0))
+    trips = (figures["trip0_mv"] * 1e-3, figures["trip1_mv"] * 1e-3)
+    charges = tuple(vm.trip_charge(trips[k], fall[k] - DIP_START) for k in range(2))
+    high_pass = vm.high_pass_time(figures["sense_drop0_mv"] * 1e-3, trips[0], figures["ramp_time0_us"] * 1e-6,
+                                  figures["alpha"])
+    return vm.NapParameters(trips=trips, charges=charges, high_pass=high_pass, recovery=recovery,
+                            drive_time=span, drive_share=tuple(shares), vg_dip=dips)
+
+
+def comparator_block(folder):
+    names = ["decide_ns", "integrate_ns", "shift_ns"]
+    decide, integrate, shift = spice.need(spice.run("benches/model_comparator.sp", "model_comparator"),
+                                          "model_comparator", names)
+    ramp = read_columns(os.path.join(folder, "model_comparator", "ramp.txt"))
+    offset, hysteresis = ramp_thresholds(ramp, integrate * 1e-9)
+    noise = read_columns(os.path.join(folder, "model_comparator", "noise.txt"))
+    noise_rms = vm.integrated_noise(noise["frequency"], noise["inoise_spectrum"], noise["onoise_spectrum"],
+                                    integrate * 1e-9)
+    parameters = vm.ComparatorParameters(offset=offset, hysteresis=hysteresis, decide=decide * 1e-9,
+                                         integrate=integrate * 1e-9, clock_delay=shift * 1e-9 + 0.1e-9)
+    return parameters, noise_rms
+
+
+def ramp_thresholds(ramp, integrate):
+    """Offset and hysteresis from the ramp run: the input at mid-integration of each decision from
+    1.25 us on, and the output just before the next clock edge."""
+    time, clock, output = ramp["time"], ramp["v(clk)"], ramp["v(out)"]
+    difference = ramp["v(inp)"] - ramp["v(vref)"]
+    high = 0.5 * float(np.max(clock))
+    edges = vm_crossings(time, clock, high)
+    edges = edges[edges > 1.25e-6]
+    edges = edges[edges + vm.CLOCK_PERIOD - 2e-9 < time[-1]]
+    if edges.size < 40:
+        raise vm.ModelError(f"ramp run: {edges.size} clock edges")
+    inputs = np.interp(edges + integrate / 2, time, difference)
+    outputs = np.interp(edges + vm.CLOCK_PERIOD - 2e-9, time, output)
+    rising, falling = vm.thresholds(edges, inputs, outputs, 0.5 * float(np.max(output)))
+    if not rising or not falling:
+        raise vm.ModelError("ramp run: the output did not change both ways")
+    up, down = float(np.mean(rising)), float(np.mean(falling))
+    return -(up + down) / 2, up - down
+
+
+def vm_crossings(time, value, level):
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+# transistor step at typical
+
+def transistor_step(folder, result):
+    try:
+        import measure
+        spice.run("benches/step_fast.sp", "step_fast")
+        waves = measure.read_waves(os.path.join(folder, "step_fast", measure.WAVES))
+        result["figures"] = measure.step_response(waves, overshoot=True, tail=measure.FAST_TAIL)
+    except Exception as error:  # reported by the main thread
+        result["error"] = error
+
+
+def main():
+    root = os.getcwd()
+    header, netlist, folder = spice.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    vref = float(os.environ["SIGNOFF_VREF"])
+
+    step = {}
+    thread = None
+    if corner == "tt":
+        thread = threading.Thread(target=transistor_step, args=(folder, step))
+        thread.start()
+
+    table, c_out, c_load = unit_block(folder)
+    rails = rails_block()
+    nap, nap_figures = nap_block(folder, rails["recovery_us"] * 1e-6)
+    comparators, noise_rms = comparator_block(folder)
+    weights = read_weights(root)
+
+    capacitance = c_load + c_out + C_C_BOTTOM
+    loop = vm.LoopParameters(unit=table, weights=weights, vg=rails["vg_rail_v"], vref=vref, capacitance=capacitance,
+                             nap=nap, comparators=comparators)
+
+    figures = {}
+    trace = vm.simulate(loop, LOAD_LOW, LOAD_HIGH, STEP_TIME, STEP_END)
+    dip, level = vm.undershoot(trace)
+    figures["predicted_undershoot_mv"] = 1e3 * dip
+    figures["predicted_fires"] = len(trace.fires)
+
+    errors, ripples = [], []
+    for load in STATIC_LOADS:
+        run = vm.simulate(loop, load, load, STATIC_RUN + 1, STATIC_RUN)
+        error, ripple = vm.static_error(run, vref, STATIC_RUN - STATIC_TAIL, STATIC_RUN)
+        errors.append(error)
+        ripples.append(ripple)
+    figures["predicted_static_error_mv"] = 1e3 * max(errors)
+    figures["ripple_mv"] = 1e3 * max(ripples)
+    figures["noise_rms_mv"] = 1e3 * noise_rms
+    figures["static_error_with_noise_mv"] = 1e3 * (max(errors) + 3 * noise_rms)
+
+    i_lsb = table(rails["vg_rail_v"], vref)
+    figures["i_lsb_ua"] = 1e6 * i_lsb
+    figures["i_over_g_mv"] = -1e3 * i_lsb / table.slope(rails["vg_rail_v"], vref)
+    figures["vg_v"] = rails["vg_rail_v"]
+    figures["pump_kohm"] = rails["pump_kohm"]
+    figures["rail_kohm"] = rails["rail_kohm"]
+    figures["c_out_pf"] = 1e12 * c_out
+    figures["trip0_mv"] = nap_figures["trip0_mv"]
+    figures["trip1_mv"] = nap_figures["trip1_mv"]
+    figures["fire_delay0_ns"] = nap_figures["fire_delay0_ns"]
+    figures["high_pass_us"] = 1e6 * nap.high_pass
+    figures["offset_mv"] = 1e3 * comparators.offset
+    figures["hysteresis_mv"] = 1e3 * comparators.hysteresis
+    figures["decide_ns"] = 1e9 * comparators.decide
+
+    if thread is not None:
+        thread.join()
+        if "error" in step:
+            raise step["error"]
+        if "undershoot_mv" not in step["figures"]:
+            raise vm.ModelError("the transistor step was not regulating before the step")
+        figures["undershoot_mv"] = step["figures"]["undershoot_mv"]
+        figures["undershoot_error_mv"] = abs(figures["predicted_undershoot_mv"] - figures["undershoot_mv"])
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        print(f"model: {type(error).__name__}: {error}".replace("=", " "), file=sys.stderr)
+        sys.exit(1)
