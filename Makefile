@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl layout sizing test check signoff clean
+.PHONY: all setup ctrl layout sizing test check signoff model-records clean
 
 all: ctrl layout
 
@@ -45,6 +45,10 @@ check: ctrl layout test
 		echo "== signoff run signoff/$$name.toml"; cat build/signoff_$$name.log; \
 	done; \
 	echo "== pending rows"; cat signoff/pending; exit $$status
+
+# model records at typical, from block runs of their own: CSVs in build/records, plots in doc/plots
+model-records: ctrl
+	$(PYTHON) model/records.py build/records
 
 clean:
 	rm -rf build

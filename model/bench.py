@@ -72,12 +72,23 @@ def rails_block():
 
 
 def nap_block(folder, recovery):
-    names = ["trip0_mv", "trip1_mv", "fire_delay0_ns", "fire_delay1_ns", "h0", "h1", "vg_v", "alpha",
+    names = ["trip0_mv", "trip1_mv", "fire_delay0_ns", "fire_delay1_ns", "c0", "h0", "h1", "vg_v", "alpha",
              "sense_drop0_mv", "ramp_time0_us"]
     figures = dict(zip(names, spice.need(spice.run("benches/model_nap.sp", "model_nap"), "model_nap", names)))
     drive = read_columns(os.path.join(folder, "model_nap", "drive.txt"))
     nap = drive_templates(drive, figures, recovery)
+    figures["trip_to_1ma_ns"] = 1e9 * (first_rise(drive["time"], drive["i(vmeter0)"], 1e-3, figures["c0"])
+                                       - figures["c0"])
     return nap, figures
+
+
+def first_rise(time, value, level, after):
+    """First time after `after` at which value rises through level, interpolated."""
+    index = np.nonzero((time[:-1] >= after) & (value[:-1] < level) & (value[1:] >= level))[0]
+    if index.size == 0:
+        raise vm.ModelError(f"never rises through {level:g} after {after:g} s")
+    k = index[0]
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
 
 
 def drive_templates(drive, figures, recovery):
@@ -155,6 +166,50 @@ def transistor_step(folder, result):
         result["error"] = error
 
 
+def block_parameters(folder, vref, root):
+    """The loop's parameters from this corner's block runs, and the block figures worth printing."""
+    table, c_out, c_load = unit_block(folder)
+    rails = rails_block()
+    nap, nap_figures = nap_block(folder, rails["recovery_us"] * 1e-6)
+    comparators, noise_rms = comparator_block(folder)
+    loop = vm.LoopParameters(unit=table, weights=read_weights(root), vg=rails["vg_rail_v"], vref=vref,
+                             capacitance=c_load + c_out + C_C_BOTTOM, nap=nap, comparators=comparators)
+    i_lsb = table(rails["vg_rail_v"], vref)
+    figures = {
+        "i_lsb_ua": 1e6 * i_lsb,
+        "i_over_g_mv": -1e3 * i_lsb / table.slope(rails["vg_rail_v"], vref),
+        "vg_v": rails["vg_rail_v"],
+        "vcp_v": rails["vcp_v"],
+        "pump_kohm": rails["pump_kohm"],
+        "rail_kohm": rails["rail_kohm"],
+        "rail_recovery_us": rails["recovery_us"],
+        "c_out_pf": 1e12 * c_out,
+        "c_load_pf": 1e12 * c_load,
+        "trip0_mv": nap_figures["trip0_mv"],
+        "trip1_mv": nap_figures["trip1_mv"],
+        "fire_delay0_ns": nap_figures["fire_delay0_ns"],
+        "fire_delay1_ns": nap_figures["fire_delay1_ns"],
+        "nap_trip_to_1ma_ns": nap_figures["trip_to_1ma_ns"],
+        "high_pass_us": 1e6 * nap.high_pass,
+        "offset_mv": 1e3 * comparators.offset,
+        "hysteresis_mv": 1e3 * comparators.hysteresis,
+        "decide_ns": 1e9 * comparators.decide,
+        "noise_rms_mv": 1e3 * noise_rms,
+    }
+    return loop, figures
+
+
+def static_figures(loop, load):
+    """Worst |VOUT - VREF| and ripple over the last 2 us of a 10 us run from reset at one load."""
+    run = vm.simulate(loop, load, load, STATIC_RUN + 1, STATIC_RUN)
+    return vm.static_error(run, loop.vref, STATIC_RUN - STATIC_TAIL, STATIC_RUN)
+
+
+def step_figure(loop, low=LOAD_LOW, high=LOAD_HIGH):
+    trace = vm.simulate(loop, low, high, STEP_TIME, STEP_END)
+    return vm.undershoot(trace)[0], trace
+
+
 def main():
     root = os.getcwd()
     header, netlist, folder = spice.environment()
@@ -167,47 +222,23 @@ def main():
         thread = threading.Thread(target=transistor_step, args=(folder, step))
         thread.start()
 
-    table, c_out, c_load = unit_block(folder)
-    rails = rails_block()
-    nap, nap_figures = nap_block(folder, rails["recovery_us"] * 1e-6)
-    comparators, noise_rms = comparator_block(folder)
-    weights = read_weights(root)
-
-    capacitance = c_load + c_out + C_C_BOTTOM
-    loop = vm.LoopParameters(unit=table, weights=weights, vg=rails["vg_rail_v"], vref=vref, capacitance=capacitance,
-                             nap=nap, comparators=comparators)
+    loop, block_figures = block_parameters(folder, vref, root)
 
     figures = {}
-    trace = vm.simulate(loop, LOAD_LOW, LOAD_HIGH, STEP_TIME, STEP_END)
-    dip, level = vm.undershoot(trace)
+    dip, trace = step_figure(loop)
     figures["predicted_undershoot_mv"] = 1e3 * dip
-    figures["predicted_fires"] = len(trace.fires)
+    figures["predicted_fires"] = len([k for k, fired_at in trace.fires if fired_at >= STEP_TIME])
+    figures["predicted_armed_offset_mv"] = 1e3 * (trace.armed_level - vref)
 
-    errors, ripples = [], []
-    for load in STATIC_LOADS:
-        run = vm.simulate(loop, load, load, STATIC_RUN + 1, STATIC_RUN)
-        error, ripple = vm.static_error(run, vref, STATIC_RUN - STATIC_TAIL, STATIC_RUN)
-        errors.append(error)
-        ripples.append(ripple)
+    errors, ripples = zip(*(static_figures(loop, load) for load in STATIC_LOADS))
     figures["predicted_static_error_mv"] = 1e3 * max(errors)
     figures["ripple_mv"] = 1e3 * max(ripples)
-    figures["noise_rms_mv"] = 1e3 * noise_rms
-    figures["static_error_with_noise_mv"] = 1e3 * (max(errors) + 3 * noise_rms)
-
-    i_lsb = table(rails["vg_rail_v"], vref)
-    figures["i_lsb_ua"] = 1e6 * i_lsb
-    figures["i_over_g_mv"] = -1e3 * i_lsb / table.slope(rails["vg_rail_v"], vref)
-    figures["vg_v"] = rails["vg_rail_v"]
-    figures["pump_kohm"] = rails["pump_kohm"]
-    figures["rail_kohm"] = rails["rail_kohm"]
-    figures["c_out_pf"] = 1e12 * c_out
-    figures["trip0_mv"] = nap_figures["trip0_mv"]
-    figures["trip1_mv"] = nap_figures["trip1_mv"]
-    figures["fire_delay0_ns"] = nap_figures["fire_delay0_ns"]
-    figures["high_pass_us"] = 1e6 * nap.high_pass
-    figures["offset_mv"] = 1e3 * comparators.offset
-    figures["hysteresis_mv"] = 1e3 * comparators.hysteresis
-    figures["decide_ns"] = 1e9 * comparators.decide
+    figures["noise_rms_mv"] = block_figures.pop("noise_rms_mv")
+    figures["static_error_with_noise_mv"] = 1e3 * max(errors) + 3 * figures["noise_rms_mv"]
+    figures["static_bound_mv"] = 1e3 * max(
+        vm.static_bound(loop.unit, loop.vg, vref, load, loop.comparators.offset, loop.comparators.hysteresis)
+        for load in STATIC_LOADS)
+    figures.update(block_figures)
 
     if thread is not None:
         thread.join()
@@ -220,6 +251,8 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("note: noise_rms_mv and static_error_with_noise_mv are estimates from .noise of the comparator's "
+          "first stage (ngspice has no periodic noise analysis)")
     return 0
 
 

@@ -91,6 +91,13 @@ def lsb_step(table, units, gate, load):
     return settled_vout(table, units + 1, gate, load) - settled_vout(table, units, gate, load)
 
 
+def static_bound(table, gate, vref, load, offset, hysteresis):
+    """Worst |VOUT - VREF| of a limit cycle one LSB wide about the comparator's threshold: the LSB
+    step at that load, plus the offset and half the hysteresis."""
+    units = max(1, round(load / table(gate, vref)))
+    return lsb_step(table, units, gate, load) + abs(offset) + abs(hysteresis) / 2
+
+
 # VOUT node
 
 def node_step(vout, dt, capacitance, current, conductance):

@@ -66,6 +66,13 @@ def test_lsb_step_square_law():
     assert step == pytest.approx(expected, rel=0.05)
 
 
+def test_static_bound_adds_offset_and_half_hysteresis():
+    table = square_law_table()
+    step = vm.lsb_step(table, 40, 1.4, 40 * table(1.4, 0.7))
+    bound = vm.static_bound(table, 1.4, 0.7, 40 * table(1.4, 0.7), -2e-3, 1e-3)
+    assert bound == pytest.approx(step + 2.5e-3, rel=1e-6)
+
+
 # VOUT node
 
 def test_rc_discharge_time_constant():
