@@ -12,16 +12,19 @@ ren en_src en 500
 vvout vout_src 0 {vref}
 rvout vout_src vout 1
 
-* controller levels: the fine and coarse-low units on, coarse high off, NAP armed
+* controller levels: the fine and coarse-low units on, coarse high off, the NAP armed at 2 us
+* once VG has come up from its initial condition, as the controller arms it once regulating, and
+* disarmed again at 10 us, as after a fire until VOUT is back in the window
 vhi hi 0 {2*vdd-0.1}
 vlo lo 0 0
+varm arm 0 pwl(0 0 2u 0 2.0002u {2*vdd-0.1} 10u {2*vdd-0.1} 10.0002u 0)
 
 xpump vin clk en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 xdrv vg 0 hi hi hi hi hi hi hi hi hi hi hi lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
 xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
 xcc nsense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
-xnap vg vcp nsense 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
+xnap vg vcp nsense 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
 
 * the controller's supply stand-in of the top level, and 2 uA more on VCP from 4 us and on VG from 7 us
 rctrl_supply vcp 0 1.25meg
@@ -39,7 +42,7 @@ xburst_rst burst burst_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xburst_c burst 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 
 .ic v(vcp)={2*vdd-0.1} v(burst)=0
-.save v(vcp) v(vg)
+.save v(vcp) v(vg) v(fn0) v(fn2)
 
 .control
 set num_threads=1
@@ -60,6 +63,15 @@ meas tran vg_c avg v(vg) from=6u to=7u
 meas tran vg_d avg v(vg) from=8u to=8.4u
 if (cp_a eq sentinel) | (cp_b eq sentinel) | (vg_a eq sentinel) | (vg_b eq sentinel) | (vg_c eq sentinel) | (vg_d eq sentinel)
   echo "model_rails: levels not measured"
+  quit 1
+end
+* a fired NAP holds its latches, whose keepers load VG
+let fire_min = sentinel
+meas tran fire_min min v(fn0) from=2.1u to=8.4u
+let fire_min2 = sentinel
+meas tran fire_min2 min v(fn2) from=2.1u to=8.4u
+if (fire_min lt cp_a/2) | (fire_min2 lt cp_a/2)
+  echo "model_rails: the NAP fired"
   quit 1
 end
 if abs(vg_b - vg_a) gt 5m
@@ -86,6 +98,18 @@ if t_back eq sentinel
   quit 1
 end
 let recover_us = (t_back - 8.5u)*1e6
+
+* VG while the NAP is disarmed, its start-up copy on
+let vg_e = sentinel
+let vg_f = sentinel
+meas tran vg_e avg v(vg) from=9.5u to=10u
+meas tran vg_f avg v(vg) from=13u to=14u
+if (vg_e eq sentinel) | (vg_f eq sentinel)
+  echo "model_rails: VG around the disarm not measured"
+  quit 1
+end
+let disarmed_mv = (vg_e - vg_f)*1e3
+echo "disarmed_drop_mv = $&disarmed_mv"
 let burst_mv = (vg_d - vg_low)*1e3
 echo "burst_dip_mv = $&burst_mv"
 echo "recovery_us = $&recover_us"

@@ -21,6 +21,11 @@ C_C_BOTTOM = 1.5e-12
 
 # start of the forced dip in the NAP run
 DIP_START = 5e-6
+SECOND_GROUP_LEAD = 0.3e-9
+
+# The step bench writes VOUT interpolated onto a 2 ns grid, and its undershoot is the lowest of
+# those samples. The model's own dip is reported whole, and also on that grid for the comparison.
+OUTPUT_GRID = 2e-9
 
 STEP_TIME = 6e-6
 STEP_END = 14e-6
@@ -67,7 +72,7 @@ def unit_block(folder):
 
 def rails_block():
     figures = spice.run("benches/model_rails.sp", "model_rails")
-    names = ["vcp_v", "vg_rail_v", "pump_kohm", "rail_kohm", "burst_dip_mv", "recovery_us"]
+    names = ["vcp_v", "vg_rail_v", "pump_kohm", "rail_kohm", "burst_dip_mv", "recovery_us", "disarmed_drop_mv"]
     return dict(zip(names, spice.need(figures, "model_rails", names)))
 
 
@@ -100,7 +105,8 @@ def drive_templates(drive, figures, recovery):
     span = np.arange(-0.5e-9, 12e-9, 10e-12)
     shares, dips = [], []
     vg_before = float(np.interp(fall[0] - 1e-9, time, vg))
-    first_dip = vg_before - np.interp(np.minimum(fall[0] + span, fall[1]), time, vg)
+    # the first group's dip ends just before the second group's gates start to draw
+    first_dip = vg_before - np.interp(np.minimum(fall[0] + span, fall[1] - SECOND_GROUP_LEAD), time, vg)
     for k, column in enumerate(("v(ghf0)", "v(ghf2)")):
         at = fall[k] + span
         shares.append(np.clip(np.interp(at, time, drive[column]) / np.interp(at, time, vg), 0, 1))
@@ -173,7 +179,8 @@ def block_parameters(folder, vref, root):
     nap, nap_figures = nap_block(folder, rails["recovery_us"] * 1e-6)
     comparators, noise_rms = comparator_block(folder)
     loop = vm.LoopParameters(unit=table, weights=read_weights(root), vg=rails["vg_rail_v"], vref=vref,
-                             capacitance=c_load + c_out + C_C_BOTTOM, nap=nap, comparators=comparators)
+                             capacitance=c_load + c_out + C_C_BOTTOM, nap=nap, comparators=comparators,
+                             disarmed_drop=rails["disarmed_drop_mv"] * 1e-3)
     i_lsb = table(rails["vg_rail_v"], vref)
     figures = {
         "i_lsb_ua": 1e6 * i_lsb,
@@ -183,6 +190,7 @@ def block_parameters(folder, vref, root):
         "pump_kohm": rails["pump_kohm"],
         "rail_kohm": rails["rail_kohm"],
         "rail_recovery_us": rails["recovery_us"],
+        "vg_disarmed_drop_mv": rails["disarmed_drop_mv"],
         "c_out_pf": 1e12 * c_out,
         "c_load_pf": 1e12 * c_load,
         "trip0_mv": nap_figures["trip0_mv"],
@@ -227,8 +235,12 @@ def main():
     figures = {}
     dip, trace = step_figure(loop)
     figures["predicted_undershoot_mv"] = 1e3 * dip
+    figures["predicted_undershoot_2ns_mv"] = 1e3 * vm.undershoot(vm.resample(trace, OUTPUT_GRID))[0]
     figures["predicted_fires"] = len([k for k, fired_at in trace.fires if fired_at >= STEP_TIME])
     figures["predicted_armed_offset_mv"] = 1e3 * (trace.armed_level - vref)
+    settle = vm.settle_time(trace, vref, STEP_TIME, STEP_END)
+    if settle is not None:
+        figures["predicted_settle_us"] = 1e6 * settle
 
     errors, ripples = zip(*(static_figures(loop, load) for load in STATIC_LOADS))
     figures["predicted_static_error_mv"] = 1e3 * max(errors)
@@ -247,7 +259,9 @@ def main():
         if "undershoot_mv" not in step["figures"]:
             raise vm.ModelError("the transistor step was not regulating before the step")
         figures["undershoot_mv"] = step["figures"]["undershoot_mv"]
-        figures["undershoot_error_mv"] = abs(figures["predicted_undershoot_mv"] - figures["undershoot_mv"])
+        if "settle_us" in step["figures"]:
+            figures["settle_us"] = step["figures"]["settle_us"]
+        figures["undershoot_error_mv"] = abs(figures["predicted_undershoot_2ns_mv"] - figures["undershoot_mv"])
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -85,6 +85,27 @@ def plot(path, x, series, xlabel, ylabel, title):
     plt.close(figure)
 
 
+def plot_step(path, time, vout, model_time, model_vout):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=110)
+    for axes, span, scale, unit in ((panels[0], 40e-9, 1e9, "ns"), (panels[1], 3e-6, 1e6, "us")):
+        start = bench.STEP_TIME - 0.05 * span
+        shown = (time >= start) & (time <= bench.STEP_TIME + span)
+        model_shown = (model_time >= start) & (model_time <= bench.STEP_TIME + span)
+        axes.plot(scale * (time[shown] - bench.STEP_TIME), vout[shown], marker=".", label="transistors (2 ns grid)")
+        axes.plot(scale * (model_time[model_shown] - bench.STEP_TIME), model_vout[model_shown], label="model")
+        axes.set_xlabel(f"time from the step ({unit})")
+        axes.set_ylabel("VOUT (V)")
+        axes.grid(True, alpha=0.3)
+    panels[0].legend(fontsize=7)
+    figure.suptitle("0.2 to 5.2 mA in 3 ns, 100 pF, tt", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def worst_static(loop):
     return max(bench.static_figures(loop, load)[0] for load in bench.STATIC_LOADS)
 
@@ -121,6 +142,18 @@ def main(argv):
     write_csv(os.path.join(build, "static_vs_vref.csv"), ["vref_v", "static_error_mv"], rows)
     plot(os.path.join(plots, "model_static_vs_vref.png"), [r[0] for r in rows], {"": [r[1] for r in rows]},
          "VREF (V)", "static error (mV)", "model, tt, VIN 0.85 V: worst of 0.2 to 5 mA")
+
+    # the model's step beside the transistors' (the step bench writes VOUT on a 2 ns grid)
+    step_waves = os.path.join(build, "signoff", "spec", "model", "tt", "step_fast", "waves.txt")
+    transistors = bench.read_columns(step_waves)
+    _, trace = bench.step_figure(nominal)
+    window = (bench.STEP_TIME - 20e-9, bench.STEP_TIME + 3e-6)
+    mask = (transistors["time"] >= window[0]) & (transistors["time"] <= window[1])
+    model_mask = (trace.time >= window[0]) & (trace.time <= window[1])
+    write_csv(os.path.join(build, "step_model.csv"), ["time_us", "vout_v"],
+              zip(1e6 * trace.time[model_mask], trace.vout[model_mask]))
+    plot_step(os.path.join(plots, "model_step_tt.png"), transistors["time"][mask], transistors["v(vout)"][mask],
+              trace.time[model_mask], trace.vout[model_mask])
 
     # undershoot against load step and load capacitance
     rows = [(1e3 * step, 1e3 * bench.step_figure(nominal, bench.LOAD_LOW, bench.LOAD_LOW + step)[0])

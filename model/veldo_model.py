@@ -332,7 +332,7 @@ class LoopParameters:
     capacitance: float           # F at VOUT: load, the array's own, C_C's bottom plate
     nap: NapParameters
     comparators: ComparatorParameters
-    driver_delay: float = 0.5e-9
+    disarmed_drop: float = 0.0   # V that VG sags by while the NAP is disarmed, its start-up copy on
 
 
 @dataclass
@@ -352,6 +352,7 @@ def simulate(p, load_before, load_after, step_time, stop, start_vout=None, fine_
     gates = [SenseGate(p.nap.trips[k], p.nap.charges[k]) for k in range(2)]
     fire_time = [None, None]
     vg_events = []
+    disarm_sag = p.disarmed_drop
     armed_level = None
     armed_at_step = None
     pending = None
@@ -368,7 +369,9 @@ def simulate(p, load_before, load_after, step_time, stop, start_vout=None, fine_
         dt = fine_dt if (near_step or firing) else coarse_dt
         dt = min(dt, max(min(sample_at, fall_at) - time, 1e-13))
 
-        vg = p.vg - sum(p.nap.vg_drop(k, time - fired_at) for k, fired_at in vg_events)
+        sag_target = 0.0 if control.arm else p.disarmed_drop
+        disarm_sag += (sag_target - disarm_sag) * min(1.0, dt / p.nap.recovery)
+        vg = p.vg - disarm_sag - sum(p.nap.vg_drop(k, time - fired_at) for k, fired_at in vg_events)
         current, conductance = 0.0, 0.0
         units = control.count()
         if units:
@@ -421,9 +424,14 @@ def simulate(p, load_before, load_after, step_time, stop, start_vout=None, fine_
     return Trace(np.array(times), np.array(values), fires, step_time, armed_at_step)
 
 
-def undershoot(trace, band=0.025, vref=None, settle_window=None):
-    """Undershoot as the step bench takes it: from the mean VOUT over the microsecond before the
-    step to the lowest VOUT after it, until VOUT is back within band of VREF and stays there."""
+def resample(trace, interval):
+    """The trace on a uniform output grid, as ngspice's interpolated output writes it."""
+    time = np.arange(0.0, trace.time[-1], interval)
+    return Trace(time, np.interp(time, trace.time, trace.vout), trace.fires, trace.step_time, trace.armed_level)
+
+
+def undershoot(trace):
+    """From the mean VOUT over the microsecond before the step to the lowest VOUT after it."""
     time, vout = trace.time, trace.vout
     before = (time >= trace.step_time - 1e-6) & (time < trace.step_time)
     if np.count_nonzero(before) < 2:
@@ -432,6 +440,21 @@ def undershoot(trace, band=0.025, vref=None, settle_window=None):
     after = time >= trace.step_time
     lowest = float(np.min(vout[after]))
     return level - lowest, level
+
+
+def settle_time(trace, vref, start, stop, band=0.025):
+    """Time from start until VOUT is within band of VREF and stays there until stop; None when it
+    is outside the band at stop."""
+    mask = (trace.time >= start) & (trace.time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise ModelError("no samples to settle in")
+    time, error = trace.time[mask], np.abs(trace.vout[mask] - vref)
+    outside = np.nonzero(error > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        return None
+    return float(time[outside[-1] + 1] - start)
 
 
 def static_error(trace, vref, start, stop):

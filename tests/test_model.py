@@ -242,6 +242,25 @@ def test_undershoot_known_dip():
         vm.undershoot(trace(values, step_time=0.0))
 
 
+def test_resample_misses_a_narrow_dip():
+    time = np.linspace(0, 4e-6, 400001)
+    values = np.full_like(time, 0.70)
+    values[(time > 3.0003e-6) & (time < 3.0007e-6)] = 0.50
+    fine = vm.Trace(time, values, [], 2e-6)
+    assert vm.undershoot(fine)[0] == pytest.approx(0.20)
+    assert vm.undershoot(vm.resample(fine, 2e-9))[0] == pytest.approx(0.0, abs=1e-9)
+    assert vm.undershoot(vm.resample(fine, 0.1e-9))[0] == pytest.approx(0.20)
+
+
+def test_settle_time_known():
+    time = np.linspace(0, 4e-6, 4001)
+    values = np.where(time < 2e-6, 0.70, 0.70 - 0.1 * np.clip(1 - (time - 2e-6) / 1e-6, 0, 1))
+    settled = vm.settle_time(vm.Trace(time, values, [], 2e-6), 0.7, 2e-6, 4e-6)
+    assert settled == pytest.approx(0.75e-6, abs=2e-9)
+    stuck = vm.Trace(time, np.where(time < 2e-6, 0.70, 0.65), [], 2e-6)
+    assert vm.settle_time(stuck, 0.7, 2e-6, 4e-6) is None
+
+
 def test_static_error_worst_either_sign():
     high_first = np.full(4001, 0.70)
     high_first[3000], high_first[3500] = 0.712, 0.695
