@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""The model bench: block runs at this corner set the model's parameters, the model predicts the
-static error, ripple, fast-mode undershoot and comparator noise, and at typical the transistor
-step is run beside it for the comparison."""
+"""Model bench: block runs, the model's predictions and, at typical, the transistor step beside them."""
 
 import os
 import sys
-import threading
 
 import numpy as np
 
@@ -18,6 +15,9 @@ import veldo_model as vm  # noqa: E402
 WEIGHTS = "sizing/weights.txt"
 # C_C's bottom plate on VOUT, the estimate of the top level's wiring
 C_C_BOTTOM = 1.5e-12
+
+# the controller's output bridge drives the comparator clock with 200 ps edges
+BRIDGE_HALF_EDGE = 0.1e-9
 
 # start of the forced dip in the NAP run
 DIP_START = 5e-6
@@ -103,7 +103,7 @@ def drive_templates(drive, figures, recovery):
     if not fall[0] < fall[1]:
         raise vm.ModelError("the deeper sense gate fired first")
     span = np.arange(-0.5e-9, 12e-9, 10e-12)
-    shares, dips = [], []
+    shares = []
     vg_before = float(np.interp(fall[0] - 1e-9, time, vg))
     # the first group's dip ends just before the second group's gates start to draw
     first_dip = vg_before - np.interp(np.minimum(fall[0] + span, fall[1] - SECOND_GROUP_LEAD), time, vg)
@@ -130,7 +130,7 @@ def comparator_block(folder):
     noise_rms = vm.integrated_noise(noise["frequency"], noise["inoise_spectrum"], noise["onoise_spectrum"],
                                     integrate * 1e-9)
     parameters = vm.ComparatorParameters(offset=offset, hysteresis=hysteresis, decide=decide * 1e-9,
-                                         integrate=integrate * 1e-9, clock_delay=shift * 1e-9 + 0.1e-9)
+                                         integrate=integrate * 1e-9, clock_delay=shift * 1e-9 + BRIDGE_HALF_EDGE)
     return parameters, noise_rms
 
 
@@ -140,21 +140,21 @@ def ramp_thresholds(ramp, integrate):
     time, clock, output = ramp["time"], ramp["v(clk)"], ramp["v(out)"]
     difference = ramp["v(inp)"] - ramp["v(vref)"]
     high = 0.5 * float(np.max(clock))
-    edges = vm_crossings(time, clock, high)
+    edges = rising_crossings(time, clock, high)
     edges = edges[edges > 1.25e-6]
     edges = edges[edges + vm.CLOCK_PERIOD - 2e-9 < time[-1]]
     if edges.size < 40:
         raise vm.ModelError(f"ramp run: {edges.size} clock edges")
     inputs = np.interp(edges + integrate / 2, time, difference)
     outputs = np.interp(edges + vm.CLOCK_PERIOD - 2e-9, time, output)
-    rising, falling = vm.thresholds(edges, inputs, outputs, 0.5 * float(np.max(output)))
+    rising, falling = vm.thresholds(inputs, outputs, 0.5 * float(np.max(output)))
     if not rising or not falling:
         raise vm.ModelError("ramp run: the output did not change both ways")
     up, down = float(np.mean(rising)), float(np.mean(falling))
     return -(up + down) / 2, up - down
 
 
-def vm_crossings(time, value, level):
+def rising_crossings(time, value, level):
     above = value > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
     return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
@@ -162,14 +162,15 @@ def vm_crossings(time, value, level):
 
 # transistor step at typical
 
-def transistor_step(folder, result):
-    try:
-        import measure
-        spice.run("benches/step_fast.sp", "step_fast")
-        waves = measure.read_waves(os.path.join(folder, "step_fast", measure.WAVES))
-        result["figures"] = measure.step_response(waves, overshoot=True, tail=measure.FAST_TAIL)
-    except Exception as error:  # reported by the main thread
-        result["error"] = error
+def transistor_step(folder):
+    """The step_fast deck on this run's header and netlist, measured as the step bench measures it."""
+    import measure
+    spice.run("benches/step_fast.sp", "step_fast")
+    waves = measure.read_waves(os.path.join(folder, "step_fast", measure.WAVES))
+    figures = measure.step_response(waves, overshoot=True, tail=measure.FAST_TAIL)
+    if "undershoot_mv" not in figures:
+        raise vm.ModelError("the transistor step was not regulating before the step")
+    return figures
 
 
 def block_parameters(folder, vref, root):
@@ -220,15 +221,9 @@ def step_figure(loop, low=LOAD_LOW, high=LOAD_HIGH):
 
 def main():
     root = os.getcwd()
-    header, netlist, folder = spice.environment()
+    _, _, folder = spice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     vref = float(os.environ["SIGNOFF_VREF"])
-
-    step = {}
-    thread = None
-    if corner == "tt":
-        thread = threading.Thread(target=transistor_step, args=(folder, step))
-        thread.start()
 
     loop, block_figures = block_parameters(folder, vref, root)
 
@@ -252,15 +247,11 @@ def main():
         for load in STATIC_LOADS)
     figures.update(block_figures)
 
-    if thread is not None:
-        thread.join()
-        if "error" in step:
-            raise step["error"]
-        if "undershoot_mv" not in step["figures"]:
-            raise vm.ModelError("the transistor step was not regulating before the step")
-        figures["undershoot_mv"] = step["figures"]["undershoot_mv"]
-        if "settle_us" in step["figures"]:
-            figures["settle_us"] = step["figures"]["settle_us"]
+    if corner == "tt":
+        step = transistor_step(folder)
+        figures["undershoot_mv"] = step["undershoot_mv"]
+        if "settle_us" in step:
+            figures["settle_us"] = step["settle_us"]
         figures["undershoot_error_mv"] = abs(figures["predicted_undershoot_2ns_mv"] - figures["undershoot_mv"])
 
     for name, value in figures.items():

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Records too long for CI, at typical: static error against load, VIN and VREF, and undershoot
-against load step and load capacitance, each from block runs made here. Writes a CSV a record
-under the build folder and a PNG a record to doc/plots."""
+"""Model records at typical, too long for CI: CSVs in the build folder, plots in doc/plots."""
 
 import csv
 import dataclasses

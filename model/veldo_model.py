@@ -1,6 +1,4 @@
-"""Behavioural model of the VELDO loop: unit currents from a swept I-V table, the VOUT node, the
-NAP's trip and drive, and the controller's decisions on its clock. Every parameter comes from a
-block run at the corner being modelled."""
+"""Behavioural model of the VELDO loop, its parameters from block runs at one corner."""
 
 import math
 from dataclasses import dataclass, field
@@ -104,13 +102,6 @@ def node_step(vout, dt, capacitance, current, conductance):
     """One backward-Euler step of C dV/dt = I(V), linearised about V: I(V + dV) = I + G dV with
     G = dI/dV (negative for followers), so the step stays stable at any dt."""
     return vout + dt * current / (capacitance - dt * conductance)
-
-
-def rc_discharge(vout, resistance, capacitance, dt, steps):
-    """Reference use of node_step: an RC discharging to zero."""
-    for _ in range(steps):
-        vout = node_step(vout, dt, capacitance, -vout / resistance, -1 / resistance)
-    return vout
 
 
 def load_current(time, before, after, start, vout=1.0):
@@ -483,7 +474,7 @@ def integrated_noise(frequency, input_density, output_density, integrate):
     return math.sqrt(variance)
 
 
-def thresholds(clock_times, inputs, outputs, high):
+def thresholds(inputs, outputs, high):
     """Input levels at which a clocked comparator's output changes, sampled once a period: the
     mean of the inputs at the two decisions around each change, rising and falling apart."""
     rising, falling = [], []

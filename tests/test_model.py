@@ -77,7 +77,10 @@ def test_static_bound_adds_offset_and_half_hysteresis():
 
 def test_rc_discharge_time_constant():
     # 1 kOhm and 100 pF from 1 V, one time constant in 1,000 steps
-    assert vm.rc_discharge(1.0, 1e3, 100e-12, 0.1e-9, 1000) == pytest.approx(math.exp(-1), rel=2e-3)
+    vout = 1.0
+    for _ in range(1000):
+        vout = vm.node_step(vout, 0.1e-9, 100e-12, -vout / 1e3, -1 / 1e3)
+    assert vout == pytest.approx(math.exp(-1), rel=2e-3)
 
 
 def test_constant_current_slope():
@@ -193,7 +196,7 @@ def test_thresholds_and_hysteresis():
     for value in inputs:
         state = value > 1.05e-3 if not state else value > -1.05e-3
         outputs.append(1.6 if state else 0.0)
-    rising, falling = vm.thresholds(None, inputs, outputs, 0.8)
+    rising, falling = vm.thresholds(inputs, outputs, 0.8)
     assert np.mean(rising) == pytest.approx(1.05e-3, abs=1e-5)
     assert np.mean(falling) == pytest.approx(-1.05e-3, abs=1e-5)
 
@@ -344,3 +347,48 @@ def test_environment_missing(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SimulationError):
         spice.environment()
+
+
+# block-run measurements
+
+def test_rising_crossings_and_first_rise():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.sin(2 * np.pi * 2e6 * time)
+    crossings = bench.rising_crossings(time, value, 0.5)
+    assert crossings == pytest.approx([1 / 12 / 2e6, 1 / 12 / 2e6 + 0.5e-6], abs=2e-10)
+    assert bench.first_rise(time, value, 0.5, 0.1e-6) == pytest.approx(1 / 12 / 2e6 + 0.5e-6, abs=2e-10)
+    with pytest.raises(vm.ModelError):
+        bench.first_rise(time, value, 2.0, 0.0)
+
+
+def comparator_ramp(up, down, integrate=6e-9):
+    """A clocked comparator that goes high above `up` and low below `down` (input minus VREF), on
+    the ramp of the comparator run: 3 mV under to 3 mV over VREF and back, 10 us each way."""
+    time = np.arange(0, 21e-6, 1e-9)
+    phase = np.mod(time, 250e-9)
+    clock = np.where((phase > 0.2e-9) & (phase < 125e-9), 1.6, 0.0)
+    difference = np.interp(time, [0, 1e-6, 1.001e-6, 11e-6, 21e-6], [5e-3, 5e-3, -3e-3, 3e-3, -3e-3])
+    output, state = np.zeros_like(time), True
+    for edge in np.arange(0, 21e-6, 250e-9):
+        level = np.interp(edge + integrate / 2, time, difference)
+        state = level > down if state else level > up
+        output[time >= edge + 10e-9] = 1.6 if state else 0.0
+    return {"time": time, "v(clk)": clock, "v(inp)": 0.7 + difference, "v(vref)": np.full_like(time, 0.7),
+            "v(out)": output}
+
+
+def test_ramp_thresholds_offset_and_hysteresis():
+    offset, hysteresis = bench.ramp_thresholds(comparator_ramp(1.0e-3, -0.6e-3), 6e-9)
+    assert offset == pytest.approx(-0.2e-3, abs=0.1e-3)
+    assert hysteresis == pytest.approx(1.6e-3, abs=0.2e-3)
+    offset, hysteresis = bench.ramp_thresholds(comparator_ramp(0.6e-3, -1.0e-3), 6e-9)
+    assert offset == pytest.approx(0.2e-3, abs=0.1e-3)
+    assert hysteresis == pytest.approx(1.6e-3, abs=0.2e-3)
+
+
+def test_ramp_thresholds_refuses_a_stuck_output():
+    ramp = comparator_ramp(1.0e-3, -0.6e-3)
+    ramp["v(out)"] = np.zeros_like(ramp["time"])
+    ramp["v(out)"][0] = 1.6
+    with pytest.raises(vm.ModelError):
+        bench.ramp_thresholds(ramp, 6e-9)
