@@ -24,7 +24,8 @@ DIP_START = 5e-6
 SECOND_GROUP_LEAD = 0.3e-9
 
 # The step bench writes VOUT interpolated onto a 2 ns grid, and its undershoot is the lowest of
-# those samples. The model's own dip is reported whole, and also on that grid for the comparison.
+# those samples, which can fall either side of the true dip's bottom. The model's whole dip is
+# compared with it, and the model's dip on that grid is printed beside it.
 OUTPUT_GRID = 2e-9
 
 STEP_TIME = 6e-6
@@ -252,7 +253,7 @@ def main():
         figures["undershoot_mv"] = step["undershoot_mv"]
         if "settle_us" in step:
             figures["settle_us"] = step["settle_us"]
-        figures["undershoot_error_mv"] = abs(figures["predicted_undershoot_2ns_mv"] - figures["undershoot_mv"])
+        figures["undershoot_error_mv"] = abs(figures["predicted_undershoot_mv"] - figures["undershoot_mv"])
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

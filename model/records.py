@@ -23,7 +23,8 @@ CAPACITANCES = (50e-12, 100e-12, 150e-12, 200e-12)
 
 
 def signoff_run(build):
-    """The model bench at typical through signoff: its header and netlist serve the block runs."""
+    """The model bench at typical through signoff: its header and netlist serve the block runs.
+    signoff exits non-zero when a row is missed, so the bench's own log decides whether it ran."""
     out = os.path.join(build, "signoff")
     result = subprocess.run(["signoff", "sim", "signoff/veldo.toml", "model", "--corner", "tt", "--out", out],
                             capture_output=True, text=True)
@@ -31,12 +32,14 @@ def signoff_run(build):
         handle.write(result.stdout + result.stderr)
     folder = os.path.join(out, "spec", "model", "tt")
     header, netlist = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
-    if result.returncode != 0 or not os.path.isfile(header) or not os.path.isfile(netlist):
+    log = os.path.join(folder, "command.log")
+    if not all(os.path.isfile(path) for path in (header, netlist, log)):
         raise spice.SimulationError(f"signoff sim of the model bench failed; see {build}/signoff.log")
-    match = re.search(r"undershoot_error_mv=([-0-9.e+]+)", result.stdout)
-    if not match:
-        raise spice.SimulationError(f"the model bench printed no comparison; see {build}/signoff.log")
-    return header, netlist, result.stdout
+    with open(log) as handle:
+        text = handle.read()
+    if not re.search(r"^undershoot_error_mv = ", text, re.M):
+        raise spice.SimulationError(f"the model bench printed no comparison; see {log}")
+    return header, netlist, text
 
 
 def case_parameters(task):
@@ -120,7 +123,7 @@ def main(argv):
 
     cases = sorted({(s, NOMINAL[1]) for s in SUPPLIES} | {(NOMINAL[0], r) for r in REFERENCES})
     tasks = [(build, header, netlist, s, r) for s, r in cases]
-    with multiprocessing.Pool(3) as pool:
+    with multiprocessing.Pool(2) as pool:
         loops = dict(pool.map(case_parameters, tasks))
     nominal = loops[NOMINAL]
 
