@@ -33,7 +33,7 @@ STEP_END = 14e-6
 LOAD_LOW = 0.2e-3
 LOAD_HIGH = 5.2e-3
 STATIC_LOADS = (0.2e-3, 1e-3, 2.5e-3, 5e-3)
-STATIC_RUN = 10e-6
+STATIC_RUN = 20e-6
 STATIC_TAIL = 2e-6
 
 
@@ -210,7 +210,8 @@ def block_parameters(folder, vref, root):
 
 
 def static_figures(loop, load):
-    """Worst |VOUT - VREF| and ripple over the last 2 us of a 10 us run from reset at one load."""
+    """Worst |VOUT - VREF| and ripple over the last 2 us of a 20 us run from reset at one load, by
+    when the loop has settled from its climb out of reset."""
     run = vm.simulate(loop, load, load, STATIC_RUN + 1, STATIC_RUN)
     return vm.static_error(run, loop.vref, STATIC_RUN - STATIC_TAIL, STATIC_RUN)
 
