@@ -44,6 +44,7 @@ xnoise inpn innn clkn outn validn vcpn 0 comparator
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* noise spectra in V/rtHz
 set sqrt_noise
 tran 0.5n 21u
 let sentinel = -1e9
@@ -75,7 +76,8 @@ let shift_ns = t_ls*1e9
 echo "shift_ns = $&shift_ns"
 wrdata ramp.txt v(clk) v(inp) v(vref) v(out)
 
-* first stage around mid-rail: the clock level that puts the pair's drains at half of VCP
+* First stage around mid-rail: the clock level that puts the pair's drains at half of VCP. The
+* precharge devices conduct a little there, so their noise is counted too and the estimate errs high.
 dc vclkn 0.3 1.2 0.005
 let sentinel = -1e9
 let half = vh_c/2
