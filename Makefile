@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl ctrl-bench layout sizing flow test check signoff plots mismatch clean
+.PHONY: all setup ctrl ctrl-bench layout sizing flow test check signoff plots mismatch model-records clean
 
 all: ctrl layout
 
@@ -61,6 +61,10 @@ plots:
 # whole circuit at 1 mA under mismatch, outside CI
 mismatch: ctrl
 	signoff sim corners/mismatch.toml regulate --corner tt -j 2 --out build/mismatch
+
+# model records at typical, from block runs of their own: CSVs in build/records, plots in doc/plots
+model-records: ctrl
+	$(PYTHON) model/records.py build/records
 
 clean:
 	rm -rf build
