@@ -31,7 +31,10 @@ First review
      - fatal
      - The fine register moves on every decision and carries into coarse-low. A saturated fine
        register takes a coarse step. Coarse steps stop at the first reversal.
-     - regulate at every corner; controller bench with a plant model (not yet run)
+     - regulate at every corner. Controller bench (``ctrl``): a plant model at tt, ff_cold and
+       ss_cold regulates from reset at 0.2 mA in both modes. With a coarse-low step of 200 and 300 mV
+       (eight times the half-window) it settles inside the window in slow mode, and in fast mode the
+       cases of 75 to 300 mV hunt and stand in the bench as listed misses.
    * - DR-3
      - Sixteen NAND2s parked 60 mV above trip draw 22 to 30 uA at VIN.
      - fatal
@@ -54,8 +57,10 @@ First review
      - Reset while EN or vcp_good is low, asserted at once and released on the loop clock. The
        precharge switch is closed and every gate off while their controls are at 0 V. The cosimulated
        registers start at seeded random values.
-     - enable_toggle at ss_cold and ff_hot; every whole-circuit bench starts from random register values;
-       controller reset test (not yet run)
+     - enable_toggle at ss_cold and ff_hot; every whole-circuit bench starts from random register values.
+       Controller reset test (``ctrl``, reset_unknown) with every register and latch unknown at the
+       start: EN held low, EN high from time zero with vcp_good late, vcp_good dropping mid-run. The
+       controller bench checks that a reset clears every output and register at once.
    * - DR-7
      - With 5 pF flying capacitors the pump droops below the start-up target at ss_cold.
      - serious
@@ -79,7 +84,11 @@ First review
      - serious
      - Comparator outputs are latched, and registers run on the loop clock with valid as an enable,
        sampled half a period after the comparators fire.
-     - every whole-circuit bench; flow with input delays (not yet run)
+     - every whole-circuit bench. The flow (``flow``) gives the comparator outputs 15.25 ns of input
+       delay after the comparator clock (the slowest decision, 15.0 ns at ff_cold, plus the output
+       latch) and checks the valid flags' return to zero for hold at the clock gates. The controller
+       bench takes decisions 15 ns after the comparator clock, and 1.7 to 121.7 ns with 2 % undecided
+       in its random cases, and compares every output with a reference model.
    * - DR-11
      - The strongest units are at ff and 0 C, which an ff corner at 70 C misses.
      - serious
@@ -135,7 +144,9 @@ against the design as built.
      - Carries and borrows load the lower registers with the nearest count in the requested
        direction, which leaves a 3 LSB cycle at the gap. regulate has a plateau at 0.25 mA, next to
        the first coarse-high carry.
-     - regulate at every corner; controller bench with the carry load (not yet run)
+     - regulate at every corner. Controller bench: every carry and borrow is compared with the
+       reference model, and at 0.27 mA the count cycles between 40 and 43 LSB at the first
+       coarse-high carry.
    * - R2-4
      - No mismatch run covers the NAP trip points, which set the undershoot and the order in which
        units fire.
@@ -177,7 +188,10 @@ of the plan review is R3-9 here.
      - fatal
      - Each decision moves the whole count by one step. A step that its own register cannot take
        carries into the next finer one, down to an empty count.
-     - iq at tt and speed_toggle at tt and ss_cold, each printing only while regulating
+     - iq at tt and speed_toggle at tt and ss_cold, each printing only while regulating. Controller
+       bench: at no load the count empties from 100 random register states and from each coarse-high
+       unit alone. The planted fault ``tests/faults/ctrl_deadlock.patch`` brings the deadlock back and
+       fails logic_bench.
    * - R3-2
      - The array was short of capacity at ss_cold, ff_cold and ff_hot (4.22, 3.71 and 1.07 mA
        against 5.2), the replica bias followed VREF and the resistor corner, and capacity was
@@ -240,9 +254,11 @@ of the plan review is R3-9 here.
        stand-in.
      - fatal
      - Latch clock gates let the loop registers clock only on a decision and the coarse-high and
-       NAP registers only when they change. The stand-in is 1.3 uA in slow mode and 3.4 uA in
-       fast mode, from the kit's Liberty.
-     - iq at tt; the flow's power report once the flow is set up (not yet run)
+       NAP registers only when they change. The flow's power report, from gate-level activity of
+       each mode on the routed netlist, gives @@CTRLPOWER@@, and the whole-circuit
+       benches' stand-in is set from it. The combinational logic of the count, not the clock,
+       sets most of it, so the fix is open.
+     - iq at tt; the flow's power report (``flow``)
    * - P-2
      - 0.42/0.42 sense units give the first trip about 50 mV of 3-sigma spread, and adjacent trips
        invert in about half the samples.

@@ -23,10 +23,10 @@ BRIDGE_HALF_EDGE = 0.1e-9
 DIP_START = 5e-6
 SECOND_GROUP_LEAD = 0.3e-9
 
-# The step bench writes VOUT interpolated onto a 2 ns grid, and its undershoot is the lowest of
-# those samples, which can fall either side of the true dip's bottom. The model's whole dip is
-# compared with it, and the model's dip on that grid is printed beside it.
-OUTPUT_GRID = 2e-9
+# The step bench writes VOUT interpolated onto a 0.25 ns grid, and its undershoot is the lowest of
+# those samples. The model's whole dip is compared with it, and the model's dip on that grid is
+# printed beside it.
+OUTPUT_GRID = 0.25e-9
 
 STEP_TIME = 6e-6
 STEP_END = 14e-6
@@ -232,7 +232,7 @@ def main():
     figures = {}
     dip, trace = step_figure(loop)
     figures["predicted_undershoot_mv"] = 1e3 * dip
-    figures["predicted_undershoot_2ns_mv"] = 1e3 * vm.undershoot(vm.resample(trace, OUTPUT_GRID))[0]
+    figures["predicted_undershoot_grid_mv"] = 1e3 * vm.undershoot(vm.resample(trace, OUTPUT_GRID))[0]
     figures["predicted_fires"] = len([k for k, fired_at in trace.fires if fired_at >= STEP_TIME])
     figures["predicted_armed_offset_mv"] = 1e3 * (trace.armed_level - vref)
     settle = vm.settle_time(trace, vref, STEP_TIME, STEP_END)

@@ -214,7 +214,7 @@ module veldo_ctrl #(
         moved = switched || target != low_total;
     end
 
-    // NAP: adopt, then clear the fire latches for one decision, re-arm inside the window
+    // NAP: adopt, then clear the fire latches for one decision, re-arm at a reversal inside the window
     nap_state_t nap_next;
     logic       arm_next;
 
@@ -228,8 +228,11 @@ module veldo_ctrl #(
                 nap_next = DISARMED;
                 arm_next = 1'b0;
             end
+            // Arm at a reversal inside the window, where VOUT is about at VREF. C_C holds the
+            // level at arming for R_B C_C, about 60 us, so arming on the climb out of reset left
+            // the trip points 40 mV deeper for the next step.
             default:
-                if (!outside) begin
+                if (!outside && !same) begin
                     nap_next = ARMED;
                     arm_next = 1'b1;
                 end

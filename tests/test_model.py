@@ -174,7 +174,10 @@ def test_controller_high_window_steps_down():
 def test_controller_adopts_fired_units_then_disarms():
     control = vm.Controller(WEIGHTS)
     run(control, [(False, False, False)] * 3)
-    assert control.arm and control.count() == 4
+    assert not control.arm and control.count() == 4
+    # arms at the first reversal inside the window
+    control.decide(True, False, False)
+    assert control.arm
     control.decide(False, False, False, fired_lines=(0, 1))
     assert [i for i, on in enumerate(control.high) if on] == [0, 1, 4, 5, 8, 9, 12, 13]
     assert control.state == "clearing" and control.arm
