@@ -94,7 +94,8 @@ ended SIGNOFF OPEN for both configurations, every open item listed.
 ## Set-up and use
 
 The tools are those of this machine: `signoff` (the project's sign-off command), ngspice 45, Icarus
-Verilog, Magic and Python 3, with KLayout's Python module for the layout plot. Two commands set up a
+Verilog, Magic, Yosys and OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME`, and Python 3,
+with KLayout's Python module for the layout plot. Two commands set up a
 fresh clone, one runs the main job and one the tests:
 
 ```
@@ -109,6 +110,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 `signoff/pending` with its reason. While designing, one bench at one corner is run with
 `signoff sim signoff/veldo.toml BENCH --corner tt`.
 
+Records and plots that take too long for CI have targets of their own:
+
+```
+make ctrl-bench     # the controller's self-checking bench and reset test, outside signoff (1 min)
+make flow           # the controller through the stock OpenROAD flow, slack and supply current (8 min)
+make model-records  # model records at tt: static error and undershoot sweeps, in build/records and doc/plots
+make mismatch       # whole circuit at 1 mA with five mismatch samples (corners/mismatch.toml)
+make plots          # datasheet curves from the run folders of the last make check
+```
+
 `make sizing` sweeps the unit tables through ngspice and rewrites `sizing/` (the unit sizes, the
 coarse-high weights and the array netlist); `python3 sizing/nap_cells.py` regenerates the NAP
 netlist. `make layout` draws the core through Magic from the netlists, and
@@ -121,10 +132,12 @@ doc/design_notes.rst are run with `signoff sim corners/crossed.toml BENCH --corn
 |---|---|
 | cells/ | one SPICE subcircuit a block: pump, level_shifter, gate_rail, array, drivers, nap, comparator, window; core and veldo are the levels above |
 | rtl/ | the controller (veldo_ctrl.sv), its clock gate (veldo_clock_gate.sv) and its d_cosim shell |
-| benches/ | ngspice decks, one a bench, and measure.py, which takes the whole-circuit figures from their waveforms |
+| benches/ | ngspice decks, one a bench, measure.py, which takes the whole-circuit figures from their waveforms, and the controller's SystemVerilog bench (benches/ctrl) |
 | sizing/ | the sizing scripts and the tables they generate |
 | layout/ | the script that draws the core through Magic, and the one that plots it |
 | signoff/ | the locked specification rows (veldo.limits.toml, core.limits.toml), the configurations (veldo.toml of kind models, core.toml of kind analog for the drawn core) and the open items (pending) |
-| corners/ | a configuration with the crossed corners, run outside CI |
-| doc/ | design review, design notes and the layout plot |
-| tests/ | unit tests of the project's own measurements and of the controller's weights; planted faults in tests/faults |
+| model/ | the Python model of static error, ripple, undershoot and comparator noise, its command bench and records |
+| flow/ | the controller's stock OpenROAD flow: configuration, constraints, the clock gate's mapping and the flow bench |
+| corners/ | configurations run outside CI: the crossed corners, and the whole circuit under mismatch |
+| doc/ | datasheet, design review, design notes, the plots script and its PNGs |
+| tests/ | unit tests of the project's own measurements, the model and the controller's weights; planted faults in tests/faults |
