@@ -12,14 +12,13 @@ vspeed speed_src 0 {vdd}
 vset set 0 pwl(0 0.2 6u 0.2 6.003u 5.2)
 
 .save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
-* Output every 0.25 ns with the time step still limited to 2 ns: on a 2 ns output grid the lowest
-* sample missed the bottom of the dip by up to 6 mV.
-.options interp
+* Every time point is written, so that the lowest sample is the simulator's own: on a 2 ns
+* output grid it missed the bottom of the dip by up to 6 mV.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.25n 12u 0 2n
+tran 2n 12u
 wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .endc
 .end
