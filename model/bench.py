@@ -23,8 +23,8 @@ BRIDGE_HALF_EDGE = 0.1e-9
 DIP_START = 5e-6
 SECOND_GROUP_LEAD = 0.3e-9
 
-# The step bench writes VOUT interpolated onto a 0.25 ns grid, and its undershoot is the lowest of
-# those samples. The model's whole dip is compared with it, and the model's dip on that grid is
+# The step bench writes every time point of the simulator, and its undershoot is the lowest of
+# them. The model's whole dip is compared with it, and the model's dip on a 0.25 ns grid is
 # printed beside it.
 OUTPUT_GRID = 0.25e-9
 
