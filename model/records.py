@@ -95,7 +95,7 @@ def plot_step(path, time, vout, model_time, model_vout):
         start = bench.STEP_TIME - 0.05 * span
         shown = (time >= start) & (time <= bench.STEP_TIME + span)
         model_shown = (model_time >= start) & (model_time <= bench.STEP_TIME + span)
-        axes.plot(scale * (time[shown] - bench.STEP_TIME), vout[shown], marker=".", label="transistors (2 ns grid)")
+        axes.plot(scale * (time[shown] - bench.STEP_TIME), vout[shown], marker=".", label="transistors")
         axes.plot(scale * (model_time[model_shown] - bench.STEP_TIME), model_vout[model_shown], label="model")
         axes.set_xlabel(f"time from the step ({unit})")
         axes.set_ylabel("VOUT (V)")
@@ -144,7 +144,7 @@ def main(argv):
     plot(os.path.join(plots, "model_static_vs_vref.png"), [r[0] for r in rows], {"": [r[1] for r in rows]},
          "VREF (V)", "static error (mV)", "model, tt, VIN 0.85 V: worst of 0.2 to 5 mA")
 
-    # the model's step beside the transistors' (the step bench writes VOUT on a 2 ns grid)
+    # the model's step beside the transistors'
     step_waves = os.path.join(build, "signoff", "spec", "model", "tt", "step_fast", "waves.txt")
     transistors = bench.read_columns(step_waves)
     _, trace = bench.step_figure(nominal)
