@@ -97,22 +97,16 @@ module veldo_ctrl #(
     logic                  pulse;
     nap_state_t            nap_state;
 
-    // units the NAP has turned on: off in the register, their fire line low
+    // Units the NAP has turned on: off in the register, their fire line low. The fire lines are
+    // masked while disarmed, so a line that falls then does not reach the count logic.
     logic [HIGH_UNITS-1:0] fired;
     always_comb begin
         for (int i = 0; i < HIGH_UNITS; i++)
-            fired[i] = !high_on[i] && !fire_n[i % FIRE_LINES];
+            fired[i] = arm && !high_on[i] && !fire_n[i % FIRE_LINES];
     end
 
-    wire [HIGH_UNITS-1:0] adopted = arm ? (high_on | fired) : high_on;
-
-    // split a low-register count into fine and coarse-low parts, fine kept at one or more where it can be
-    function automatic logic [6:0] split_low(input int count);
-        int coarse;
-        coarse = (count > 0) ? (count - 1) / LOW_WEIGHT : 0;
-        if (coarse > LOW_UNITS) coarse = LOW_UNITS;
-        return {3'(coarse), 4'(count - coarse * LOW_WEIGHT)};
-    endfunction
+    wire [HIGH_UNITS-1:0] adopted = high_on | fired;
+    wire                  adopting = |fired;
 
     // Step size. While tracking, the step doubles on a run of decisions the same way: outside the
     // window at once, inside from the third decision of a run, so that the LSB dither at rest and
@@ -151,67 +145,162 @@ module veldo_ctrl #(
     // halves the count, which bounds the VOUT swing it causes at light load. At a decision that
     // adopts fired units no coarse-high unit is switched, because a unit whose fire line is still
     // latched low stays on whatever the register says.
-    logic [3:0]            fine_next;
-    logic [2:0]            low_next;
-    logic [HIGH_UNITS-1:0] high_next;
-    logic                  moved;
-    logic                  pulse_next;
-    wire                   adopting = arm && |fired;
+    //
+    // The count fits 11 bits and every intermediate 12 bits signed. Everything that depends only
+    // on the registers and the fire lines is worked out between decisions, so the comparator
+    // outputs pass through one step, one add and the unit search alone.
+    localparam int SUM_BITS = 11;
+    localparam int COUNT_BITS = SUM_BITS + 1;
+
+    typedef logic [SUM_BITS-1:0]          sum_t;
+    typedef logic signed [COUNT_BITS-1:0] count_t;
+
+    function automatic int weight_of(input int unit);
+        return int'(HIGH_WEIGHT[8*unit +: 8]);
+    endfunction
+
+    function automatic int high_span();
+        int sum = 0;
+        for (int i = 0; i < HIGH_UNITS; i++) sum += weight_of(i);
+        return sum;
+    endfunction
+
+    localparam int HIGH_SPAN = high_span();
+
+    // least residual that switches a unit on, and least shortfall that switches one off
+    function automatic int on_threshold(input int unit);
+        int threshold;
+        threshold = (weight_of(unit) + LOW_SPAN + 1) / 2;
+        return (threshold > LOW_SPAN) ? threshold : LOW_SPAN + 1;
+    endfunction
+
+    function automatic int off_threshold(input int unit);
+        int threshold;
+        threshold = (weight_of(unit) - LOW_SPAN + 1) / 2;
+        return (threshold > 0) ? threshold : 1;
+    endfunction
+
+    // The search up picks off the free units in index order, so with weights that never fall the
+    // units it switches are the first few free ones, and each can be decided on its own.
+    for (genvar unit = 1; unit < HIGH_UNITS; unit++) begin : weight_order
+        if (HIGH_WEIGHT[8*unit +: 8] < HIGH_WEIGHT[8*(unit-1) +: 8])
+            $error("veldo_ctrl: coarse-high weights must not fall with the unit index");
+    end
+
+    // weights of the free units below each unit, and the count held by the units
+    sum_t                  free_below [HIGH_UNITS];
+    sum_t                  free_weight;
+    logic [HIGH_UNITS-1:0] first_free;
+    sum_t                  total;
+    logic [6:0]            low_total;
 
     always_comb begin
-        int low_total, total, step, target, weight;
-        logic switched;
+        logic all_below;
+        free_weight = '0;
+        all_below = 1'b1;
+        for (int i = 0; i < HIGH_UNITS; i++) begin
+            free_below[i] = free_weight;
+            first_free[i] = all_below && !adopted[i];
+            if (!adopted[i]) free_weight = free_weight + sum_t'(weight_of(i));
+            all_below = all_below && adopted[i];
+        end
+    end
 
-        low_total = int'(fine_count) + int'(low_count) * LOW_WEIGHT;
-        total = low_total;
-        for (int i = 0; i < HIGH_UNITS; i++)
-            if (adopted[i]) total = total + int'(HIGH_WEIGHT[8*i +: 8]);
+    assign low_total = {low_count, 3'b000} + 7'(fine_count);
+    assign total = sum_t'(HIGH_SPAN) - free_weight + sum_t'(low_total);
 
-        step = 1 << size_next;
-        pulse_next = 1'b0;
-        if (go_up && step > total) step = (total > 0) ? total : 1;
-        if (!go_up && step > total / 2) step = (total > 1) ? total / 2 : 1;
+    // step
+    logic   pulse_next;
+    sum_t   step_reach;
+    sum_t   step;
+    count_t residual;
+
+    always_comb begin
+        step_reach = go_up ? total : total >> 1;
+        if ((step_reach >> size_next) == '0)
+            step = (step_reach != '0) ? step_reach : sum_t'(1);
+        else
+            step = sum_t'(1) << size_next;
 
         // In slow mode one LSB held for a whole decision moves an unloaded VOUT by about 40 mV, so
         // the first two steps up from an empty count only pulse the unit for one clock cycle. A
         // third decision up in a row takes the step.
-        if (!speed_q && go_up && total == 0 && !(last_up && !last_moved && run_length >= 2'd2)) begin
-            pulse_next = 1'b1;
-            step = 0;
-        end
+        pulse_next = !speed_q && go_up && total == '0 && !(last_up && !last_moved && run_length >= 2'd2);
+        if (pulse_next) step = '0;
 
-        target = go_up ? low_total + step : low_total - step;
-        high_next = adopted;
+        residual = go_up ? count_t'(low_total) + count_t'(step) : count_t'(low_total) - count_t'(step);
+    end
+
+    // The searches see a constant unless they can switch a unit, so their logic stays still
+    // through the dither at rest.
+    wire  search_up = go_up && !adopting && residual > count_t'(LOW_SPAN);
+    wire  search_down = !go_up && !adopting && residual < 0;
+    sum_t reach_up;
+    sum_t reach_down;
+
+    assign reach_up = search_up ? sum_t'(residual) : '0;
+    assign reach_down = search_down ? sum_t'(-residual) : '0;
+
+    // up: a free unit switches when the residual left by the free units below it still reaches
+    // its threshold, and the residual drops by the weights of all the units switched
+    logic [HIGH_UNITS-1:0] switch_on;
+    logic [HIGH_UNITS-1:0] last_on;
+    sum_t                  taken_up;
+
+    always_comb begin
+        logic later;
+        for (int i = 0; i < HIGH_UNITS; i++)
+            switch_on[i] = !adopted[i]
+                && (reach_up >= free_below[i] + sum_t'(on_threshold(i))
+                    || (search_up && first_free[i] && low_total == 7'(LOW_SPAN)));
+        later = 1'b0;
+        taken_up = '0;
+        for (int i = HIGH_UNITS - 1; i >= 0; i--) begin
+            last_on[i] = switch_on[i] && !later;
+            later = later || switch_on[i];
+            if (last_on[i]) taken_up = taken_up | (free_below[i] + sum_t'(weight_of(i)));
+        end
+    end
+
+    // down: the units on are tried from the heaviest
+    logic [HIGH_UNITS-1:0] switch_off;
+    count_t                short_down;
+
+    always_comb begin
+        logic switched;
+        short_down = count_t'(reach_down);
         switched = 1'b0;
-
-        if (go_up && !adopting) begin
-            for (int i = 0; i < HIGH_UNITS; i++) begin
-                weight = int'(HIGH_WEIGHT[8*i +: 8]);
-                if (!high_next[i] && target > LOW_SPAN
-                        && (weight - target <= target - LOW_SPAN
-                            || (!switched && low_total == LOW_SPAN))) begin
-                    high_next[i] = 1'b1;
-                    target = target - weight;
-                    switched = 1'b1;
-                end
-            end
-        end else if (!adopting) begin
-            for (int i = HIGH_UNITS - 1; i >= 0; i--) begin
-                weight = int'(HIGH_WEIGHT[8*i +: 8]);
-                if (high_next[i] && target < 0
-                        && (target + weight - LOW_SPAN <= -target
-                            || (!switched && low_total == 0))) begin
-                    high_next[i] = 1'b0;
-                    target = target + weight;
-                    switched = 1'b1;
-                end
-            end
+        for (int i = HIGH_UNITS - 1; i >= 0; i--) begin
+            switch_off[i] = adopted[i]
+                && (short_down >= count_t'(off_threshold(i))
+                    || (search_down && !switched && low_total == '0));
+            if (switch_off[i]) short_down = short_down - count_t'(weight_of(i));
+            switched = switched || switch_off[i];
         end
+    end
 
-        if (target < 0) target = 0;
-        if (target > LOW_SPAN) target = LOW_SPAN;
-        {low_next, fine_next} = split_low(target);
-        moved = switched || target != low_total;
+    logic [3:0]            fine_next;
+    logic [2:0]            low_next;
+    logic [HIGH_UNITS-1:0] high_next;
+    logic                  moved;
+
+    always_comb begin
+        count_t target;
+        logic [2:0] coarse;
+        if (search_up) target = residual - count_t'(taken_up);
+        else if (search_down) target = -short_down;
+        else target = residual;
+        if (target < 0) target = '0;
+        if (target > count_t'(LOW_SPAN)) target = count_t'(LOW_SPAN);
+
+        // fine units kept at one or more where the count allows
+        coarse = (target > 0) ? 3'((target - 1) / LOW_WEIGHT) : 3'd0;
+        if (coarse > 3'(LOW_UNITS)) coarse = 3'(LOW_UNITS);
+        fine_next = 4'(target - count_t'(coarse) * LOW_WEIGHT);
+        low_next = coarse;
+
+        high_next = (adopted | switch_on) & ~switch_off;
+        moved = |switch_on || |switch_off || target != count_t'(low_total);
     end
 
     // NAP: adopt, then clear the fire latches for one decision, re-arm inside the window
