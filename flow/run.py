@@ -130,6 +130,9 @@ def parse_power(text):
 ACTIVITY_LINE = re.compile(
     r"^activity_tb: fast (\d), (\d+) decisions in (\d+) us, count (\d+) to (\d+)$")
 ANNOTATION_LINE = re.compile(r"^unannotated\s+(\d+)$")
+UNANNOTATED_HEAD = "Unannotated pins:"
+# The router's antenna diodes have a single pin with no function, which takes no VCD activity.
+DIODE_PIN = re.compile(r"^\S+/DIODE$")
 
 
 def current_ua(watts):
@@ -155,13 +158,25 @@ def check_activity(text, mode):
 
 
 def check_annotation(text):
-    """Every pin of the netlist took its activity from the VCD."""
-    found = [ANNOTATION_LINE.match(line.strip()) for line in text.splitlines()]
+    """Every pin of the netlist took its activity from the VCD, the antenna diodes' pins aside."""
+    lines = [line.strip() for line in text.splitlines()]
+    found = [ANNOTATION_LINE.match(line) for line in lines]
     found = [int(match.group(1)) for match in found if match]
-    if not found:
+    if len(found) != 1:
         raise FlowError("no activity annotation report")
-    if any(count != 0 for count in found):
-        raise FlowError(f"pins left without VCD activity: {found}")
+    pins = []
+    if UNANNOTATED_HEAD in lines:
+        for line in lines[lines.index(UNANNOTATED_HEAD) + 1:]:
+            if not line:
+                continue
+            if line.startswith("Group"):
+                break
+            pins.append(line)
+    if len(pins) != found[0]:
+        raise FlowError(f"{found[0]} pins without VCD activity, {len(pins)} listed")
+    others = [pin for pin in pins if not DIODE_PIN.match(pin)]
+    if others:
+        raise FlowError(f"pins left without VCD activity: {others}")
 
 
 # flow steps
@@ -238,7 +253,7 @@ def power_script(results, vcd, report):
         f"read_spef {results / '6_final.spef'}",
         "set_propagated_clock [all_clocks]",
         f"read_vcd -scope activity_tb/dut {vcd}",
-        f"report_activity_annotation > {report}",
+        f"report_activity_annotation -report_unannotated > {report}",
         f"report_power >> {report}",
         "",
     ])
