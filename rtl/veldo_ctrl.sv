@@ -167,7 +167,7 @@ module veldo_ctrl #(
 
     localparam int HIGH_SPAN = high_span();
 
-    // least residual that switches a unit on, and least shortfall that switches one off
+    // least residual that switches a unit on, and greatest that switches one off
     function automatic int on_threshold(input int unit);
         int threshold;
         threshold = (weight_of(unit) + LOW_SPAN + 1) / 2;
@@ -177,7 +177,7 @@ module veldo_ctrl #(
     function automatic int off_threshold(input int unit);
         int threshold;
         threshold = (weight_of(unit) - LOW_SPAN + 1) / 2;
-        return (threshold > 0) ? threshold : 1;
+        return (threshold > 0) ? -threshold : -1;
     endfunction
 
     // The search up picks off the free units in index order, so with weights that never fall the
@@ -187,10 +187,13 @@ module veldo_ctrl #(
             $error("veldo_ctrl: coarse-high weights must not fall with the unit index");
     end
 
-    // weights of the free units below each unit, and the count held by the units
+    // Weights of the free units below each unit, and the count held. They follow the register
+    // alone, because a search never runs at a decision that adopts fired units, so a fire line
+    // reaches the count through the fired units' sum only.
     sum_t                  free_below [HIGH_UNITS];
     sum_t                  free_weight;
     logic [HIGH_UNITS-1:0] first_free;
+    sum_t                  fired_weight;
     sum_t                  total;
     logic [6:0]            low_total;
 
@@ -200,14 +203,17 @@ module veldo_ctrl #(
         all_below = 1'b1;
         for (int i = 0; i < HIGH_UNITS; i++) begin
             free_below[i] = free_weight;
-            first_free[i] = all_below && !adopted[i];
-            if (!adopted[i]) free_weight = free_weight + sum_t'(weight_of(i));
-            all_below = all_below && adopted[i];
+            first_free[i] = all_below && !high_on[i];
+            if (!high_on[i]) free_weight = free_weight + sum_t'(weight_of(i));
+            all_below = all_below && high_on[i];
         end
+        fired_weight = '0;
+        for (int i = 0; i < HIGH_UNITS; i++)
+            if (fired[i]) fired_weight = fired_weight + sum_t'(weight_of(i));
     end
 
     assign low_total = {low_count, 3'b000} + 7'(fine_count);
-    assign total = sum_t'(HIGH_SPAN) - free_weight + sum_t'(low_total);
+    assign total = sum_t'(HIGH_SPAN) - free_weight + fired_weight + sum_t'(low_total);
 
     // step
     logic   pulse_next;
@@ -235,11 +241,11 @@ module veldo_ctrl #(
     // through the dither at rest.
     wire  search_up = go_up && !adopting && residual > count_t'(LOW_SPAN);
     wire  search_down = !go_up && !adopting && residual < 0;
-    sum_t reach_up;
-    sum_t reach_down;
+    sum_t   reach_up;
+    count_t reach_down;
 
     assign reach_up = search_up ? sum_t'(residual) : '0;
-    assign reach_down = search_down ? sum_t'(-residual) : '0;
+    assign reach_down = search_down ? residual : '0;
 
     // up: a free unit switches when the residual left by the free units below it still reaches
     // its threshold, and the residual drops by the weights of all the units switched
@@ -250,7 +256,7 @@ module veldo_ctrl #(
     always_comb begin
         logic later;
         for (int i = 0; i < HIGH_UNITS; i++)
-            switch_on[i] = !adopted[i]
+            switch_on[i] = !high_on[i]
                 && (reach_up >= free_below[i] + sum_t'(on_threshold(i))
                     || (search_up && first_free[i] && low_total == 7'(LOW_SPAN)));
         later = 1'b0;
@@ -264,17 +270,17 @@ module veldo_ctrl #(
 
     // down: the units on are tried from the heaviest
     logic [HIGH_UNITS-1:0] switch_off;
-    count_t                short_down;
+    count_t                left_down;
 
     always_comb begin
         logic switched;
-        short_down = count_t'(reach_down);
+        left_down = reach_down;
         switched = 1'b0;
         for (int i = HIGH_UNITS - 1; i >= 0; i--) begin
-            switch_off[i] = adopted[i]
-                && (short_down >= count_t'(off_threshold(i))
+            switch_off[i] = high_on[i]
+                && (left_down <= count_t'(off_threshold(i))
                     || (search_down && !switched && low_total == '0));
-            if (switch_off[i]) short_down = short_down - count_t'(weight_of(i));
+            if (switch_off[i]) left_down = left_down + count_t'(weight_of(i));
             switched = switched || switch_off[i];
         end
     end
@@ -288,7 +294,7 @@ module veldo_ctrl #(
         count_t target;
         logic [2:0] coarse;
         if (search_up) target = residual - count_t'(taken_up);
-        else if (search_down) target = -short_down;
+        else if (search_down) target = left_down;
         else target = residual;
         if (target < 0) target = '0;
         if (target > count_t'(LOW_SPAN)) target = count_t'(LOW_SPAN);
