@@ -215,26 +215,46 @@ module veldo_ctrl #(
     assign low_total = {low_count, 3'b000} + 7'(fine_count);
     assign total = sum_t'(HIGH_SPAN) - free_weight + fired_weight + sum_t'(low_total);
 
-    // step
+    // Step, and the residual it leaves in the low register, for each way and each next step
+    // size. They follow the registers alone, so the comparator outputs only pick one of them.
+    function automatic sum_t step_of(input sum_t reach, input logic [3:0] size);
+        if ((reach >> size) == '0) return (reach != '0) ? reach : sum_t'(1);
+        return sum_t'(1) << size;
+    endfunction
+
+    logic [3:0] size_less;
+    logic [3:0] size_more;
+    count_t     up_less, up_same, up_more;
+    count_t     down_less, down_same, down_more;
+
+    always_comb begin
+        size_less = (step_size != 4'd0) ? step_size - 4'd1 : step_size;
+        size_more = (step_size < 4'(STEP_LIMIT)) ? step_size + 4'd1 : step_size;
+        up_less = count_t'(low_total) + count_t'(step_of(total, size_less));
+        up_same = count_t'(low_total) + count_t'(step_of(total, step_size));
+        up_more = count_t'(low_total) + count_t'(step_of(total, size_more));
+        down_less = count_t'(low_total) - count_t'(step_of(total >> 1, size_less));
+        down_same = count_t'(low_total) - count_t'(step_of(total >> 1, step_size));
+        down_more = count_t'(low_total) - count_t'(step_of(total >> 1, size_more));
+    end
+
     logic   pulse_next;
-    sum_t   step_reach;
-    sum_t   step;
+    logic   pick_more;
+    logic   pick_less;
     count_t residual;
 
     always_comb begin
-        step_reach = go_up ? total : total >> 1;
-        if ((step_reach >> size_next) == '0)
-            step = (step_reach != '0) ? step_reach : sum_t'(1);
-        else
-            step = sum_t'(1) << size_next;
+        pick_more = grow && (outside || !searching);
+        pick_less = !(outside && grow) && (!same || searching);
 
         // In slow mode one LSB held for a whole decision moves an unloaded VOUT by about 40 mV, so
         // the first two steps up from an empty count only pulse the unit for one clock cycle. A
         // third decision up in a row takes the step.
         pulse_next = !speed_q && go_up && total == '0 && !(last_up && !last_moved && run_length >= 2'd2);
-        if (pulse_next) step = '0;
 
-        residual = go_up ? count_t'(low_total) + count_t'(step) : count_t'(low_total) - count_t'(step);
+        if (pulse_next) residual = count_t'(low_total);
+        else if (go_up) residual = pick_more ? up_more : pick_less ? up_less : up_same;
+        else residual = pick_more ? down_more : pick_less ? down_less : down_same;
     end
 
     // The searches see a constant unless they can switch a unit, so their logic stays still
