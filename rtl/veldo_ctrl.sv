@@ -148,7 +148,7 @@ module veldo_ctrl #(
     //
     // The count fits 11 bits and every intermediate 12 bits signed. Everything that depends only
     // on the registers and the fire lines is worked out between decisions, so the comparator
-    // outputs pass through one step, one add and the unit search alone.
+    // outputs pass through a selection and the unit search alone.
     localparam int SUM_BITS = 11;
     localparam int COUNT_BITS = SUM_BITS + 1;
 
