@@ -351,14 +351,11 @@ module veldo_ctrl #(
         endcase
     end
 
-    // Two clock gates. The count and the last direction tick at every decision. The coarse-high
-    // register, the NAP state and the step state tick only at a decision that changes one of
-    // them, which at rest is none. The second gate runs on the first one's output, so it sees no
-    // clock between decisions.
+    // Two clock gates: the loop registers tick at every decision, the coarse-high register and
+    // the NAP state only at a decision that changes them. The second gate runs on the first one's
+    // output, so it sees no clock between decisions.
     logic loop_clk, high_clk;
-    wire  high_change = high_next != high_on || nap_next != nap_state || arm_next != arm
-                        || size_next != step_size || run_next != run_length || moved != last_moved
-                        || search_next != searching;
+    wire  high_change = high_next != high_on || nap_next != nap_state || arm_next != arm;
 
     veldo_clock_gate loop_gate (.clk(clk_n), .enable(decided), .gclk(loop_clk));
     veldo_clock_gate high_gate (.clk(loop_clk), .enable(high_change), .gclk(high_clk));
@@ -367,11 +364,19 @@ module veldo_ctrl #(
         if (!reset_sync_n) begin
             fine_count <= '0;
             low_count <= '0;
+            step_size <= '0;
             last_up <= 1'b1;
+            run_length <= '0;
+            last_moved <= 1'b0;
+            searching <= 1'b0;
         end else begin
             fine_count <= fine_next;
             low_count <= low_next;
+            step_size <= size_next;
             last_up <= go_up;
+            run_length <= run_next;
+            last_moved <= moved;
+            searching <= search_next;
         end
     end
 
@@ -388,18 +393,10 @@ module veldo_ctrl #(
             high_on <= '0;
             nap_state <= DISARMED;
             arm <= 1'b0;
-            step_size <= '0;
-            run_length <= '0;
-            last_moved <= 1'b0;
-            searching <= 1'b0;
         end else begin
             high_on <= high_next;
             nap_state <= nap_next;
             arm <= arm_next;
-            step_size <= size_next;
-            run_length <= run_next;
-            last_moved <= moved;
-            searching <= search_next;
         end
     end
 
