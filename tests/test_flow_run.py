@@ -128,3 +128,12 @@ def test_failed_step_fails(tmp_path):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow_run.FlowError):
         flow_run.read_report(tmp_path / "6_corner_slack.rpt")
+
+
+def test_antenna_diode_pins_pass_other_pins_fail():
+    text = case("power_diodes.rpt")
+    flow_run.check_annotation(text)
+    with pytest.raises(flow_run.FlowError):
+        flow_run.check_annotation(text.replace("ANTENNA_2/DIODE", "_123_/A"))
+    with pytest.raises(flow_run.FlowError):
+        flow_run.check_annotation(text.replace(" ANTENNA_2/DIODE\n", ""))
