@@ -34,12 +34,12 @@ cw_arm arm vss 30f
 * controller supply stand-in
 * The cosimulated controller draws nothing, so its current from VCP stands here, set from the
 * controller flow's power report (routed netlist, gate-level activity of each mode, tt_025C_1v80):
-* 7.94 uA in slow mode and 27.06 uA in fast mode at 1.8 V. Resistors scale the current with VCP, as
+* 4.24 uA in slow mode and 11.83 uA in fast mode at 1.8 V. Resistors scale the current with VCP, as
 * C x V x f does. The fast-mode share is switched in by SPEED and vcp_good, because the loop
 * registers are held in reset, with their clock gate shut, until vcp_good rises. The switches are
 * wide enough that the resistor sets the current.
-rctrl_supply vcp vss 227k
-rctrl_fast vcp ctrl_fast 94.2k
+rctrl_supply vcp vss 425k
+rctrl_fast vcp ctrl_fast 237k
 xctrl_fast ctrl_fast speed_hv ctrl_fast_good vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xctrl_good ctrl_fast_good vcp_good vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
