@@ -139,7 +139,19 @@ Curves
 Model
 -----
 
-@@MODEL@@
+The Python model in ``model/`` predicts the fast-mode undershoot, the recovery and settling after a
+load step, the static error and limit-cycle ripple for loads of 0.2 to 5 mA, and the fine
+comparator's noise. It takes every parameter from block simulations of the same corner that it
+runs itself: the unit I-V, the rails' levels, output resistance and sag, the NAP's trip points and
+drive, and the comparator's timing, offset and noise. It then solves VOUT's node equation,
+C dV/dt = I_units - I_load, with the controller's own decision rule, so it covers the NAP's
+reference as set at arming, the adoption of fired units and the climb back to VREF.
+
+The model's noise figure is an estimate from a ``.noise`` run of the comparator's first stage,
+weighted by its integration window, because ngspice has no periodic noise analysis. Slow mode,
+overshoot, mismatch and the window comparators' offsets are not modelled.
+
+@@MODELFIG@@
 
 Open items
 ----------

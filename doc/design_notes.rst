@@ -93,6 +93,25 @@ LSB pulse repeated after an undecided cycle
    now takes every falling clock edge and loads the pulse only at a decision, so one flip-flop more
    runs on the free clock in slow mode.
 
+Controller supply current from the flow
+   The stock flow's power report, with the activity of each mode from a gate-level simulation of
+   the routed netlist at tt 1.8 V, gave 7.6 uA from VCP in slow mode and 25 uA in fast mode,
+   against the 1.3 and 3.4 uA that the whole-circuit benches had stood in from a Liberty estimate.
+   About 9 pJ a decision went into the count logic, which was written in 32-bit integers with the
+   coarse-high search as sixteen chained compare-and-subtract stages. Every decision rippled
+   through the whole chain, even in the one-LSB dither at rest, and the fire lines sat at its head.
+   With that stand-in VOUT sat about 90 mV low on the 5.2 mA plateau at tt and iq was 21.1 uA. The
+   count now works at 11 bits (12 bits signed for intermediates). A unit switches on when the
+   residual reaches ceil((w + 40)/2), a threshold that grows with the weight, so the search up
+   takes free units in index order and decides each one at once. The search down keeps its chain,
+   but each stage is one compare and one add of constants. The step and residual for each
+   direction and next step size are ready before the comparators fire, the searches see a
+   constant unless they can switch a unit, and the fire lines are masked while disarmed. The flow
+   then gives 4.2 uA in slow mode and 11.8 uA in fast mode (3.5 pJ of logic a decision), with
+   50.7 ns of setup slack at the 1.60 V library and 9.0 ns at 1.44 V, where it had missed by
+   49 ns. Clock and registers are now about half of the slow-mode current, and the whole is
+   still three times the budget.
+
 Hunting with a slow plant in fast mode
    The controller bench's cases with a coarse-low step of 75 to 300 mV (DR-2) settle inside the
    window in slow mode but hunt over a factor of four in count in fast mode. A plant whose LSB
