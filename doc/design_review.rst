@@ -255,9 +255,10 @@ of the plan review is R3-9 here.
      - fatal
      - Latch clock gates let the loop registers clock only on a decision and the coarse-high and
        NAP registers only when they change. The flow's power report, from gate-level activity of
-       each mode on the routed netlist, gives @@CTRLPOWER@@, and the whole-circuit
-       benches' stand-in is set from it. The combinational logic of the count, not the clock,
-       sets most of it, so the fix is open.
+       each mode on the routed netlist, gave 7.6 uA in slow mode and 25 uA in fast mode at the
+       1.8 V library, mostly the count logic. After the count logic's rework it gives 4.2 and
+       11.8 uA, and the whole-circuit benches' stand-in is set from that. It is still three
+       times the budget, so iq and the fast-mode load on VCP stay open.
      - iq at tt; the flow's power report (``flow``)
    * - P-2
      - 0.42/0.42 sense units give the first trip about 50 mV of 3-sigma spread, and adjacent trips
