@@ -134,7 +134,53 @@ Electrical characteristics
 Curves
 ------
 
-@@CURVES@@
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the run folders of the whole
+sign-off run named under the table, on the schematic with the controller cosimulated, and by
+``model/records.py`` (``make model-records``) from the model at tt.
+
+.. figure:: plots/step_fast.png
+
+   Fast mode: VOUT - VREF around the 0.2 to 5.2 mA step and the step back, at each corner
+   (step_fast).
+
+.. figure:: plots/step_slow.png
+
+   Slow mode: the 0.2 to 2.2 mA step at each corner (step_slow).
+
+.. figure:: plots/step_nap_open.png
+
+   The same fast step at tt with the NAP (step_fast) and with C_C's VOUT plate on VSS (step_open).
+
+.. figure:: plots/static_vs_load.png
+
+   Static error against load: the model at tt, and |VOUT - VREF| over the last 2 us of each
+   regulate plateau on the transistors at each corner. The dashed line is the specification's
+   25 mV.
+
+.. figure:: plots/wake.png
+
+   Wake-up from EN with the pump discharged, 1 mA, fast mode (regulate).
+
+.. figure:: plots/quiescent.png
+
+   Supply current from VIN and VREF in slow mode at no load, tt (iq), with the average over the
+   last 10 us.
+
+.. figure:: plots/model_step_tt.png
+
+   The model's fast step beside the transistors' at tt.
+
+.. figure:: plots/model_undershoot_vs_step.png
+
+   Model: undershoot against the size of a load step from 0.2 mA, tt, 100 pF.
+
+.. figure:: plots/model_undershoot_vs_cload.png
+
+   Model: undershoot of the 5 mA step against the on-chip load capacitance, tt.
+
+.. figure:: core_layout.png
+
+   The drawn core (array, gate drivers, NAP with R_B and C_C), 81,300 um2.
 
 Model
 -----

@@ -2,6 +2,7 @@
 """Datasheet curves, drawn from the run folders of a whole sign-off run (make check) into doc/plots/."""
 
 import argparse
+import csv
 import os
 import sys
 
@@ -9,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -120,10 +122,44 @@ def quiescent_plot(runs):
     save(fig, "quiescent.png")
 
 
+# static error against load: the model's sweep, with the transistors' plateaus at each corner
+def static_plot(runs, records):
+    path = os.path.join(records, "static_vs_load.csv")
+    if not os.path.isfile(path):
+        raise PlotError(f"no model record {path}; run make model-records first")
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    try:
+        loads = [float(row["load_ma"]) for row in rows]
+        errors = [float(row["static_error_mv"]) for row in rows]
+    except (KeyError, ValueError):
+        raise PlotError(f"{path}: unreadable")
+    fig, axes = figure("Static error against load, fast mode", "|VOUT - VREF| (mV)")
+    axes.plot(loads, errors, color="black", linewidth=1.0, label="model, tt")
+    for corner in CORNERS:
+        data = waves(runs, "regulate", corner)
+        time, vout, vref = (measure.column(data, name) for name in ("time", "v(vout)", "v(vref)"))
+        setting = measure.column(data, "v(set)")
+        enable = measure.edge(data, "v(en)", 0.5 * float(max(measure.column(data, "v(en)"))), rising=True)
+        events = [t for t in measure.steps(time, setting) if t > enable]
+        points = []
+        for start, stop in measure.plateaus(time, setting, events, measure.FAST_TAIL):
+            load = float(setting[np.searchsorted(time, stop) - 1])
+            points.append((load, 1e3 * abs(measure.worst_error(time, vout, vref, start, stop))))
+        axes.plot([p[0] for p in points], [p[1] for p in points], marker="o", linestyle="none",
+                  color=COLOURS[corner], label=f"transistors, {corner}")
+    axes.axhline(25, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("load (mA)")
+    axes.legend(fontsize=7)
+    save(fig, "static_vs_load.png")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", default=os.path.join(ROOT, "build", "signoff", "veldo"),
                         help="the veldo configuration's run folder")
+    parser.add_argument("--records", default=os.path.join(ROOT, "build", "records"),
+                        help="the model records' folder (make model-records)")
     args = parser.parse_args(argv)
     os.makedirs(os.path.join(ROOT, "doc", "plots"), exist_ok=True)
     try:
@@ -134,6 +170,7 @@ def main(argv):
         nap_open_plot(args.runs)
         wake_plot(args.runs)
         quiescent_plot(args.runs)
+        static_plot(args.runs, args.records)
     except (PlotError, measure.MeasureError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
