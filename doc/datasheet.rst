@@ -129,7 +129,156 @@ current near sleep. The load steps that slow mode must hold are smaller (0.2 to 
 Electrical characteristics
 --------------------------
 
-@@TABLE@@
+Min and max are taken over the four corners of the specification (tt; ss at 0 C with VIN 0.8 V;
+ff at 0 C and at 70 C with VIN 0.9 V), typ is tt (VIN 0.85 V, VREF 0.70 V, 27 C). Every figure comes
+from the whole sign-off run (``make check``) of the design as committed, whose results the README
+lists by corner. S marks the schematic with every analog block as transistors and the controller
+cosimulated from its RTL, X the extracted layout of the core, M the Python model, and flow the
+controller's stock OpenROAD flow. Limit is the specification's where it has one. Where a corner
+gave no figure, its bench found VOUT outside 25 mV of VREF before the event and printed nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 10 8 7 6 27
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+   * - Fast-mode undershoot, 0.2 to 5.2 mA in 3 ns, 100 pF
+     - 148.0
+     - 152.4
+     - 156.7
+     - 180
+     - mV
+     - S, step_fast; no figure at ss_cold
+   * - The same step, NAP capacitor open
+     -
+     - 248.9
+     -
+     -
+     - mV
+     - S, step_open
+   * - The same step, drawn core alone
+     - 321.9
+     - 361.2
+     - 363.7
+     - 180
+     - mV
+     - X, core_step
+   * - The same step, model
+     -
+     - 158.2
+     -
+     -
+     - mV
+     - M, model
+   * - Slow-mode undershoot, 0.2 to 2.2 mA in 3 ns
+     - 96.4
+     - 99.1
+     - 104.1
+     - 150
+     - mV
+     - S, step_slow; no figure at ss_cold
+   * - Overshoot, 5.2 to 0.2 mA in 3 ns, fast mode
+     - 121.7
+     -
+     - 146.3
+     - 250
+     - mV
+     - S, step_fast; no figure at tt and ss_cold
+   * - Static error, 0.2 to 5 mA, fast mode
+     - 19.4
+     -
+     - 30.3
+     - 25
+     - mV
+     - S, regulate; no figure at tt and ss_cold
+   * - Static error, 0.2 and 2.2 mA, slow mode
+     - 17.8
+     - 18.2
+     - 18.6
+     - 25
+     - mV
+     - S, step_slow; no figure at ss_cold
+   * - Error at 1 mA, fast mode
+     - 5.7
+     - 5.7
+     - 10.2
+     - 25
+     - mV
+     - S, regulate; no figure at ss_cold
+   * - Fine comparator offset, 3-sigma of 30 samples
+     -
+     - 9.1
+     -
+     - 25
+     - mV
+     - S, offset
+   * - Comparator noise, rms at the input
+     -
+     - 0.18
+     -
+     -
+     - mV
+     - M, estimate from .noise
+   * - Wake-up from EN, pump discharged, to within 20 mV
+     - 4.6
+     - 5.9
+     - 9.9
+     - 20
+     - us
+     - S, regulate; no figure at ss_cold
+   * - Quiescent current, slow mode, no load
+     -
+     - 14.96
+     -
+     - 10
+     - uA
+     - S, iq
+   * - Array capacity, every unit on
+     - 5.13
+     - 7.54
+     - 15.44
+     -
+     - mA
+     - S, array_iv
+   * - NAP rest current, armed
+     - 0.62
+     - 0.94
+     - 1.21
+     -
+     - uA
+     - S, nap_drive
+   * - Controller VCP current, slow / fast mode
+     -
+     - 4.52 / 12.89
+     -
+     -
+     - uA
+     - flow, tt 1.8 V Liberty
+   * - Controller setup slack at 4 MHz, 1.60 and 1.95 V Liberty
+     -
+     - 52.2
+     -
+     -
+     - ns
+     - flow
+   * - Core area (array, drivers, NAP, R_B, C_C)
+     -
+     - 81,300
+     -
+     -
+     - um2
+     - X, layout
+
+The whole-circuit benches stand in the controller's supply current from the flow's power report, so
+the rows that need fast mode at 5.2 mA fail at tt and ss_cold. VCP sags under the controller's
+fast-mode current and the gate rail falls into dropout. The quiescent current misses for the same
+reason in slow mode.
 
 Curves
 ------
@@ -197,9 +346,28 @@ The model's noise figure is an estimate from a ``.noise`` run of the comparator'
 weighted by its integration window, because ngspice has no periodic noise analysis. Slow mode,
 overshoot, mismatch and the window comparators' offsets are not modelled.
 
-@@MODELFIG@@
+At tt, from the model bench of the whole sign-off run, the model predicts 158.2 mV of fast-mode
+undershoot against 152.4 mV on the transistors (5.8 mV apart), a static error of 19.8 mV that is
+set by the array's capacity at 5 mA with VCP loaded by the controller, 0.9 mV of limit-cycle ripple
+at 0.2 mA and 0.18 mV rms of comparator noise (estimate from ``.noise``). Its records at tt (static
+error against load, VIN and VREF, undershoot against load step and load capacitance) are made by
+``make model-records``.
 
 Open items
 ----------
 
-@@OPEN@@
+The sign-off is open. ``signoff/pending`` lists every row that is not met with its reason and
+best figure. In short:
+
+- The controller draws three times the supply current that the pump and the quiescent budget were
+  designed for (4.2 uA from VCP in slow mode and 11.8 uA in fast mode by the flow's power report).
+  Fast mode does not hold 5.2 mA at tt and ss_cold, and at ss_cold it does not bring VOUT within
+  20 mV of VREF even at 1 mA. The quiescent current is 14.96 uA against 10.
+- The NAP needs about 2.7 ns from its first trip to 1 mA against 1 ns, and the drawn core's
+  undershoot is 322 to 364 mV against 180, because of the wiring on the sense gates' outputs.
+  The layout fault waits for the drawn core to meet its row.
+- The fast-mode undershoot is judged on the schematic core in the whole circuit, not yet on the
+  extracted one.
+- Array capacity at ss_cold is 5.13 mA against the 6 mA of margin we hold it to, and the NAP's
+  rest current at ff_hot is 1.208 uA against 1.2.
+- Delay-ordered carry between the coarse registers is later work.

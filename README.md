@@ -25,33 +25,48 @@ units as soon as VOUT dips, and the controller adopts them at its next decision.
 Every figure below comes from one whole sign-off run of both configurations (`make check`) on the
 committed design. Figures marked S are from the schematic, with every analog block as transistors and
 the controller cosimulated from the RTL in the whole-circuit benches; figures marked X are from the
-core's extracted layout (signoff/core.toml). A dash means that the bench printed no figure there,
-because its precondition (regulating before the event) did not hold. Every open row stands in
-`signoff/pending` with its reason and best figure, and `make check` prints that list.
+core's extracted layout (signoff/core.toml), and M from the Python model. A dash means that the bench
+printed no figure there, because its precondition (regulating before the event) did not hold. Every
+open row stands in `signoff/pending` with its reason and best figure, and `make check` prints that
+list. The datasheet (doc/datasheet.rst) gives the same figures to an integrator.
+
+The whole-circuit benches stand in the controller's supply current from the flow's power report,
+4.24 uA from VCP in slow mode and 11.83 uA in fast mode, three times the budget that the pump and
+the quiescent current were designed for. That is why fast mode does not hold 5.2 mA at tt and ss_cold
+and why iq misses. The design notes tell how the count logic was cut from 7.6 and 25 uA.
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|---|
-| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 169.1 | 144.0 | 119.4 | 121.5 | step_fast | met on the schematic |
+| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 152.4 | - | 148.0 | 156.7 | step_fast | open at ss_cold |
 | fast-mode undershoot, core alone (X) | 180 mV | 361.2 | 363.3 | 321.9 | 363.7 | core_step | open |
-| the same, core alone (S) | 180 mV | 175.2 | | | | core_step, `--schematic` | |
-| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 111.1 | 107.2 | 106.1 | 108.7 | step_slow | met |
-| overshoot, 5.2 to 0.2 mA (S) | 250 mV | 111.6 | - | 125.6 | 141.1 | step_fast | open at ss_cold |
-| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | 9.2 | 18.7 | 13.0 | 4.0 | regulate | met |
-| static error on the step plateaus, fast (S) | 25 mV | 12.3 | - | 3.1 | 5.1 | step_fast | open at ss_cold |
-| static error on the step plateaus, slow (S) | 25 mV | 3.2 | 16.3 | 6.5 | 7.4 | step_slow | met |
-| static error plus 3-sigma comparator offset | 25 mV | | 27.8 | | | goal | open |
-| main function at 1 mA (S) | 25 mV | 2.9 | 2.4 | 1.8 | 1.5 | regulate | met |
-| wake-up from EN, pump discharged (S) | 20 us | 4.6 | 13.6 | 4.6 | 4.4 | regulate | met |
-| quiescent current, slow mode, no load (S) | 10 uA | 9.96 | | | | iq | met |
-| settling after the fast steps (S) | 20 us | 2.2 | - | 4.1 | 2.6 | step_fast | open at ss_cold |
-| settling after the slow step (S) | 80 us | 0.0 | 3.0 | 8.9 | 8.9 | step_slow | met |
+| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 99.1 | - | 96.4 | 104.1 | step_slow | open at ss_cold |
+| overshoot, 5.2 to 0.2 mA (S) | 250 mV | - | - | 121.7 | 146.3 | step_fast | open |
+| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | - | - | 19.4 | 30.3 | regulate | open |
+| static error on the step plateaus, fast (S) | 25 mV | - | - | 11.9 | 13.9 | step_fast | open |
+| static error on the step plateaus, slow (S) | 25 mV | 18.2 | - | 17.8 | 18.6 | step_slow | open at ss_cold |
+| main function at 1 mA (S) | 25 mV | 5.7 | - | 8.1 | 10.2 | regulate | open at ss_cold |
+| wake-up from EN, pump discharged (S) | 20 us | 5.9 | - | 9.9 | 4.6 | regulate | open at ss_cold |
+| quiescent current, slow mode, no load (S) | 10 uA | 14.96 | | | | iq | open |
+| settling after the fast steps (S) | 20 us | - | - | 4.2 | 4.4 | step_fast | open |
+| settling after the slow step (S) | 80 us | 0.0 | - | 6.8 | 6.9 | step_slow | open at ss_cold |
 | pump start-up (S) | 10 us | 1.9 | 4.5 | 1.4 | 1.4 | pump | met |
 | gate rail start-up (S) | 10 us | 5.5 | - | 5.5 | 5.6 | gate_rail | open at ss_cold |
 | gate rail phase margin (S) | 45 deg | 65.9 | 98.7 | 56.4 | 57.1 | gate_rail | met |
 | NAP bias start-up (S) | 10 us | 3.5 | 6.9 | 2.9 | 2.8 | nap_bias | met |
 | NAP replica loop phase margin (S) | 45 deg | 93.7 | 94.1 | 93.9 | 94.1 | nap_bias | met |
 | fine comparator offset, 3-sigma of 30 samples (S) | 25 mV | 9.1 | | | | offset | met |
-| same step, NAP capacitor open (S, printed) | | 241.5 | | | | step_open | printed |
+| model against the transistors, fast-mode undershoot (M, S) | 20 mV | 5.8 | | | | model | met |
+| controller bench failures | 0 | 0 | | | | ctrl | met |
+| controller reset test, unknown outputs | 0 | 0 | | | | ctrl | met |
+| controller setup slack, 1.60 and 1.95 V Liberty | 0 ns | 52.2 | | | | flow | met |
+| controller hold slack | 0 ns | 0.125 | | | | flow | met |
+| controller routing and antenna violations | 0 | 0 | | | | flow | met |
+| same step, NAP capacitor open (S, printed) | | 248.9 | | | | step_open | printed |
+
+The controller's setup slack of 52.2 ns is 21 % of the 250 ns loop period (42 % of the half period
+that the decision path has). VCP at ss_cold is about 1.45 V, below the kit's 1.60 V slow library,
+and the kit's 1.44 V library gave 9.0 ns of setup slack on the routed controller in a separate
+timing run.
 
 Rows of our own, for the design review's findings:
 
@@ -62,18 +77,20 @@ Rows of our own, for the design review's findings:
 | NAP rest current, armed | 1.2 uA | 0.94 | 0.62 | 0.95 | 1.21 | nap_drive |
 | NAP first trip to 1 mA of coarse-high current | 1 ns (tt), 1.5 ns | 2.68 | 3.27 | 2.53 | 2.47 | nap_drive |
 | NAP first trip, referred to VOUT | 35 to 70 mV | 52.8 | 49.9 | 48.7 | 55.1 | nap_trip |
-| first trip over 30 mismatch samples, 3-sigma | | 30.4 | | | | nap_trip |
-| VCP margin over 2 x VIN - 0.15 V, loaded | at least 0 | 62.4 | 41.9 | 57.1 | 51.0 | pump |
-| re-wake after EN low for 1 us | 20 us | | 8.4 | | 3.6 | enable_toggle |
-| VOUT error while SPEED toggles at no load | 25 mV | 23.2 | 25.7 | | | speed_toggle |
+| first trip over 30 mismatch samples, mean plus 3-sigma | 85 mV | 82.4 | | | | nap_trip |
+| VCP margin over 2 x VIN - 0.15 V, pump bench's 7.3 uA load | at least 0 | 62.4 | 41.9 | 57.1 | 51.0 | pump |
+| re-wake after EN low for 1 us | 20 us | | - | | 3.6 | enable_toggle |
+| VOUT error while SPEED toggles at no load | 25 mV | 7.4 | 6.2 | | | speed_toggle |
+| model's fast-mode undershoot (M) | 180 mV | 158.2 | | | | model |
+| controller VCP current, slow and fast mode, tt 1.8 V Liberty | | 4.52, 12.89 uA | | | | flow (printed) |
 
-The NAP takes 72 mV off the fast-mode undershoot at tt (169.1 mV against 241.5 mV with C_C's VOUT
-plate on VSS), but it needs about 2.7 ns from its first trip to 1 mA against a budget of 1 ns, and the
-drawn core does far worse than its schematic. The first layout places every transistor of the drivers
-and the NAP in rows over a channel of one metal3 track a net, which gives the sense gates' weak
-outputs 60 to 120 fF of wiring. The layout is DRC-clean and matches its schematic, and its placement
-is the next step. At ss_cold VCP sags under the whole circuit's 7.3 uA fast-mode load, so VG falls into
-dropout and VOUT stays about 45 mV low at 5.2 mA.
+The NAP takes about 96 mV off the fast-mode undershoot at tt (152.4 mV against 248.9 mV with C_C's
+VOUT plate on VSS). It is armed at a reversal inside the window, where VOUT is about at VREF; armed
+on the climb out of reset it had held its trip points about 40 mV deeper for the next step. It still
+needs about 2.7 ns from its first trip to 1 mA against a budget of 1 ns, and the drawn core does far
+worse than its schematic, because the rows-over-a-channel placement gives the sense gates' weak
+outputs 60 to 120 fF of wiring. The controller's flow in this run printed 4.52 and 12.89 uA, a little
+above the 4.24 and 11.83 uA of the flow run from which the benches' stand-in was set.
 
 ![core layout](doc/core_layout.png)
 
