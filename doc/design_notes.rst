@@ -295,6 +295,14 @@ NAND2s sized for the old array
    the W = 1.5 um finger made 1.5 times larger. The generator now reads the widths from the array
    netlist.
 
+NAP armed on the climb out of reset
+   The model showed that the NAP armed at the first decision inside the window, while VOUT was
+   still climbing about 40 mV under VREF. C_C holds the level at arming for R_B C_C, about 58 us,
+   so the trip points of the next step lay about 40 mV deeper, and the model put the fast-mode
+   undershoot at 185 mV at tt. The controller now arms at a reversal inside the window, where
+   VOUT is about at VREF. step_fast at tt went from 175 to 147 mV (schematic, with the earlier
+   controller stand-in), and the model now predicts 158 mV against 152 mV on the transistors.
+
 Layout
 ------
 
@@ -336,6 +344,12 @@ Long local wiring on the sense gates' outputs
 
 Benches
 -------
+
+Undershoot read on a 2 ns grid
+   The step benches wrote VOUT interpolated onto a 2 ns grid, and the lowest sample missed the
+   bottom of the dip by up to 6 mV at tt and 18 mV at ss_cold (169.1 mV printed, 175.1 mV on the
+   simulator's own points). A 0.25 ns output grid with the same time step limit gave a garbled
+   whole-circuit run at tt, so the step benches now write every time point of the simulator.
 
 NAP wired by its old ports
    The NAP's port list changed when C_C moved to the top level, but kept its length, so two block
