@@ -101,12 +101,12 @@ comes from the kit's MIM generator and R_B is a run of res_high_po generator seg
 
 ## Run time
 
-Most benches start from charged rails, and the whole-circuit transients add up to 460 us, none longer
-than 40 us. `make check` runs both configurations side by side. On this machine (8 cores) the veldo
-configuration took 25 min of wall time and the core configuration 15 min, most of it the four
-core_step runs on the extracted core (about 1,800 transistors, one a finger).
-The whole `.ci/run` on a clean clone with an empty HOME took 20 min 53 s of wall time on 8 cores and
-ended SIGNOFF OPEN for both configurations, every open item listed.
+Most benches start from charged rails, and the whole-circuit transients add up to about 460 us, none
+longer than 40 us. The model bench at tt adds its block runs and one more fast step (about 4.5 min of
+CPU), the controller's flow takes about 8 min on 2 threads, and the two model faults each rerun the
+model bench at tt. `make check` runs both configurations side by side. The whole `.ci/run` on a clean
+clone with an empty HOME took 26 min 58 s of wall time on 8 cores and ended SIGNOFF OPEN for both
+configurations, every open item listed.
 
 ## Set-up and use
 
