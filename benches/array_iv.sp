@@ -20,7 +20,7 @@ vlo lo 0 0
 varm arm 0 pwl(0 0 12u 0 12.0002u {2*vdd-0.1})
 
 * rails: the real pump and gate rail, with the drivers and NAP on VG
-xpump vin clk en vcp vcp_good 0 pump
+xpump vin clk en en vcp vcp_good 0 pump
 * remaining fast-mode VCP load: controller, comparators and level shifters
 rload vcp 0 {2*vdd/1.5u}
 xrail vcp vin vref vg 0 gate_rail
@@ -73,7 +73,7 @@ xarr_c vin vout_c 0 gfc0 gfc1 gfc2 gfc3 gfc4 gfc5 gfc6 gfc7 glc0 glc1 glc2 glc3 
 iload vout_c 0 200u
 cload vout_c 0 100p
 
-.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(vout_c)={vref}
+.ic v(vcp)=0 v(vg)=0 v(xpump.xslow.topa)=0 v(xpump.xslow.topb)=0 v(xpump.xfast.topa)=0 v(xpump.xfast.topb)=0 v(vout_c)={vref}
 
 .csparam nt_c={nt}
 .csparam vref_c={vref}

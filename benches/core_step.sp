@@ -13,7 +13,7 @@ ren en_src en 500
 * rails from the schematic pump and gate rail
 .include cells/pump.spice
 .include cells/gate_rail.spice
-xpump vin clk en vcp vcp_good 0 pump
+xpump vin clk en en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 
 * Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the

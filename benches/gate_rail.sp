@@ -19,7 +19,7 @@ vlo lo 0 0
 varm arm 0 pwl(0 0 6u 0 6.0002u {2*vdd-0.1})
 
 * start-up: the real pump and its loads
-xpump vin clk en vcp vcp_good 0 pump
+xpump vin clk en en vcp vcp_good 0 pump
 xdut vcp vin vref vg 0 gate_rail
 xdrv vg 0 hi hi hi hi lo lo lo lo hi hi lo lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
 xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array
@@ -67,7 +67,7 @@ xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 
 + v(xnap_ac.xcore.x0)={vref+0.64} v(xnap_ac.xcore.x1)={vref+0.64}
 + v(xnap_ac.xcore.f0)=0 v(xnap_ac.xcore.f1)=0
 + v(an0)={2*vdd-0.05} v(an1)={2*vdd-0.05} v(an2)={2*vdd-0.05} v(an3)={2*vdd-0.05}
-.ic v(vcp)=0 v(vg)=0 v(xpump.topa)=0 v(xpump.topb)=0 v(burst)=0
+.ic v(vcp)=0 v(vg)=0 v(xpump.xslow.topa)=0 v(xpump.xslow.topb)=0 v(xpump.xfast.topa)=0 v(xpump.xfast.topb)=0 v(burst)=0
 
 .csparam vdd_c={vdd}
 .save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) i(vina) i(vrefa) i(vcp_ac)

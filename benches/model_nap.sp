@@ -19,7 +19,7 @@ rchoff choff_src choff 500
 * Each copy has its own pump and gate rail, so that one copy's burst does not reach the other.
 * copy f: VOUT forced along the dip of 100 pF under a 5 mA load edge of 3 ns with no response
 * (a parabola to 75 mV at 3 ns, then 50 mV/ns) to 170 mV from 5 us
-xpumpf vin clk en vcpf vcp_goodf 0 pump
+xpumpf vin clk en en vcpf vcp_goodf 0 pump
 xrailf vcpf vin vref vgf 0 gate_rail
 xccf sensef voutf sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 ccbotf voutf 0 1.5p
@@ -35,7 +35,7 @@ vmeter1 vin drain1 0
 xarr1 drain1 voutf 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ghf2 ghf3 0 0 ghf6 ghf7 0 0 ghf10 ghf11 0 0 ghf14 ghf15 array
 
 * copy s: VOUT down 150 mV at 50 mV/us from 4.5 us, for the static trip points
-xpumps vin clk en vcps vcp_goods 0 pump
+xpumps vin clk en en vcps vcp_goods 0 pump
 xrails vcps vin vref vgs 0 gate_rail
 xccs senses vouts sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 ccbots vouts 0 1.5p

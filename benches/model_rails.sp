@@ -19,7 +19,7 @@ vhi hi 0 {2*vdd-0.1}
 vlo lo 0 0
 varm arm 0 pwl(0 0 2u 0 2.0002u {2*vdd-0.1} 12u {2*vdd-0.1} 12.0002u 0)
 
-xpump vin clk en vcp vcp_good 0 pump
+xpump vin clk en en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 xdrv vg 0 hi hi hi hi hi hi hi hi hi hi hi lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
 xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 array

@@ -18,7 +18,7 @@ rarm arm_src arm 500
 vhi hi 0 {2*vdd-0.1}
 
 * start-up: the real pump and gate rail from 0 V
-xpump vin clk en vcp vcp_good 0 pump
+xpump vin clk en en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 xcc sense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 ccbot vout 0 1.5p

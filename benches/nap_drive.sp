@@ -18,7 +18,7 @@ rchoff choff_src choff 500
 
 * Each copy has its own pump and gate rail, so one copy's gate-charge burst does not reach another.
 * copy a: pump, gate rail, NAP and its loads
-xpumpa vin clk en vcpa vcp_gooda 0 pump
+xpumpa vin clk en en vcpa vcp_gooda 0 pump
 xraila vcpa vin vref vga 0 gate_rail
 vmcpa vcpa nvcpa 0
 vmvga vga nvga 0
@@ -35,7 +35,7 @@ iloada vouta 0 pwl(0 0 8u 0 9u 0.2m 14u 0.2m 14.003u 5.2m)
 
 * the same step with C_C left out
 * copy b: pump, gate rail, NAP and its loads
-xpumpb vin clk en vcpb vcp_goodb 0 pump
+xpumpb vin clk en en vcpb vcp_goodb 0 pump
 xrailb vcpb vin vref vgb 0 gate_rail
 vmcpb vcpb nvcpb 0
 vmvgb vgb nvgb 0
@@ -50,7 +50,7 @@ iloadb voutb 0 pwl(0 0 8u 0 9u 0.2m 14u 0.2m 14.003u 5.2m)
 
 * static trip level of nap_sense on a 50 mV/us ramp
 * copy c: pump, gate rail, NAP and its loads
-xpumpc vin clk en vcpc vcp_goodc 0 pump
+xpumpc vin clk en en vcpc vcp_goodc 0 pump
 xrailc vcpc vin vref vgc 0 gate_rail
 vmcpc vcpc nvcpc 0
 vmvgc vgc nvgc 0

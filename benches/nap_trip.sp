@@ -11,7 +11,7 @@ ven en_src 0 {vdd}
 ren en_src en 500
 
 * rails from the real pump and gate rail
-xpump vin clk en vcp vcp_good 0 pump
+xpump vin clk en en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 
 * controller levels: arm rises at 12 us, every coarse-high unit off

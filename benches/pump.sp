@@ -8,14 +8,17 @@ rclk clk_src clk 500
 ven en_src 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
 ren en_src en 500
 
-xdut vin clk en vcp vcp_good 0 pump
+xdut vin clk en en vcp vcp_good 0 pump
 
 * next stage of vcp_good: one controller input gate
 xgood_n good_b vcp_good 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xgood_p good_b vcp_good vcp vcp sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.3 ps=2.3
 
-* fast-mode load as the whole circuit draws it at 5.2 mA (ss_cold): 7.3 uA at 2 x VIN - 0.15 V
+* fast-mode load as the whole circuit draws it at 5.2 mA (ss_cold): the analog blocks' 7.3 uA at
+* 2 x VIN - 0.15 V, and the controller's supply stand-in of both modes as in the top level
 rload vcp 0 {(2*vdd-0.15)/7.3u}
+rctrl_supply vcp 0 425k
+rctrl_fast vcp 0 237k
 
 * NAP burst: a 0.4 pF MIM held discharged, then switched onto VCP at 7.5 us (about 0.6 pC)
 vburst_g burst_g_src 0 pulse({2*vdd} 0 7.5u 1n 1n 1 2)
@@ -27,7 +30,7 @@ xburst_rst burst burst_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xburst_c burst 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * everything discharged at time zero, EN rises at 0.5 us
-.ic v(vcp)=0 v(xdut.topa)=0 v(xdut.topb)=0 v(burst)=0
+.ic v(vcp)=0 v(xdut.xslow.topa)=0 v(xdut.xslow.topb)=0 v(xdut.xfast.topa)=0 v(xdut.xfast.topb)=0 v(burst)=0
 
 * supply level for the control block
 .csparam vdd_c={vdd}

@@ -2,8 +2,9 @@
 .subckt gate_rail_core vcp vin vref vg vss src sense
 
 * replica
-* 32 array fingers in series carry about 1/40 of one finger's current at the same gate
-* voltage, so VG puts an array finger at about 40 times the replica current.
+* 40 array fingers in series carry about 1/50 of one finger's current at the same gate
+* voltage, so VG puts an array finger at about 50 times the replica current. With 32 the whole
+* array gave 5.4 mA at ss_cold, short of the 6 mA it must hold there.
 xrep0 vin vg rep0 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrep1 rep0 vg rep1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrep2 rep1 vg rep2 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -35,7 +36,15 @@ xrep27 rep26 vg rep27 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0
 xrep28 rep27 vg rep28 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrep29 rep28 vg rep29 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xrep30 rep29 vg rep30 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrep31 rep30 vg src vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep31 rep30 vg rep31 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep32 rep31 vg rep32 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep33 rep32 vg rep33 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep34 rep33 vg rep34 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep35 rep34 vg rep35 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep36 rep35 vg rep36 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep37 rep36 vg rep37 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep38 rep37 vg rep38 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrep39 rep38 vg src vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * bias
 * (VCP - Vgs of xbias)/R_b, about 160 nA at tt (7 MOhm). It follows neither VREF nor the loop,

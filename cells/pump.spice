@@ -1,11 +1,9 @@
 * Cross-coupled charge-pump doubler with its VCP level detector
-.subckt pump vin clk en vcp vcp_good vss
 
-* phase logic
-* lvt throughout: standard devices are too slow at 0.8 V and ss, and slow edges cost crowbar
-* current in the drivers
-xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xclk_p clkb clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One doubler stage: phase drivers, flying capacitors and cross-coupled switches. With EN low both
+* bottom plates rest at VSS and the switches latch with one top plate on VCP and the other on VIN,
+* so a parked stage draws leakage only.
+.subckt doubler vin clk clkb en vcp vss size=1
 
 * phase A: NAND(clk, en), so EN low parks both plates at VSS
 xna_n1 na clk na_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -24,37 +22,59 @@ xnb_p2 nb en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 * little VCP and saves gate charge and crowbar current.
 xa1_n a1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xa1_p a1 na vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2_n a2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xa2_p a2 a1 vin vin sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xa3_n bota a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xa3_p bota a2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xa2_n a2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w={0.84*size} l=0.15 ad={0.2436*size} as={0.2436*size} pd={2*(0.84*size+0.29)} ps={2*(0.84*size+0.29)}
+xa2_p a2 a1 vin vin sky130_fd_pr__pfet_01v8_lvt w={2.5*size} l=0.35 ad={0.725*size} as={0.725*size} pd={2*(2.5*size+0.29)} ps={2*(2.5*size+0.29)}
+xa3_n bota a2 vss vss sky130_fd_pr__nfet_01v8_lvt w={3*size} l=0.15 ad={0.87*size} as={0.87*size} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)}
+xa3_p bota a2 vin vin sky130_fd_pr__pfet_01v8_lvt w={8*size} l=0.35 ad={2.32*size} as={2.32*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
 
 xb1_n b1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xb1_p b1 nb vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb2_n b2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xb2_p b2 b1 vin vin sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xb3_n botb b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xb3_p botb b2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xb2_n b2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w={0.84*size} l=0.15 ad={0.2436*size} as={0.2436*size} pd={2*(0.84*size+0.29)} ps={2*(0.84*size+0.29)}
+xb2_p b2 b1 vin vin sky130_fd_pr__pfet_01v8_lvt w={2.5*size} l=0.35 ad={0.725*size} as={0.725*size} pd={2*(2.5*size+0.29)} ps={2*(2.5*size+0.29)}
+xb3_n botb b2 vss vss sky130_fd_pr__nfet_01v8_lvt w={3*size} l=0.15 ad={0.87*size} as={0.87*size} pd={2*(3*size+0.29)} ps={2*(3*size+0.29)}
+xb3_p botb b2 vin vin sky130_fd_pr__pfet_01v8_lvt w={8*size} l=0.35 ad={2.32*size} as={2.32*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
 
 * flying capacitors
 * The metal3 plate faces the substrate, so it goes on the driven side. Its parasitic, about 1 %
 * of C_F (area plus fringe to substrate), is charged from VIN every cycle.
-* 12 pF each: the whole circuit draws 5.2 uA from VCP in fast mode at 0.2 mA and 7.3 uA at
-* 5.2 mA (ss_cold), and with 10 pF VCP fell to 1.43 V there. The parasitic sets the ceiling
-* on C_F: at 14 pF the slow-mode iq at tt passed 10 uA.
-xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
-cpa bota vss 120f
-cpb botb vss 120f
+* 12 pF each. The parasitic sets the ceiling on the slow stage's C_F, because at 14 pF the
+* slow-mode iq at tt rose by 0.3 uA.
+xcfa topa bota sky130_fd_pr__cap_mim_m3_1 w={77.5*sqrt(size)} l={77.5*sqrt(size)}
+xcfb topb botb sky130_fd_pr__cap_mim_m3_1 w={77.5*sqrt(size)} l={77.5*sqrt(size)}
+cpa bota vss {120f*size}
+cpb botb vss {120f*size}
 
 * cross-coupled switches
 * lvt and wide: the gate drive is only VIN and the source sits at VIN, so at ss_cold the body
 * effect leaves about 0.1 V of overdrive (W = 2 stalled VCP at 1.34 V there)
-xsna topa topb vin vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xsnb topb topa vin vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xsna topa topb vin vss sky130_fd_pr__nfet_01v8_lvt w={16*size} l=0.15 ad={4.64*size} as={4.64*size} pd={2*(16*size+0.29)} ps={2*(16*size+0.29)}
+xsnb topb topa vin vss sky130_fd_pr__nfet_01v8_lvt w={16*size} l=0.15 ad={4.64*size} as={4.64*size} pd={2*(16*size+0.29)} ps={2*(16*size+0.29)}
 * output side, bulk on VCP; their gate charge is lost every cycle
-xspa topa topb vcp vcp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xspa topa topb vcp vcp sky130_fd_pr__pfet_01v8_lvt w={8*size} l=0.35 ad={2.32*size} as={2.32*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
+xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w={8*size} l=0.35 ad={2.32*size} as={2.32*size} pd={2*(8*size+0.29)} ps={2*(8*size+0.29)}
+.ends doubler
+
+* The second stage, three times the first, runs in fast mode only. The controller draws about three
+* times as much from VCP at 4 MHz as at 1 MHz, and one stage that holds VCP in fast mode costs
+* slow-mode quiescent current in its bottom-plate parasitics.
+.subckt pump vin clk en speed vcp vcp_good vss
+
+* clock inverse, both stages
+* lvt throughout: standard devices are too slow at 0.8 V and ss, and slow edges cost crowbar
+* current in the drivers
+xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclk_p clkb clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fast-mode enable, EN and SPEED
+xfe_n1 fen speed fen_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfe_n2 fen_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfe_p1 fen speed vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfe_p2 fen en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfi_n en_fast fen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfi_p en_fast fen vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xslow vin clk clkb en vcp vss doubler
+xfast vin clk clkb en_fast vcp vss doubler size=3
 
 * holding capacitor, metal3 plate on VSS
 xcb vcp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100

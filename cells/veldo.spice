@@ -9,7 +9,7 @@ xblocks vin vss vout vout vref clk en speed veldo_blocks
 .subckt veldo_blocks vin vss vout vcc vref clk en speed
 
 * supplies
-xpump vin clk en vcp vcp_good vss pump
+xpump vin clk en speed vcp vcp_good vss pump
 xrail vcp vin vref vg vss gate_rail
 
 * pin level shifters

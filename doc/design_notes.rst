@@ -145,6 +145,14 @@ Array short of current at ss_cold
    micrometre of W = 1 there, so the finger is now 1.5 um with the weights and the 1355 LSB total
    unchanged. With every unit on at VREF - 10 mV the array gives 8.3 mA at ss_cold (array_iv).
 
+Array short of current at ss_cold, second time
+   Once the bias came from VCP, the rail regulated VG at ss_cold to about 1.49 V, under VCP, and
+   the whole array gave 5.37 mA at VREF - 10 mV (array_iv), so VOUT sat 32 mV under VREF through
+   the 5.2 mA plateau of step_fast. A larger fast-mode pump stage moved VG by less than 1 mV, which
+   showed the replica and not VCP set it. The replica stack is now 40 fingers instead of 32, which
+   puts a finger at about 50 times the replica current: 6.76 mA at ss_cold and 18.1 mA at ff_hot,
+   with the gate rail's phase margin at ff_cold 55.5 degrees against 56.4.
+
 Replica bias followed VREF
    The replica current was (VREF - Vgs)/R, which gave 2.7 uA units at ff with its 0.6 V VREF and
    low resistors. It is now (VCP - Vgs)/R through 7 MOhm of res_high_po, with no dead state.
@@ -181,6 +189,16 @@ Pump, comparator and window
 Cross-coupled NMOS starved at ss_cold
    With W = 2 the pump's cross-coupled NMOS had its source at VIN and about 0.1 V of overdrive left
    after body effect, so VCP stuck at 1.34 V at ss_cold. They are W = 8 now.
+
+VCP sag under the controller's fast-mode current
+   Once the controller's stand-in came from the flow (4.24 uA from VCP in slow mode, 11.83 uA in fast
+   mode at 1.8 V), the one 12 pF doubler gave VCP about 1.47 V at ss_cold with 5.2 mA of load. VG
+   followed it into dropout, VOUT sat 30 to 46 mV off VREF in fast mode at ss_cold and tt, and most
+   fast-mode rows printed no figure. A second stage of three times the size (36 pF flying
+   capacitors, drivers and switches three times as wide) runs only while SPEED and EN are high. The
+   pump bench at ss_cold with the whole fast-mode load settles at 1.540 V, against 1.472 V with a
+   second stage equal to the first and 1.520 V with one twice its size, and the slow-mode quiescent
+   current does not carry the second stage's bottom-plate losses.
 
 vcp_good started tripped
    The detector's sense node floated up with VCP during start-up. A small capacitor now holds it low
