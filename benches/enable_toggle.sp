@@ -8,7 +8,8 @@ xdut vin 0 vout vref clk en speed veldo
 * NAP bias from them. EN is low for the first 0.2 us, so the controller leaves reset as after a wake.
 .ic v(xdut.xblocks.vcp)={2*vdd-0.1} v(vout)={vref}
 
-ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd})
+* EN falls at 9 us, after the slowest corner's wake-up and the settling of its overshoot
+ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 9u {vdd} 9.001u 0 10u 0 10.001u {vdd})
 vspeed speed_src 0 {vdd}
 vset set 0 1
 
@@ -18,7 +19,7 @@ vset set 0 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 24u
+tran 2n 27u
 wrdata waves.txt v(vout) v(vref) v(en) v(set) i(vload)
 .endc
 .end

@@ -8,10 +8,12 @@ xdut vin 0 vout vref clk en speed veldo
 * NAP bias from them. EN is low for the first 0.2 us, so the controller leaves reset as after a wake.
 .ic v(xdut.xblocks.vcp)={2*vdd-0.1} v(vout)={vref}
 
-* settles in fast mode, slow from 3 us, with the step once VCP has settled at the slow-mode load
+* Wakes in fast mode and turns slow at 7 us, after the slowest corner's wake-up, and steps once
+* VCP and the loop have settled at the slow-mode load. A change to slow mode in the middle of the
+* climb left the 1 MHz loop to undo the climb's overshoot, 67 mV over VREF at ss_cold at 10 us.
 ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
-vspeed speed_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
-vset set 0 pwl(0 0.2 10u 0.2 10.003u 2.2)
+vspeed speed_src 0 pwl(0 {vdd} 7u {vdd} 7.001u 0)
+vset set 0 pwl(0 0.2 15u 0.2 15.003u 2.2)
 
 .save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 * Every time point is written, so that the lowest sample is the simulator's own: on a 2 ns
@@ -20,7 +22,7 @@ vset set 0 pwl(0 0.2 10u 0.2 10.003u 2.2)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 26u
+tran 2n 31u
 wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
 .endc
 .end

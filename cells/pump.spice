@@ -1,21 +1,8 @@
 * Cross-coupled charge-pump doubler with its VCP level detector
 
-* One doubler stage: phase drivers, flying capacitors and cross-coupled switches. With EN low both
-* bottom plates rest at VSS and the switches latch with one top plate on VCP and the other on VIN,
-* so a parked stage draws leakage only.
-.subckt doubler vin clk clkb en vcp vss size=1
-
-* phase A: NAND(clk, en), so EN low parks both plates at VSS
-xna_n1 na clk na_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna_n2 na_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xna_p1 na clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna_p2 na en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* phase B: NAND(clkb, en), so EN low parks both plates at VSS
-xnb_n1 nb clkb nb_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb_n2 nb_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xnb_p1 nb clkb vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb_p2 nb en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One doubler stage: bottom-plate drivers, flying capacitors and cross-coupled switches, with each
+* bottom plate at the inverse of its phase input
+.subckt doubler vin na nb vcp vss size=1
 
 * bottom-plate drivers, taper of about 3 per stage
 * The last stage is about 5 kOhm into C_F. A plate that settles in 2.5 time constants costs
@@ -59,22 +46,43 @@ xspb topb topa vcp vcp sky130_fd_pr__pfet_01v8_lvt w={8*size} l=0.35 ad={2.32*si
 * slow-mode quiescent current in its bottom-plate parasitics.
 .subckt pump vin clk en speed vcp vcp_good vss
 
-* clock inverse, both stages
+* clock inverse
 * lvt throughout: standard devices are too slow at 0.8 V and ss, and slow edges cost crowbar
 * current in the drivers
 xclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclk_p clkb clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fast-mode enable, EN and SPEED
-xfe_n1 fen speed fen_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfe_n2 fen_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfe_p1 fen speed vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfe_p2 fen en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfi_n en_fast fen vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfi_p en_fast fen vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slow stage phases, NAND with EN: EN low parks both bottom plates at VSS
+xslow_na_n1 na_slow clk na_slow_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xslow_na_n2 na_slow_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xslow_na_p1 na_slow clk vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_na_p2 na_slow en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xslow vin clk clkb en vcp vss doubler
-xfast vin clk clkb en_fast vcp vss doubler size=3
+xslow_nb_n1 nb_slow clkb nb_slow_s vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xslow_nb_n2 nb_slow_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xslow_nb_p1 nb_slow clkb vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_nb_p2 nb_slow en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fast-mode off, NAND of EN and SPEED
+xfe_n1 fast_off speed fast_off_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfe_n2 fast_off_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfe_p1 fast_off speed vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfe_p2 fast_off en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* fast stage phases, NOR with fast_off, so a parked stage rests with both bottom plates at VIN
+* Parked at VSS, the plate that had been delivering fell by VIN and its switch then recharged the
+* 36 pF from VCP, which dropped VCP by 0.2 V at ss_cold at every change to slow mode.
+xfast_na_n1 na_fast clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfast_na_n2 na_fast fast_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfast_na_p1 na_fast_s clk vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_na_p2 na_fast fast_off na_fast_s vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_nb_n1 nb_fast clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfast_nb_n2 nb_fast fast_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xfast_nb_p1 nb_fast_s clkb vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfast_nb_p2 nb_fast fast_off nb_fast_s vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+xslow vin na_slow nb_slow vcp vss doubler
+xfast vin na_fast nb_fast vcp vss doubler size=3
 
 * holding capacitor, metal3 plate on VSS
 xcb vcp vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100

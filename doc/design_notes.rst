@@ -200,6 +200,14 @@ VCP sag under the controller's fast-mode current
    second stage equal to the first and 1.520 V with one twice its size, and the slow-mode quiescent
    current does not carry the second stage's bottom-plate losses.
 
+Parked fast stage drew on VCP
+   The fast stage first parked like the slow one, with both bottom plates at VSS. The plate that had
+   been delivering then fell by VIN, its output switch recharged its 36 pF from VCP, and VCP dropped
+   from 1.54 to 1.33 V at ss_cold at every change to slow mode. VG followed, the NAP fired, and the
+   1 MHz loop took longer than the bench's plateau to take the fired units back (step_slow at ss_cold,
+   67 mV over VREF before the step). The fast stage's phases are now NOR gates, so a parked stage rests
+   with both bottom plates at VIN and one top plate is left on VCP with the charge it already holds.
+
 vcp_good started tripped
    The detector's sense node floated up with VCP during start-up. A small capacitor now holds it low
    and the pull-down is released by feedback only after the trip.
