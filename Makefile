@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup ctrl ctrl-bench layout sizing flow test check signoff plots mismatch model-records clean
+.PHONY: all setup ctrl ctrl-bench layout sizing flow test check signoff plots mismatch step-seeds model-records clean
 
 all: ctrl layout
 
@@ -57,6 +57,19 @@ check: ctrl layout test
 # datasheet curves from the run folders of the last make check
 plots:
 	$(PYTHON) doc/plots.py build/signoff/veldo
+
+# fast-mode step at two more controller seeds and step times, outside CI
+step-seeds: ctrl
+	mkdir -p build/seeds
+	sed -e 's/+seed=21/+seed=57/' -e 's/6u 0.2 6.003u 5.2 14u 5.2 14.003u/7.3u 0.2 7.303u 5.2 15.3u 5.2 15.303u/' \
+		-e 's/tran 2n 22u/tran 2n 23.3u/' benches/step_fast.sp > build/seeds/step_fast_seed57.sp
+	sed -e 's/+seed=21/+seed=83/' -e 's/6u 0.2 6.003u 5.2 14u 5.2 14.003u/8.1u 0.2 8.103u 5.2 16.1u 5.2 16.103u/' \
+		-e 's/tran 2n 22u/tran 2n 24.1u/' benches/step_fast.sp > build/seeds/step_fast_seed83.sp
+	for bench in step_fast_seed57 step_fast_seed83; do \
+		for corner in tt ss_cold; do \
+			signoff sim corners/seeds.toml $$bench --corner $$corner --out build/seeds/$$bench-$$corner || exit 1; \
+		done; \
+	done
 
 # whole circuit at 1 mA under mismatch, outside CI
 mismatch: ctrl

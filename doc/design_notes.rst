@@ -412,9 +412,10 @@ schematic.
        follows VREF. Array capacity 6.07 mA, gate rail start-up 5.6 us but no phase margin printed,
        NAP bias 4.0 us. Pump, comparator and window work.
    * - ss with low resistors and capacitors (``ss_rc_low``)
-     - **Array capacity 1.78 mA against 6.** VCP settles at 1.465 V, so VG (1.44 V) is in dropout
-       and a unit carries 1.0 uA. Gate rail start-up 9.7 us with no phase margin printed, NAP bias
-       8.2 us. Pump starts in 3.5 us with 92 mV of margin on its own bench.
+     - Array capacity 1.78 mA against 6 on the first run, because VCP settled at 1.465 V and VG
+       (1.44 V) was in dropout. With the fast-mode pump stage and the 40-finger replica it is
+       8.66 mA (VG 1.513 V). Gate rail start-up 9.7 us with no phase margin printed, NAP bias
+       8.2 us (first run). Pump starts in 3.5 us with 92 mV of margin on its own bench (first run).
    * - ff with high resistors and capacitors (``ff_rc_high``)
      - Array capacity 12.3 mA, gate rail 5.1 us, NAP bias 5.0 us. The comparator's decision is the
        slowest of all runs, 14.9 ns.
@@ -422,8 +423,8 @@ schematic.
      - Array capacity 9.1 mA, gate rail 7.4 us, NAP 174 mV alone with 1.12 uA at rest, NAP bias
        4.8 us. Pump, comparator and window work.
 
-The two failures stand in ``signoff/pending``. The trip-to-1 mA time of the NAP misses its row at
-every crossing, as at every locked corner.
+The NAP's rest current at ``ff_hot_low`` stands in ``signoff/pending``. The trip-to-1 mA time of
+the NAP misses its row at every crossing, as at every locked corner.
 
 
 Mismatch of the whole circuit
