@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws the VELDO core (array, gate drivers, NAP with R_B and C_C) through Magic into build/layout."""
 
+import math
 import os
 import re
 import subprocess
@@ -306,26 +307,57 @@ TRACK_PITCH = 0.7
 
 class Stubs:
     """Metal2 columns that run from a terminal down to its net's track in the channel. Columns of
-    different nets keep STUB_PITCH apart, so they never touch; one net's columns may coincide
-    exactly."""
+    different nets keep STUB_PITCH apart where their heights overlap, so they never touch; one
+    net's columns may coincide exactly. While the sense block is drawn, its nets run to tracks in
+    the block's own channel instead, at heights fixed beforehand."""
 
     def __init__(self):
-        self.columns = []
+        self.entries = []
+        self.local_tracks = {}
+
+    @property
+    def columns(self):
+        return [(x, y, net) for x, y, net, local, _ in self.entries if not local]
+
+    @property
+    def local(self):
+        return [(x, y, net) for x, y, net, local, _ in self.entries if local]
+
+    def reach(self, y, net):
+        if y is None:
+            return (-math.inf, math.inf)
+        if net in self.local_tracks:
+            return (min(y, self.local_tracks[net]) - 0.3, max(y, self.local_tracks[net]) + 0.3)
+        return (-math.inf, y + 0.3)
 
     def free(self, wanted):
-        return all(abs(x - other) >= STUB_PITCH or (net == other_net and abs(x - other) < 0.001)
-                   for x, net in wanted for other, _, other_net in self.columns)
+        """wanted: (x, net) or (x, net, y) with y the terminal's height."""
+        for entry in wanted:
+            x, net = entry[:2]
+            low, high = self.reach(entry[2] if len(entry) > 2 else None, net)
+            for other, _, other_net, _, (other_low, other_high) in self.entries:
+                if net == other_net and abs(x - other) < 0.001 or abs(x - other) >= STUB_PITCH:
+                    continue
+                if low < other_high and other_low < high:
+                    return False
+        return True
 
     def add(self, x, y, net):
-        self.columns.append((x, y, net))
+        self.entries.append((x, y, net, net in self.local_tracks, self.reach(y, net)))
+
+    def bridge(self, x, net):
+        """A column from a net's track in the block's channel down to the main channel."""
+        y = self.local_tracks[net]
+        self.entries.append((x, y, net, True, (y - 0.3, y + 0.3)))
+        self.entries.append((x, y, net, False, (-math.inf, y + 0.3)))
 
 
 def mos_geometry(x0, device):
     """Fingers, finger width, diffusion right edge and stub columns (x, net, terminal) of a
     transistor whose diffusion starts at x0."""
     _, model, (drain, gate, source, body), params = device
-    width, length = float(params["w"]) * int(params.get("m", 1)), float(params["l"])
-    fingers = int(max(1, -(-width // FINGER_MAX)))
+    width, length = float(params["w"]) * int(params.get("m", 1)) * int(params.get("nf", 1)), float(params["l"])
+    fingers = int(params.get("nf", max(1, -(-width // FINGER_MAX))))
     finger = round(width / fingers / 0.005) * 0.005
     x1 = x0 + SD + fingers * (SD + length)
     left = x0 + SD - 0.09
@@ -334,6 +366,11 @@ def mos_geometry(x0, device):
     if source != body:
         columns.append((x0 - 0.15, source, "s"))
     return fingers, finger, x1, left, right, columns
+
+
+def stub_height(y_d, finger, terminal):
+    """Height of a terminal's via, from the bottom of the diffusion."""
+    return y_d + {"s": -0.4, "d": finger + 0.4, "g": finger + 0.915}[terminal]
 
 
 def draw_mos(magic, stubs, x0, y_d, y_rail, device):
@@ -375,10 +412,10 @@ def draw_mos(magic, stubs, x0, y_d, y_rail, device):
     else:
         magic.paint("m1", stub["s"] - 0.18, y_d - 0.55, source_right, y_d - 0.25)
         magic.via("via1", stub["s"], y_d - 0.4)
-        stubs.add(stub["s"], y_d - 0.4, source)
+        stubs.add(stub["s"], stub_height(y_d, finger, "s"), source)
     magic.paint("m1", drain_left, top + 0.25, stub["d"] + 0.18, top + 0.55)
     magic.via("via1", stub["d"], top + 0.4)
-    stubs.add(stub["d"], top + 0.4, drain)
+    stubs.add(stub["d"], stub_height(y_d, finger, "d"), drain)
 
     # gate strip with a contact over every finger
     magic.paint("poly", left, top + 0.75, right, top + 1.08)
@@ -389,15 +426,15 @@ def draw_mos(magic, stubs, x0, y_d, y_rail, device):
         magic.paint("polycont", xc - 0.085, top + 0.83, xc + 0.085, top + 1.0)
         magic.paint("mcon", xc - 0.085, top + 0.83, xc + 0.085, top + 1.0)
     magic.via("via1", stub["g"], top + 0.915)
-    stubs.add(stub["g"], top + 0.915, gate)
+    stubs.add(stub["g"], stub_height(y_d, finger, "g"), gate)
     return x1, top + 1.1
 
 
-def draw_row(magic, stubs, devices, x_start, y_base, rail_net):
+def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False, positions=None):
     """One row of transistors on a tap strip that is also the rail of their body net: a p-tap on
     VSS for nfets, an n-tap in an n-well around the whole row for pfets. Each pfet is first tried
     right above a device already placed whose gate stub carries its gate net, so complementary
-    pairs share their stubs."""
+    pairs share their stubs. With keep_order the devices go left to right in the order given."""
     pmos = MOS_TYPES[devices[0][1][len(KIT):]][1] == "pdiff"
     magic.via("via1", x_start + 0.4, y_base + 0.145)
     stubs.add(x_start + 0.4, y_base + 0.145, rail_net)
@@ -407,18 +444,18 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net):
     row_top = y_d
 
     def fits(x0, device):
-        _, _, x1, _, _, columns = mos_geometry(x0, device)
+        _, finger, x1, _, _, columns = mos_geometry(x0, device)
         low = min([x0] + [x for x, _, _ in columns]) - 0.35
         high = max(x1, max(x for x, _, _ in columns)) + 0.35
         if low < x_start + 0.5 or any(low < right and left < high for left, right in placed):
             return None
-        if not stubs.free([(x, net) for x, net, _ in columns]):
+        if not stubs.free([(x, net, stub_height(y_d, finger, terminal)) for x, net, terminal in columns]):
             return None
         return low, high
 
     for device in devices:
         x0 = None
-        if pmos:
+        if pmos and not keep_order:
             gate = device[2][1]
             offset = mos_geometry(0.0, device)[5][1][0]
             for x, _, net in sorted(stubs.columns):
@@ -426,11 +463,13 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net):
                     x0 = x - offset
                     break
         if x0 is None:
-            x0 = x_start + 1.0
+            x0 = placed[-1][1] + 0.35 if keep_order and placed else x_start + 1.0
             while not fits(x0, device):
                 x0 += 0.05
         span = fits(x0, device)
         placed.append(span)
+        if positions is not None:
+            positions[device[0]] = span
         x1, top = draw_mos(magic, stubs, round(x0 / 0.005) * 0.005, y_d, y_base + 0.1, device)
         x_next = max(x_next, span[1] + 0.5)
         row_top = max(row_top, top)
@@ -445,6 +484,158 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net):
         magic.paint("nwell", x_start - 0.2, y_base - 0.25, x_end + 0.2, y_d + max(
             mos_geometry(0.0, device)[1] for device in devices) + 0.18)
     return x_end, row_top
+
+
+# sense gates, replica and latches: a block of their own beside the rows
+
+SENSE_ROLES = (("sense", r"xs(\d+)[pn]\d+"), ("replica", r"xr[pn]\d+"), ("latch", r"xl(\d+)[a-z]+"),
+               ("latch", r"xi(\d+)[pn]"))
+
+
+def sense_roles(devices):
+    """Devices of the sense block by role: {"replica": [...], ("sense", k): [...], ("latch", k): [...]}.
+    A fire line buffer joins the latch whose inverter drives its gate."""
+    roles, drivers = {}, {}
+    for device in devices:
+        leaf = device[0].split("/")[-1]
+        for role, pattern in SENSE_ROLES:
+            match = re.fullmatch(pattern, leaf)
+            if match:
+                key = role if role == "replica" else (role, int(match.group(1)))
+                roles.setdefault(key, []).append(device)
+                if leaf.startswith("xi"):
+                    drivers[device[2][0]] = key
+                break
+    for device in devices:
+        if re.fullmatch(r"xo\d+[pn]", device[0].split("/")[-1]) and device[2][1] in drivers:
+            roles[drivers[device[2][1]]].append(device)
+    return roles
+
+
+def merge_parallel(devices):
+    """Parallel fingers of one gate as a single folded device, one finger each of the drawn width,
+    so that they share their drains."""
+    merged = {}
+    for name, model, nets, params in devices:
+        key = (model, tuple(nets), params["w"], params["l"])
+        if key in merged:
+            merged[key][3]["nf"] += int(params.get("m", 1))
+        else:
+            merged[key] = (name, model, nets, dict(params, nf=int(params.get("m", 1)), m=1))
+    return list(merged.values())
+
+
+def around(groups, replica):
+    """Sense gates in order with the replica's devices between and around them: an odd one in
+    the middle gap, the rest in pairs from the outer ends inwards."""
+    gaps = [[] for _ in range(len(groups) + 1)]
+    remaining = list(replica)
+    if len(remaining) % 2 == 1:
+        gaps[len(groups) // 2].append(remaining.pop(0))
+    outer = 0
+    while remaining:
+        gaps[outer].append(remaining.pop(0))
+        gaps[-1 - outer].append(remaining.pop(0))
+        outer = (outer + 1) % ((len(gaps) + 1) // 2)
+    sequence = list(gaps[0])
+    for group, gap in zip(groups, gaps[1:]):
+        sequence += group + gap
+    return sequence
+
+
+def row_kind(device):
+    """Row a device goes in: None for nfets, else the pfet's body net."""
+    return None if MOS_TYPES[device[1][len(KIT):]][1] == "ndiff" else device[2][3]
+
+
+def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
+    """Odd latches on the left, the sense gates with their replica in the middle, even latches on
+    the right, each latch's input device next to its sense gate. All nfets share one row. Above it
+    runs a channel for the nets that stay inside the block, and above that each group has its own
+    pfet rows. Their other nets go up to a band of tracks over the block, which joins the main
+    channel at the block's left edge."""
+    sense_keys = sorted(key for key in roles if key != "replica" and key[0] == "sense")
+    latch_keys = sorted(key for key in roles if key != "replica" and key[0] == "latch")
+    outputs = {device[2][0] for key in sense_keys for device in roles[key]}
+    left = [key for key in latch_keys if key[1] % 2 == 1][::-1]
+    right = [key for key in latch_keys if key[1] % 2 == 0]
+
+    def latch(key, mirror):
+        devices = sorted(roles[key], key=lambda device: device[2][1] not in outputs)
+        return devices[::-1] if mirror else devices
+
+    # sense gates in the order of their latches
+    order = [("sense", key[1]) for key in left + right]
+    order += [key for key in sense_keys if key not in order]
+    gates = [merge_parallel(roles[key]) for key in order if key in roles]
+    replica = roles.get("replica", [])
+    centre = []
+    for kind in dict.fromkeys(row_kind(device) for device in replica + sum(gates, [])):
+        centre += around([[device for device in gate if row_kind(device) == kind] for gate in gates],
+                         [device for device in replica if row_kind(device) == kind])
+    groups = [latch(key, True) for key in left] + [centre] + [latch(key, False) for key in right]
+    devices = sum(groups, [])
+    kinds = [kind for kind in dict.fromkeys(row_kind(device) for device in devices) if kind is not None]
+
+    # middle channel: nets of the nfets alone at the bottom, of the pfets alone at the top
+    def pfet_share(net):
+        terminals = [row_kind(device) is not None for device in devices
+                     for other in device[2][:2] + device[2][2:3] * (device[2][2] != device[2][3]) if other == net]
+        return sum(terminals) / len(terminals), net
+
+    middle = sorted(local, key=pfet_share)
+    y_middle = y_base + 1.2 + max(mos_geometry(0.0, device)[1] for device in devices if row_kind(device) is None) + 2.1
+    y_pfets = y_middle + (len(middle) + 1) * TRACK_PITCH + 0.5
+
+    # pfet rows of each group from the channel up; the upper band clears the highest
+    heights = []
+    for group in groups:
+        y_row, rows = y_pfets, {}
+        for kind in kinds:
+            members = [device for device in group if row_kind(device) == kind]
+            if members:
+                rows[kind] = y_row
+                y_row += 1.2 + max(mos_geometry(0.0, device)[1] for device in members) + 1.1 + 2.0
+        heights.append((rows, y_row))
+    y_upper = max(top for _, top in heights) + 0.5
+    upper = sorted({net for device in devices if row_kind(device) is not None for net in device[2][:3]} - local)
+    upper = sorted(set(upper) | set(kinds))
+    middle_tracks = {net: y_middle + index * TRACK_PITCH for index, net in enumerate(middle)}
+    upper_tracks = {net: y_upper + index * TRACK_PITCH for index, net in enumerate(upper)}
+
+    # bridges from the upper band down to the main channel, left of the rows
+    stubs.local_tracks = dict(upper_tracks)
+    for index, net in enumerate(upper):
+        stubs.bridge(x_start + index * STUB_PITCH, net)
+    x_rows = x_start + len(upper) * STUB_PITCH + 0.5
+
+    stubs.local_tracks = dict(middle_tracks)
+    nfets = [device for device in devices if row_kind(device) is None]
+    positions = {}
+    right_end, top = draw_row(magic, stubs, nfets, x_rows, y_base, "vss", keep_order=True, positions=positions)
+
+    stubs.local_tracks = dict(middle_tracks, **upper_tracks)
+    x_free = x_rows - 1.0
+    for group, (rows, _) in zip(groups, heights):
+        starts = [positions[device[0]][0] for device in group if device[0] in positions]
+        x_group = max(min(starts) - 0.5 if starts else x_free, x_free)
+        end = x_group
+        for index, kind in enumerate(kinds):
+            members = [device for device in group if row_kind(device) == kind]
+            if not members:
+                continue
+            row_end, row_top = draw_row(magic, stubs, members, x_group + 0.5 * (len(kinds) - index), rows[kind],
+                                        kind, keep_order=True)
+            end, top = max(end, row_end), max(top, row_top)
+        x_free = end + 2.0 + 0.5 * len(kinds)
+        right_end = max(right_end, end)
+
+    local_columns = stubs.local
+    draw_channel(magic, [column for column in local_columns if column[2] in middle_tracks], y_middle, set(), middle)
+    _, band_top = draw_channel(magic, [column for column in local_columns if column[2] in upper_tracks], y_upper,
+                               set(), upper)
+    stubs.local_tracks = {}
+    return right_end, band_top
 
 
 def draw_resistor(magic, stubs, x0, y0, device, segment_max=60.0):
@@ -477,27 +668,27 @@ def draw_resistor(magic, stubs, x0, y0, device, segment_max=60.0):
     return xs[0] - 0.5, xs[-1] + 0.5, y0 - half - 1.0, y0 + half + 1.0
 
 
-def draw_channel(magic, stubs, y_base, ports):
+def draw_channel(magic, columns, y_base, ports, order=None):
     """One metal3 track a net, each stub a metal2 column from its terminal to the track. Nets that
     reach down to the array take the lowest tracks; the others follow from the longest to the
     shortest, so the short local nets of the rows get the shortest stubs."""
 
-    def order(net):
-        columns = [(x, y) for x, y, other in stubs.columns if other == net]
-        span = max(x for x, _ in columns) - min(x for x, _ in columns)
-        return (0 if any(y < y_base for _, y in columns) else 1, -span)
+    def reach(net):
+        points = [(x, y) for x, y, other in columns if other == net]
+        span = max(x for x, _ in points) - min(x for x, _ in points)
+        return (0 if any(y < y_base for _, y in points) else 1, -span)
 
-    nets = sorted({net for _, _, net in stubs.columns}, key=lambda net: (order(net), net))
+    nets = sorted({net for _, _, net in columns}, key=lambda net: (reach(net), net)) if order is None else order
     tracks = {}
     for index, net in enumerate(nets):
         y = y_base + index * TRACK_PITCH
-        xs = [x for x, _, other in stubs.columns if other == net]
+        xs = [x for x, _, other in columns if other == net]
         left, right = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 0.7)
         magic.paint("m3", left, y - 0.17, right, y + 0.17)
         tracks[net] = (y, left, right)
         if net in ports:
             magic.label(net, "metal3", min(xs) - 0.3, y - 0.17, min(xs) + 0.1, y + 0.17)
-    for x, y, net in stubs.columns:
+    for x, y, net in columns:
         y_track = tracks[net][0]
         low, high = sorted((y, y_track))
         magic.paint("m2", x - 0.14, low - 0.14, x + 0.14, high + 0.14)
@@ -529,8 +720,13 @@ def main(argv):
     logic = [device for device in devices if device[1][len(KIT):] in MOS_TYPES and not device[0].startswith("xarray/")]
     resistors = [device for device in devices if "res_high_po" in device[1]]
     capacitors = [device for device in devices if "cap_mim" in device[1]]
-    nets = {net for device in logic for net in device[2]} | {net for device in resistors for net in device[2][:2]}
-    nets |= set(geometry["tracks"]) | {"vss"}
+    roles = sense_roles(logic)
+    block = [device for members in roles.values() for device in members]
+    logic = [device for device in logic if device not in block]
+    outside = {net for device in logic + resistors + capacitors for net in device[2]}
+    local = {net for device in block for net in device[2]} - outside - set(ports)
+    nets = {net for device in logic + block for net in device[2]} | {net for device in resistors for net in device[2][:2]}
+    nets = (nets | set(geometry["tracks"]) | {"vss"}) - local
     channel = top + 1.0
     row_base = channel + (len(nets) + 1) * TRACK_PITCH + 1.0
 
@@ -553,6 +749,8 @@ def main(argv):
         pfets = [device for device in logic if device[2][3] == body and device not in nfets]
         right, row_top = draw_row(magic, stubs, pfets, x_start - 7.0 - 0.5 * index, row_top + 2.0, body)
         x_logic = max(x_logic, right)
+    right, block_top = draw_sense_block(magic, stubs, roles, local, x_logic + 4.0, row_base)
+    x_logic, row_top = max(x_logic, right), max(row_top, block_top)
 
     # resistors above the rows, side by side, each where its two stubs find free columns
     x, y_res = x_start, row_top + 2.0
@@ -566,7 +764,7 @@ def main(argv):
         left, right, low, high = draw_resistor(magic, stubs, x_centre, y_res + length / count / 2 + 3.0, device)
         x = right + 1.0
 
-    tracks, channel_top = draw_channel(magic, stubs, channel, set(ports))
+    tracks, channel_top = draw_channel(magic, stubs.columns, channel, set(ports))
     if channel_top > row_base:
         raise ValueError("channel runs into the device row")
 
