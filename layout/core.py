@@ -41,12 +41,17 @@ class Magic:
     def __init__(self, cell):
         self.cell = cell
         self.generated = 0
+        self.flip = None
         self.lines = [f"load {cell} -force", "drc off", "box 0 0 0 0"]
 
     def paint(self, layer, x1, y1, x2, y2):
+        if self.flip is not None:
+            y1, y2 = self.flip - y2, self.flip - y1
         self.lines.append(f"box {r2(x1)}um {r2(y1)}um {r2(x2)}um {r2(y2)}um; paint {layer}")
 
     def via(self, kind, xc, yc):
+        if self.flip is not None:
+            yc = self.flip - yc
         size = {"via1": 0.26, "via2": 0.28, "via3": 0.32}[kind]
         half = size / 2
         self.lines.append(f"box {r2(xc - half)}um {r2(yc - half)}um {r2(xc + half)}um {r2(yc + half)}um; "
@@ -314,6 +319,7 @@ class Stubs:
     def __init__(self):
         self.entries = []
         self.local_tracks = {}
+        self.flip = None
 
     @property
     def columns(self):
@@ -334,7 +340,10 @@ class Stubs:
         """wanted: (x, net) or (x, net, y) with y the terminal's height."""
         for entry in wanted:
             x, net = entry[:2]
-            low, high = self.reach(entry[2] if len(entry) > 2 else None, net)
+            y = entry[2] if len(entry) > 2 else None
+            if y is not None and self.flip is not None:
+                y = self.flip - y
+            low, high = self.reach(y, net)
             for other, _, other_net, _, (other_low, other_high) in self.entries:
                 if net == other_net and abs(x - other) < 0.001 or abs(x - other) >= STUB_PITCH:
                     continue
@@ -343,6 +352,8 @@ class Stubs:
         return True
 
     def add(self, x, y, net):
+        if self.flip is not None:
+            y = self.flip - y
         self.entries.append((x, y, net, net in self.local_tracks, self.reach(y, net)))
 
     def bridge(self, x, net):
@@ -434,17 +445,21 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False,
     """One row of transistors on a tap strip that is also the rail of their body net: a p-tap on
     VSS for nfets, an n-tap in an n-well around the whole row for pfets. Each pfet is first tried
     right above a device already placed whose gate stub carries its gate net, so complementary
-    pairs share their stubs. With keep_order the devices go left to right in the order given."""
+    pairs share their stubs. With keep_order the devices go left to right in the order given, and
+    their diffusions line up at the top, so that every drain and gate via sits at one height."""
     pmos = MOS_TYPES[devices[0][1][len(KIT):]][1] == "pdiff"
     magic.via("via1", x_start + 0.4, y_base + 0.145)
     stubs.add(x_start + 0.4, y_base + 0.145, rail_net)
-    y_d = y_base + 1.2
+    finger_max = max(mos_geometry(0.0, device)[1] for device in devices)
     placed = []
-    x_next = x_start + 1.0
-    row_top = y_d
+    row_top = y_base + 1.2
+
+    def bottom(device):
+        return y_base + 1.2 + (finger_max - mos_geometry(0.0, device)[1] if keep_order else 0.0)
 
     def fits(x0, device):
         _, finger, x1, _, _, columns = mos_geometry(x0, device)
+        y_d = bottom(device)
         low = min([x0] + [x for x, _, _ in columns]) - 0.35
         high = max(x1, max(x for x, _, _ in columns)) + 0.35
         if low < x_start + 0.5 or any(low < right and left < high for left, right in placed):
@@ -470,8 +485,7 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False,
         placed.append(span)
         if positions is not None:
             positions[device[0]] = span
-        x1, top = draw_mos(magic, stubs, round(x0 / 0.005) * 0.005, y_d, y_base + 0.1, device)
-        x_next = max(x_next, span[1] + 0.5)
+        x1, top = draw_mos(magic, stubs, round(x0 / 0.005) * 0.005, bottom(device), y_base + 0.1, device)
         row_top = max(row_top, top)
     x_end = max(high for _, high in placed) + 1.0
 
@@ -481,8 +495,7 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False,
     else:
         tap_strip(magic, x_start, x_end, y_base)
     if pmos:
-        magic.paint("nwell", x_start - 0.2, y_base - 0.25, x_end + 0.2, y_d + max(
-            mos_geometry(0.0, device)[1] for device in devices) + 0.18)
+        magic.paint("nwell", x_start - 0.2, y_base - 0.25, x_end + 0.2, y_base + 1.2 + finger_max + 0.18)
     return x_end, row_top
 
 
@@ -583,24 +596,29 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
                      for other in device[2][:2] + device[2][2:3] * (device[2][2] != device[2][3]) if other == net]
         return sum(terminals) / len(terminals), net
 
-    middle = sorted(local, key=pfet_share)
-    y_middle = y_base + 1.2 + max(mos_geometry(0.0, device)[1] for device in devices if row_kind(device) is None) + 2.1
-    y_pfets = y_middle + (len(middle) + 1) * TRACK_PITCH + 0.5
+    # The latch node falls while its sense output and inverter output rise, so its track keeps a
+    # spare track away from theirs: crossed coupling counts twice on the slowest nodes.
+    drives = {device[2][0] for device in devices if device[2][1] in outputs}
+    middle = sorted(local - drives, key=pfet_share) + [None] + sorted(local & drives, key=pfet_share)
+    y_middle = y_base + 1.2 + max(mos_geometry(0.0, device)[1] for device in devices if row_kind(device) is None) + 1.6
+    y_pfets = y_middle + len(middle) * TRACK_PITCH
 
-    # pfet rows of each group from the channel up; the upper band clears the highest
+    # pfet rows of each group from the channel up, drawn upside down so that their drains and
+    # gates face the channel; the upper band clears the highest
     heights = []
     for group in groups:
         y_row, rows = y_pfets, {}
         for kind in kinds:
             members = [device for device in group if row_kind(device) == kind]
             if members:
-                rows[kind] = y_row
-                y_row += 1.2 + max(mos_geometry(0.0, device)[1] for device in members) + 1.1 + 2.0
+                height = 1.2 + max(mos_geometry(0.0, device)[1] for device in members) + 1.1
+                rows[kind] = (y_row, round((2 * y_row + height) / 0.005) * 0.005)
+                y_row += height + 2.0
         heights.append((rows, y_row))
     y_upper = max(top for _, top in heights) + 0.5
     upper = sorted({net for device in devices if row_kind(device) is not None for net in device[2][:3]} - local)
     upper = sorted(set(upper) | set(kinds))
-    middle_tracks = {net: y_middle + index * TRACK_PITCH for index, net in enumerate(middle)}
+    middle_tracks = {net: y_middle + index * TRACK_PITCH for index, net in enumerate(middle) if net is not None}
     upper_tracks = {net: y_upper + index * TRACK_PITCH for index, net in enumerate(upper)}
 
     # bridges from the upper band down to the main channel, left of the rows
@@ -624,14 +642,18 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
             members = [device for device in group if row_kind(device) == kind]
             if not members:
                 continue
-            row_end, row_top = draw_row(magic, stubs, members, x_group + 0.5 * (len(kinds) - index), rows[kind],
-                                        kind, keep_order=True)
-            end, top = max(end, row_end), max(top, row_top)
+            y_row, flip = rows[kind]
+            magic.flip = stubs.flip = flip
+            row_end, _ = draw_row(magic, stubs, members, x_group + 0.5 * (len(kinds) - index), y_row, kind,
+                                  keep_order=True)
+            magic.flip = stubs.flip = None
+            end, top = max(end, row_end), max(top, flip - y_row + 0.3)
         x_free = end + 2.0 + 0.5 * len(kinds)
         right_end = max(right_end, end)
 
     local_columns = stubs.local
-    draw_channel(magic, [column for column in local_columns if column[2] in middle_tracks], y_middle, set(), middle)
+    draw_channel(magic, [column for column in local_columns if column[2] in middle_tracks], y_middle, set(),
+                 [net if net is not None else "" for net in middle])
     _, band_top = draw_channel(magic, [column for column in local_columns if column[2] in upper_tracks], y_upper,
                                set(), upper)
     stubs.local_tracks = {}
@@ -683,6 +705,8 @@ def draw_channel(magic, columns, y_base, ports, order=None):
     for index, net in enumerate(nets):
         y = y_base + index * TRACK_PITCH
         xs = [x for x, _, other in columns if other == net]
+        if not xs:
+            continue
         left, right = min(xs) - 0.3, max(max(xs) + 0.3, min(xs) + 0.7)
         magic.paint("m3", left, y - 0.17, right, y + 0.17)
         tracks[net] = (y, left, right)
