@@ -448,8 +448,11 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False,
     pairs share their stubs. With keep_order the devices go left to right in the order given, and
     their diffusions line up at the top, so that every drain and gate via sits at one height."""
     pmos = MOS_TYPES[devices[0][1][len(KIT):]][1] == "pdiff"
-    magic.via("via1", x_start + 0.4, y_base + 0.145)
-    stubs.add(x_start + 0.4, y_base + 0.145, rail_net)
+    x_tie = x_start + 0.4
+    while keep_order and not stubs.free([(x_tie, rail_net, y_base + 0.145)]):
+        x_tie += 0.05
+    magic.via("via1", x_tie, y_base + 0.145)
+    stubs.add(x_tie, y_base + 0.145, rail_net)
     finger_max = max(mos_geometry(0.0, device)[1] for device in devices)
     placed = []
     row_top = y_base + 1.2
@@ -487,7 +490,7 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False,
             positions[device[0]] = span
         x1, top = draw_mos(magic, stubs, round(x0 / 0.005) * 0.005, bottom(device), y_base + 0.1, device)
         row_top = max(row_top, top)
-    x_end = max(high for _, high in placed) + 1.0
+    x_end = max(max(high for _, high in placed), x_tie) + 1.0
 
     # tap strip and rail, tied to the channel at its left end
     if pmos:
@@ -605,15 +608,16 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
 
     # pfet rows of each group from the channel up, drawn upside down so that their drains and
     # gates face the channel; the upper band clears the highest
+    # gates face the channel. The row with the fewest devices goes nearest the channel, because
+    # the stubs of the rows above have to find room between its columns.
     heights = []
     for group in groups:
-        y_row, rows = y_pfets, {}
-        for kind in kinds:
-            members = [device for device in group if row_kind(device) == kind]
-            if members:
-                height = 1.2 + max(mos_geometry(0.0, device)[1] for device in members) + 1.1
-                rows[kind] = (y_row, round((2 * y_row + height) / 0.005) * 0.005)
-                y_row += height + 2.0
+        y_row, rows = y_pfets, []
+        members = {kind: [device for device in group if row_kind(device) == kind] for kind in kinds}
+        for kind in sorted((kind for kind in kinds if members[kind]), key=lambda kind: len(members[kind])):
+            height = 1.2 + max(mos_geometry(0.0, device)[1] for device in members[kind]) + 1.1
+            rows.append((kind, members[kind], y_row, round((2 * y_row + height) / 0.005) * 0.005))
+            y_row += height + 2.0
         heights.append((rows, y_row))
     y_upper = max(top for _, top in heights) + 0.5
     upper = sorted({net for device in devices if row_kind(device) is not None for net in device[2][:3]} - local)
@@ -632,24 +636,20 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
     positions = {}
     right_end, top = draw_row(magic, stubs, nfets, x_rows, y_base, "vss", keep_order=True, positions=positions)
 
+    # each group's pfets over its nfets, clear of the wells already drawn at the same height
     stubs.local_tracks = dict(middle_tracks, **upper_tracks)
-    x_free = x_rows - 1.0
+    wells = []
     for group, (rows, _) in zip(groups, heights):
         starts = [positions[device[0]][0] for device in group if device[0] in positions]
-        x_group = max(min(starts) - 0.5 if starts else x_free, x_free)
-        end = x_group
-        for index, kind in enumerate(kinds):
-            members = [device for device in group if row_kind(device) == kind]
-            if not members:
-                continue
-            y_row, flip = rows[kind]
+        for index, (kind, members, y_row, flip) in enumerate(rows):
+            y_top = flip - y_row + 0.3
+            x_row = max([min(starts) - 0.5 - 0.5 * index] + [right + 2.0 for right, low, high in wells
+                                                               if low < y_top + 1.0 and y_row - 1.0 < high])
             magic.flip = stubs.flip = flip
-            row_end, _ = draw_row(magic, stubs, members, x_group + 0.5 * (len(kinds) - index), y_row, kind,
-                                  keep_order=True)
+            row_end, _ = draw_row(magic, stubs, members, x_row, y_row, kind, keep_order=True)
             magic.flip = stubs.flip = None
-            end, top = max(end, row_end), max(top, flip - y_row + 0.3)
-        x_free = end + 2.0 + 0.5 * len(kinds)
-        right_end = max(right_end, end)
+            wells.append((row_end, y_row, y_top))
+            top, right_end = max(top, y_top), max(right_end, row_end)
 
     local_columns = stubs.local
     draw_channel(magic, [column for column in local_columns if column[2] in middle_tracks], y_middle, set(),
