@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws the VELDO core (array, gate drivers, NAP with R_B and C_C) through Magic into build/layout."""
 
+import copy
 import math
 import os
 import re
@@ -604,59 +605,100 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
     drives = {device[2][0] for device in devices if device[2][1] in outputs}
     middle = sorted(local - drives, key=pfet_share) + [None] + sorted(local & drives, key=pfet_share)
     y_middle = y_base + 1.2 + max(mos_geometry(0.0, device)[1] for device in devices if row_kind(device) is None) + 1.6
-    y_pfets = y_middle + len(middle) * TRACK_PITCH
-
-    # pfet rows of each group from the channel up, drawn upside down so that their drains and
-    # gates face the channel; the upper band clears the highest
-    # gates face the channel. The row with the fewest devices goes nearest the channel, because
-    # the stubs of the rows above have to find room between its columns.
-    heights = []
-    for group in groups:
-        y_row, rows = y_pfets, []
-        members = {kind: [device for device in group if row_kind(device) == kind] for kind in kinds}
-        for kind in sorted((kind for kind in kinds if members[kind]), key=lambda kind: len(members[kind])):
-            height = 1.2 + max(mos_geometry(0.0, device)[1] for device in members[kind]) + 1.1
-            rows.append((kind, members[kind], y_row, round((2 * y_row + height) / 0.005) * 0.005))
-            y_row += height + 2.0
-        heights.append((rows, y_row))
-    y_upper = max(top for _, top in heights) + 0.5
     upper = sorted({net for device in devices if row_kind(device) is not None for net in device[2][:3]} - local)
     upper = sorted(set(upper) | set(kinds))
-    middle_tracks = {net: y_middle + index * TRACK_PITCH for index, net in enumerate(middle) if net is not None}
-    upper_tracks = {net: y_upper + index * TRACK_PITCH for index, net in enumerate(upper)}
-
-    # bridges from the upper band down to the main channel, left of the rows
-    stubs.local_tracks = dict(upper_tracks)
-    for index, net in enumerate(upper):
-        stubs.bridge(x_start + index * STUB_PITCH, net)
-    x_rows = x_start + len(upper) * STUB_PITCH + 0.5
-
-    stubs.local_tracks = dict(middle_tracks)
     nfets = [device for device in devices if row_kind(device) is None]
-    positions = {}
-    right_end, top = draw_row(magic, stubs, nfets, x_rows, y_base, "vss", keep_order=True, positions=positions)
 
-    # each group's pfets over its nfets, clear of the wells already drawn at the same height
-    stubs.local_tracks = dict(middle_tracks, **upper_tracks)
-    wells = []
-    for group, (rows, _) in zip(groups, heights):
-        starts = [positions[device[0]][0] for device in group if device[0] in positions]
-        for index, (kind, members, y_row, flip) in enumerate(rows):
-            y_top = flip - y_row + 0.3
-            x_row = max([min(starts) - 0.5 - 0.5 * index] + [right + 2.0 for right, low, high in wells
-                                                               if low < y_top + 1.0 and y_row - 1.0 < high])
-            magic.flip = stubs.flip = flip
-            row_end, _ = draw_row(magic, stubs, members, x_row, y_row, kind, keep_order=True)
-            magic.flip = stubs.flip = None
-            wells.append((row_end, y_row, y_top))
-            top, right_end = max(top, y_top), max(right_end, row_end)
+    def place(magic, stubs, levels):
+        """Draws the block with the middle channel's nets on the given levels; returns its right
+        end, its top and the span of each middle net."""
+        y_pfets = y_middle + (max(levels.values()) + 1) * TRACK_PITCH
 
-    local_columns = stubs.local
-    draw_channel(magic, [column for column in local_columns if column[2] in middle_tracks], y_middle, set(),
-                 [net if net is not None else "" for net in middle])
-    _, band_top = draw_channel(magic, [column for column in local_columns if column[2] in upper_tracks], y_upper,
-                               set(), upper)
-    stubs.local_tracks = {}
+        # pfet rows of each group from the channel up, drawn upside down so that their drains
+        # and gates face the channel. The row with the fewest devices goes nearest the channel,
+        # because the stubs of the rows above have to find room between its columns.
+        heights = []
+        for group in groups:
+            y_row, rows = y_pfets, []
+            members = {kind: [device for device in group if row_kind(device) == kind] for kind in kinds}
+            for kind in sorted((kind for kind in kinds if members[kind]), key=lambda kind: len(members[kind])):
+                height = 1.2 + max(mos_geometry(0.0, device)[1] for device in members[kind]) + 1.1
+                rows.append((kind, members[kind], y_row, round((2 * y_row + height) / 0.005) * 0.005))
+                y_row += height + 2.0
+            heights.append((rows, y_row))
+        y_upper = max(top for _, top in heights) + 0.5
+        middle_tracks = {net: y_middle + level * TRACK_PITCH for net, level in levels.items()}
+        upper_tracks = {net: y_upper + index * TRACK_PITCH for index, net in enumerate(upper)}
+
+        # bridges from the upper band down to the main channel, left of the rows
+        stubs.local_tracks = dict(upper_tracks)
+        for index, net in enumerate(upper):
+            stubs.bridge(x_start + index * STUB_PITCH, net)
+        x_rows = x_start + len(upper) * STUB_PITCH + 0.5
+
+        stubs.local_tracks = dict(middle_tracks)
+        positions = {}
+        right_end, top = draw_row(magic, stubs, nfets, x_rows, y_base, "vss", keep_order=True, positions=positions)
+
+        # each group's pfets over its nfets, clear of the wells already drawn at the same height
+        stubs.local_tracks = dict(middle_tracks, **upper_tracks)
+        wells = []
+        for group, (rows, _) in zip(groups, heights):
+            starts = [positions[device[0]][0] for device in group if device[0] in positions]
+            for index, (kind, members, y_row, flip) in enumerate(rows):
+                y_top = flip - y_row + 0.3
+                x_row = max([min(starts) - 0.5 - 0.5 * index] + [right + 2.0 for right, low, high in wells
+                                                                   if low < y_top + 1.0 and y_row - 1.0 < high])
+                magic.flip = stubs.flip = flip
+                row_end, _ = draw_row(magic, stubs, members, x_row, y_row, kind, keep_order=True)
+                magic.flip = stubs.flip = None
+                wells.append((row_end, y_row, y_top))
+                top, right_end = max(top, y_top), max(right_end, row_end)
+
+        local_columns = stubs.local
+        draw_channel(magic, [column for column in local_columns if column[2] in middle_tracks], y_middle, set(),
+                     levels)
+        _, band_top = draw_channel(magic, [column for column in local_columns if column[2] in upper_tracks],
+                                   y_upper, set(), {net: index for index, net in enumerate(upper)})
+        stubs.local_tracks = {}
+        spans = {}
+        for x, _, net in local_columns:
+            if net in middle_tracks:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x), max(high, x))
+        return right_end, band_top, spans
+
+    def share(spans):
+        """Levels from the bottom up in the order of middle, each net on the lowest level of its
+        side of the spare track that it does not overlap."""
+        levels, taken, floor = {}, [], 0
+        for net in middle:
+            if net is None:
+                floor = len(taken) + 1
+                continue
+            low, high = spans[net]
+            level = floor
+            while level < len(taken) and any(low < other_high + 1.0 and other_low < high + 1.0
+                                              for other_low, other_high in taken[level]):
+                level += 1
+            while len(taken) <= level:
+                taken.append([])
+            taken[level].append((low, high))
+            levels[net] = level
+        return levels
+
+    # Nets that do not overlap share a track, which takes a trial placement to find. A trial
+    # that does not settle keeps one track a net.
+    apart = {net: index for index, net in enumerate(middle) if net is not None}
+    levels = apart
+    for _ in range(4):
+        _, _, spans = place(*copy.deepcopy((magic, stubs)), levels)
+        if share(spans) == levels:
+            break
+        levels = share(spans)
+    else:
+        levels = apart
+    right_end, band_top, _ = place(magic, stubs, levels)
     return right_end, band_top
 
 
@@ -690,19 +732,22 @@ def draw_resistor(magic, stubs, x0, y0, device, segment_max=60.0):
     return xs[0] - 0.5, xs[-1] + 0.5, y0 - half - 1.0, y0 + half + 1.0
 
 
-def draw_channel(magic, columns, y_base, ports, order=None):
+def draw_channel(magic, columns, y_base, ports, levels=None):
     """One metal3 track a net, each stub a metal2 column from its terminal to the track. Nets that
     reach down to the array take the lowest tracks; the others follow from the longest to the
-    shortest, so the short local nets of the rows get the shortest stubs."""
+    shortest, so the short local nets of the rows get the shortest stubs. levels, where given,
+    puts each net on a track of its own index, and nets that do not overlap may share one."""
 
     def reach(net):
         points = [(x, y) for x, y, other in columns if other == net]
         span = max(x for x, _ in points) - min(x for x, _ in points)
         return (0 if any(y < y_base for _, y in points) else 1, -span)
 
-    nets = sorted({net for _, _, net in columns}, key=lambda net: (reach(net), net)) if order is None else order
+    if levels is None:
+        nets = sorted({net for _, _, net in columns}, key=lambda net: (reach(net), net))
+        levels = {net: index for index, net in enumerate(nets)}
     tracks = {}
-    for index, net in enumerate(nets):
+    for net, index in levels.items():
         y = y_base + index * TRACK_PITCH
         xs = [x for x, _, other in columns if other == net]
         if not xs:
@@ -717,7 +762,7 @@ def draw_channel(magic, columns, y_base, ports, order=None):
         low, high = sorted((y, y_track))
         magic.paint("m2", x - 0.14, low - 0.14, x + 0.14, high + 0.14)
         magic.via("via2", x, y_track)
-    return tracks, y_base + len(nets) * TRACK_PITCH
+    return tracks, y_base + (max(levels.values(), default=-1) + 1) * TRACK_PITCH
 
 
 def main(argv):
