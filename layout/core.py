@@ -505,6 +505,7 @@ def draw_row(magic, stubs, devices, x_start, y_base, rail_net, keep_order=False,
 
 # sense gates, replica and latches: a block of their own beside the rows
 
+# roles by the NAP's device names
 SENSE_ROLES = (("sense", r"xs(\d+)[pn]\d+"), ("replica", r"xr[pn]\d+"), ("latch", r"xl(\d+)[a-z]+"),
                ("latch", r"xi(\d+)[pn]"))
 
@@ -573,6 +574,8 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
     channel at the block's left edge."""
     sense_keys = sorted(key for key in roles if key != "replica" and key[0] == "sense")
     latch_keys = sorted(key for key in roles if key != "replica" and key[0] == "latch")
+    if not sense_keys or not latch_keys:
+        raise ValueError("no sense gates or latches found in the NAP by their names")
     outputs = {device[2][0] for key in sense_keys for device in roles[key]}
     left = [key for key in latch_keys if key[1] % 2 == 1][::-1]
     right = [key for key in latch_keys if key[1] % 2 == 0]
@@ -644,7 +647,7 @@ def draw_sense_block(magic, stubs, roles, local, x_start, y_base):
         stubs.local_tracks = dict(middle_tracks, **upper_tracks)
         wells = []
         for group, (rows, _) in zip(groups, heights):
-            starts = [positions[device[0]][0] for device in group if device[0] in positions]
+            starts = [positions[device[0]][0] for device in group if device[0] in positions] or [x_rows]
             for index, (kind, members, y_row, flip) in enumerate(rows):
                 y_top = flip - y_row + 0.3
                 x_row = max([min(starts) - 0.5 - 0.5 * index] + [right + 2.0 for right, low, high in wells
