@@ -342,6 +342,86 @@ Long local wiring on the sense gates' outputs
    gives about 500 mV on the extracted core against 175 mV on the schematic. The sense gates and
    their latches need a placement of their own with local wiring.
 
+Sense block
+   The sense gates, the replica, the trip latches and the fire line buffers now sit in a block of
+   their own to the right of the rows. The script finds them by their names in the NAP's netlist
+   and reads their sizes from it. All nfets of the block share one row, with the odd latches on the
+   left (mirrored), the sense gates in the middle and the even latches on the right, so that each
+   latch's input device is placed next to its sense gate. Each sense gate's parallel pull-downs are
+   drawn as one folded device that shares its drains. The replica's devices sit between and around
+   the sense gates (its pull-down in the middle gap, its two pull-ups at the ends) rather than finger
+   by finger. A first cut that interleaved them finger by finger, with one track a net, left 9 and
+   11 fF on the sense outputs.
+
+   The nets that stay inside the block run in a channel of their own between the nfet row and the
+   pfet rows, and nets that do not overlap share a track there. Each group has its own pfet rows,
+   drawn upside down so that drains and gates face the channel, with the row of fewest devices
+   nearest to it. The latch node falls while the sense output and the inverter output rise, so its
+   track is kept one spare track away from theirs. The pfets' other nets go up to a band of tracks
+   over the block, which joins the main channel with one column a net at the block's left edge.
+   Wider spacing between the columns of the weak nets, and a larger gap between gate strip and drain
+   bar, were tried and raised the weak nodes' capacitance in sum, so neither was kept.
+
+Weak nodes in the extraction
+   The wiring capacitance below is the sum of every capacitor on the net in the extracted netlist of
+   a core_step run, to ground and to other nets.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Nets
+        - Node
+        - Rows over a channel (fF)
+        - Sense block (fF)
+      * - o0, o1
+        - sense gate outputs
+        - 61.1, 121.6
+        - 2.3, 3.2
+      * - x0, x1
+        - latch nodes
+        - 48.0, 85.1
+        - 5.1, 5.6
+      * - xs0, xs1
+        - latch source nodes
+        - 12.2, 22.8
+        - 2.2, 2.1
+      * - f0, f1
+        - latch inverter outputs
+        - 90.0, 98.2
+        - 6.8, 7.8
+
+   core_step on the extracted core (mV, at most 180), with the rows over a channel as in the last
+   whole sign-off run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Layout
+        - tt
+        - ss_cold
+        - ff_cold
+        - ff_hot
+      * - rows over a channel
+        - 361.2
+        - 363.3
+        - 321.9
+        - 363.7
+      * - sense block
+        - 241.3
+        - 242.9
+        - 231.4
+        - 253.4
+
+Where the rest of the undershoot goes
+   The fire path still sets the figure, and the sense outputs set the fire path. We reran core_step
+   at tt by hand on copies of the extracted netlist with some wiring capacitors taken out. Taking
+   out the 5.4 fF left on the two sense outputs gives 192 mV instead of 241 mV, and taking out the
+   30 fF on all of the block's inner nets gives 178 mV, against 175 mV on the schematic. On the first cut
+   of the block, taking out the wiring of the array's gate nets (1.9 pF) or of the fire lines
+   (0.55 pF) moved the figure by 2 to 3 mV. A sense output costs about 9 mV a fF at tt, and
+   core_step comes under 180 mV only with the inner nets' wiring almost gone. The first stage has
+   to drive its output faster, or the output has to carry less.
+
 Benches
 -------
 
