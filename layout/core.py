@@ -797,7 +797,8 @@ def main(argv):
     logic = [device for device in logic if device not in block]
     outside = {net for device in logic + resistors + capacitors for net in device[2]}
     local = {net for device in block for net in device[2]} - outside - set(ports)
-    nets = {net for device in logic + block for net in device[2]} | {net for device in resistors for net in device[2][:2]}
+    nets = {net for device in logic + block for net in device[2]}
+    nets |= {net for device in resistors for net in device[2][:2]}
     nets = (nets | set(geometry["tracks"]) | {"vss"}) - local
     channel = top + 1.0
     row_base = channel + (len(nets) + 1) * TRACK_PITCH + 1.0
