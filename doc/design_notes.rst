@@ -365,8 +365,8 @@ Long local wiring on the sense gates' outputs
    that joins two neighbours still runs down to the channel and back. The sense gates' outputs,
    which the first stage drives with about 0.25 uA, carry 61 and 122 fF of wiring in the extraction
    against a few fF of gate in the schematic, and the fire path slows so much that core_step at tt
-   gives about 500 mV on the extracted core against 175 mV on the schematic. The sense gates and
-   their latches need a placement of their own with local wiring.
+   gave 509 mV on the extracted core (361 mV once the NAP's rows were merged) against 175 mV on
+   the schematic. The sense gates and their latches now have a placement of their own, below.
 
 Sense block
    The sense gates, the replica, the trip latches and the fire line buffers now sit in a block of
