@@ -50,7 +50,8 @@ Pins
    * - speed
      - digital input
      - High selects fast mode (a decision every clock cycle), low slow mode (every fourth cycle).
-       It is resampled on a loop-clock edge.
+       The controller resamples it on a loop-clock edge, and it starts or parks the pump's fast
+       stage at once.
 
 Operating conditions
 --------------------
@@ -123,8 +124,8 @@ unit that is off on that line. The controller adopts the fired units into its re
 next decision and re-arms the NAP inside the window. Slow changes of VOUT pass through R_B and do
 not fire the NAP, so the loop alone follows them.
 
-In slow mode the loop decides once every four clock cycles, which saves controller and pump
-current near sleep. The load steps that slow mode must hold are smaller (0.2 to 2.2 mA).
+In slow mode the loop decides once every four clock cycles, and the pump's second stage, which
+holds VCP under the controller's fast-mode current, is parked. Both save current near sleep. The load steps that slow mode must hold are smaller (0.2 to 2.2 mA).
 
 Electrical characteristics
 --------------------------

@@ -5,7 +5,7 @@ a VIN of 0.8 to 0.9 V it makes a VOUT of 0.6 to 0.75 V that follows a bench refe
 0.2 to 5.2 mA from 0 to 70 C, wherever VIN is at least VOUT + 100 mV. Twenty-eight nfet_01v8_lvt source
 followers, each a number of 1.5 um fingers, connect VIN to VOUT. Their gates swing to a rail VG that a
 gate-rail regulator derives from a doubler charge pump, so an on unit carries a set current whatever
-the headroom. Three double-tail
+the headroom. A second pump stage, three times the first, runs only in fast mode. Three double-tail
 comparators on a res_high_po window ladder feed a SystemVerilog coarse-fine shift-register controller,
 cosimulated in ngspice. Between clock edges a NAND-based high-pass analog path (NAP) turns on coarse
 units as soon as VOUT dips, and the controller adopts them at its next decision.
@@ -16,7 +16,7 @@ units as soon as VOUT dips, and the controller adopts them at its next decision.
                                        │                           ▼
  VREF ─► window ladder ─► 3 comparators ◄── VOUT          nap: sense stages ─► 16 NAND2 (fire_n, ch_off) ─► coarse_high gates
                                                             ▲ nap_sense (C_C from VOUT, R_B from replica)      (on VG)
- VIN ─► pump ─► VCP, vcp_good ─► gate_rail ─► VG (drivers, NAND2s)
+ VIN ─► pump (fast stage on SPEED) ─► VCP, vcp_good ─► gate_rail ─► VG (drivers, NAND2s)
  VIN ─► array drains          array sources ─► VOUT ─► load (0.2 to 5.2 mA, 100 pF)
 ```
 
