@@ -7,14 +7,18 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # sense units, shared by replica, start-up copy and sense gates
-# The pull-up is long for matching (10.9 mV um of threshold slope in this kit) and narrow, so its
-# drain adds little to the gate output. The pull-down stays short: it rests in triode, where half
-# its channel charge sits on the output and couples the dip the wrong way.
-P_UNIT = (0.42, 1.0)
+# The pull-up keeps the 0.42 um2 of a 0.42/1 device for matching (10.9 mV um of threshold slope
+# in this kit) but is short and wide. Its lower output resistance lets the gate output start
+# rising earlier on a fast dip, which took 0.25 ns off the trip to 1 mA at tt and 0.45 ns at
+# ss_cold at the same rest current, for about 2 mV of deeper trip. The pull-down stays short: it
+# rests in triode, where half its channel charge sits on the output and couples the dip the
+# wrong way.
+P_UNIT = (0.84, 0.5)
 N_UNIT = (0.42, 0.42)
 
 # sense supply resistor from VG, res_high_po length in um
-SUPPLY_L = 360
+# The supply sets almost all of the rest current, and it is highest at ff_hot.
+SUPPLY_L = 580
 
 # pull-ups and pull-downs of the replica and of each sense gate
 REPLICA = (2, 1)
@@ -24,11 +28,12 @@ GATES = [(1, 2), (1, 5)]
 LINES = [[0, 1], [2, 3]]
 
 # start-up copy, in replicas
-BOOST = 8
+BOOST = 12
 
 # trip latch
 SET_W = 0.42
-KEEP_L = 2
+KEEPER = (0.42, 0.35)
+INVERTER_P = 2
 
 # coarse-high unit width per um of NAND2 pull-up
 NAND_RATIO = 8.0
@@ -86,7 +91,8 @@ def main(path=ROOT / "cells" / "nap.spice"):
            "* nap_core leaves the replica's diode connection open (rgate, nbias) so that a testbench",
            "* can break the bias loop between them.",
            "* A PMOS that rests at Vgs = 0 is standard-Vt, because an lvt PMOS leaks about 0.17 uA/um",
-           "* there at ff_hot. The lvt NAND2 pull-ups are held off by a fire line that rests at VCP."]
+           "* there at ff_hot. The lvt NAND2 pull-ups are held off by a fire line that rests at VCP,",
+           "* and the lvt latch keepers rest with no voltage across them."]
     out += header("nap_core", ["rgate", "nbias"]) + [""]
 
     out += ["* arm inverse on VCP",
@@ -138,17 +144,19 @@ def main(path=ROOT / "cells" / "nap.spice"):
                 fet(f"l{k}r", f"x{k}", "arm", "vg", "vcp", "pfet_01v8", 1, 0.18, "reset while arm is low"),
                 fet(f"l{k}s", f"x{k}", f"o{k}", f"xs{k}", "vss", "nfet_01v8_lvt", SET_W, 0.15, "least load on the sense gate"),
                 fet(f"l{k}a", f"xs{k}", "arm", "vss", "vss", "nfet_01v8_lvt", 1, 0.15),
-                "* The keeper only has to beat leakage. Its gate is tied off, so that it does not load f,",
-                "* and it is short, because its channel charge sits on x.",
-                fet(f"l{k}kp", f"x{k}", "vss", "vg", "vcp", "pfet_01v8", 0.42, KEEP_L),
+                "* The keeper only has to beat leakage, so it is an lvt PMOS held off at Vgs = 0. An on",
+                "* keeper made the set device fight about 1 uA, and its channel charge sat on x.",
+                fet(f"l{k}kp", f"x{k}", "vg", "vg", "vg", "pfet_01v8_lvt", *KEEPER),
                 fet(f"l{k}kn", f"x{k}", f"f{k}", f"xs{k}", "vss", "nfet_01v8_lvt", 0.42, 0.15),
                 fet(f"i{k}n", f"f{k}", f"x{k}", "vss", "vss", "nfet_01v8_lvt", 0.42, 0.15),
-                fet(f"i{k}p", f"f{k}", f"x{k}", "vg", "vg", "pfet_01v8", 1, 0.15, "skewed toward firing"),
-                "* fire line buffers on VCP"]
+                fet(f"i{k}p", f"f{k}", f"x{k}", "vg", "vg", "pfet_01v8", INVERTER_P, 0.15, "skewed toward firing"),
+                "* fire line buffers on VCP",
+                "* The pull-downs are standard-Vt. They rest with VCP across them, where the lvt ones",
+                "* leaked about 40 nA at ff_hot."]
         for line in LINES[k]:
             load = sum(round(w / NAND_RATIO, 1) for w in ARRAY_W[line::4])
             width = round(load / BUFFER_RATIO, 1)
-            out += [fet(f"o{line}n", f"firen{line}", f"f{k}", "vss", "vss", "nfet_01v8_lvt", width, 0.15,
+            out += [fet(f"o{line}n", f"firen{line}", f"f{k}", "vss", "vss", "nfet_01v8", width, 0.15,
                         f"{load:.1f} um of NAND2 pull-up gates"),
                     fet(f"o{line}p", f"firen{line}", f"f{k}", "vcp", "vcp", "pfet_01v8", 1, 0.18)]
         out += [""]
