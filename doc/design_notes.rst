@@ -303,6 +303,55 @@ NAP armed on the climb out of reset
    VOUT is about at VREF. step_fast at tt went from 175 to 147 mV (schematic, with the earlier
    controller stand-in), and the model now predicts 158 mV against 152 mV on the transistors.
 
+NAP rest current at ff_hot
+   nap_drive gave 1.208 uA at ff_hot against 1.2. The sense supply resistor carried 1.15 uA of
+   it, and the lvt fire-line pull-downs, which rest with VCP across them, leaked about 40 nA. The
+   lvt NAND2 pull-ups leak only about 1 nA there. The pull-downs are standard-Vt now and the
+   supply resistor is 580 um, which gives 1.11 uA at ff_hot and 0.66 to 0.92 uA at the other
+   corners. At the crossed corner with VIN at 0.8 V and VREF at 0.7 V it is still 1.41 uA.
+
+Sense gate output too slow to reach the set threshold
+   The trip to 1 mA still takes 2.4 to 2.8 ns against 1 ns. The latch's 0.42/0.15 lvt set device
+   needs about 0.6 V at tt (0.7 V at ss_cold) to sink a microampere, and the sense gate raises
+   its output only about 0.4 V/ns from the few hundred nanoamperes that the supply gives it, so
+   about 1.9 ns of the 2.8 ns went there. The latch, inverter, fire line and NAND2 take the rest.
+   We measured the levers on a block deck of our own at tt (trip-to-1 mA with the bench's time
+   step control):
+
+   ========================================================  ========  ==============
+   change                                                    delay     note
+   ========================================================  ========  ==============
+   none                                                      2.75 ns   0.95 uA
+   sense supply 1.6 times                                    2.32 ns   1.49 uA
+   sense supply 2.3 times                                    2.01 ns   2.17 uA
+   set device W = 1                                          3.24 ns   output loaded
+   keeper 0.42/8                                             2.84 ns   trip 1 mV
+                                                                       shallower
+   lvt leakage keeper                                        2.76 ns   trip 3 mV
+                                                                       shallower
+   latch on VCP, lvt inverter pull-up                        2.86 ns   2.80 ns with the
+                                                                       same buffers
+   pull-up unit 0.42/0.5, supply back to 1.0 uA              2.43 ns   trip 3-sigma
+                                                                       88.2 mV
+   pull-up unit 0.84/0.5 (same area), 1.0 uA                 2.36 ns   trip 58.5 mV,
+                                                                       3-sigma 86.8 mV
+   ========================================================  ========  ==============
+
+   Bias current buys time only logarithmically, so the 1 ns budget is out of reach within the
+   1.2 uA share. A short, wide pull-up lowers the gate's output resistance, so its output starts
+   rising earlier on a fast dip. The 0.84/0.5 unit with the lvt leakage keeper, a 2 um inverter
+   pull-up and the 580 um supply gives 2.43 ns at tt, 2.80 ns at ss_cold, 2.27 ns at ff_cold
+   and 2.61 ns at ff_hot (nap_drive), with a first trip of 50.5 mV and a mismatch mean plus
+   3-sigma of 82.0 mV. step_fast at tt went from 152.4 to 133.8 mV. The start-up copy has 12
+   replicas, so the bias still starts in 6.5 us at ss_cold with the smaller supply.
+
+Sense gate outputs under wiring
+   The sense gate output cannot drive wiring. With 100 fF added on each output, core_step on the
+   schematic core gave 359 mV against 164 mV without, and with 61 and 122 fF it gave 351 mV (both
+   about as before the change above). The set device threshold needs the output to swing about
+   0.6 V, so every femtofarad there costs time at a few hundred nanoamperes. Only a placement
+   that keeps those two nets short will help.
+
 Layout
 ------
 
