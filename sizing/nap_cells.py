@@ -9,10 +9,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # sense units, shared by replica, start-up copy and sense gates
 # The pull-up keeps the 0.42 um2 of a 0.42/1 device for matching (10.9 mV um of threshold slope
 # in this kit) but is short and wide. Its lower output resistance lets the gate output start
-# rising earlier on a fast dip, which took 0.25 ns off the trip to 1 mA at tt and 0.45 ns at
-# ss_cold at the same rest current, for about 2 mV of deeper trip. The pull-down stays short: it
-# rests in triode, where half its channel charge sits on the output and couples the dip the
-# wrong way.
+# rising earlier on a fast dip, which shortens the trip to 1 mA at the same rest current and
+# deepens the trip by about 5 mV, which the leakage keepers give back. The pull-down stays
+# short: it rests in triode, where half its channel charge sits on the output and couples the
+# dip the wrong way.
 P_UNIT = (0.84, 0.5)
 N_UNIT = (0.42, 0.42)
 
