@@ -145,7 +145,7 @@ def main(path=ROOT / "cells" / "nap.spice"):
                 fet(f"l{k}s", f"x{k}", f"o{k}", f"xs{k}", "vss", "nfet_01v8_lvt", SET_W, 0.15, "least load on the sense gate"),
                 fet(f"l{k}a", f"xs{k}", "arm", "vss", "vss", "nfet_01v8_lvt", 1, 0.15),
                 "* The keeper only has to beat leakage, so it is an lvt PMOS held off at Vgs = 0. An on",
-                "* keeper made the set device fight about 1 uA, and its channel charge sat on x.",
+                "* keeper made the set device fight about 2 uA, and its channel charge sat on x.",
                 fet(f"l{k}kp", f"x{k}", "vg", "vg", "vg", "pfet_01v8_lvt", *KEEPER),
                 fet(f"l{k}kn", f"x{k}", f"f{k}", f"xs{k}", "vss", "nfet_01v8_lvt", 0.42, 0.15),
                 fet(f"i{k}n", f"f{k}", f"x{k}", "vss", "vss", "nfet_01v8_lvt", 0.42, 0.15),
