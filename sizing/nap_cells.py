@@ -28,7 +28,7 @@ GATES = [(1, 2), (1, 5)]
 LINES = [[0, 1], [2, 3]]
 
 # start-up copy, in replicas
-BOOST = 12
+BOOST = 8
 
 # trip latch
 SET_W = 0.42
