@@ -307,11 +307,11 @@ NAP rest current at ff_hot
    nap_drive gave 1.208 uA at ff_hot against 1.2. The sense supply resistor carried 1.15 uA of
    it, and the lvt fire-line pull-downs, which rest with VCP across them, leaked about 40 nA. The
    lvt NAND2 pull-ups leak only about 1 nA there. The pull-downs are standard-Vt now and the
-   supply resistor is 580 um, which gives 1.11 uA at ff_hot and 0.66 to 0.92 uA at the other
-   corners. At the crossed corner with VIN at 0.8 V and VREF at 0.7 V it is still 1.41 uA.
+   supply resistor is 580 um, which gives 1.12 uA at ff_hot and 0.66 to 0.93 uA at the other
+   corners. At the crossed corner with VIN at 0.8 V and VREF at 0.7 V it is still 1.42 uA (1.56 uA before).
 
 Sense gate output too slow to reach the set threshold
-   The trip to 1 mA still takes 2.4 to 2.8 ns against 1 ns. The latch's 0.42/0.15 lvt set device
+   The trip to 1 mA still takes 2.3 to 2.9 ns against 1 ns. The latch's 0.42/0.15 lvt set device
    needs about 0.6 V at tt (0.7 V at ss_cold) to sink a microampere, and the sense gate raises
    its output only about 0.4 V/ns from the few hundred nanoamperes that the supply gives it, so
    about 1.9 ns of the 2.8 ns went there. The latch, inverter, fire line and NAND2 take the rest.
@@ -339,18 +339,35 @@ Sense gate output too slow to reach the set threshold
 
    Bias current buys time only logarithmically, so the 1 ns budget is out of reach within the
    1.2 uA share. A short, wide pull-up lowers the gate's output resistance, so its output starts
-   rising earlier on a fast dip. The 0.84/0.5 unit with the lvt leakage keeper, a 2 um inverter
-   pull-up and the 580 um supply gives 2.43 ns at tt, 2.80 ns at ss_cold, 2.27 ns at ff_cold
-   and 2.61 ns at ff_hot (nap_drive), with a first trip of 50.5 mV and a mismatch mean plus
-   3-sigma of 82.0 mV. step_fast at tt went from 152.4 to 133.8 mV. The start-up copy has 12
-   replicas, so the bias still starts in 6.5 us at ss_cold with the smaller supply.
+   rising earlier on a fast dip. With the 0.84/0.5 unit, the lvt leakage keeper, a 2 um inverter
+   pull-up and the 580 um supply, nap_drive gives the figures below, and the first trip is
+   51.5 mV at tt with a mismatch mean plus 3-sigma of 78.9 mV.
+
+   ==========  ===============  ===============  =========================
+   corner      trip to 1 mA     rest current     NAP-only undershoot
+   ==========  ===============  ===============  =========================
+   tt          2.46 ns (2.68)   0.91 uA (0.94)   164.0 mV (172.2)
+   ss_cold     2.85 ns (3.27)   0.66 uA (0.62)   168.2 mV (179.3)
+   ff_cold     2.31 ns (2.53)   0.93 uA (0.95)   156.7 mV
+   ff_hot      2.64 ns (2.47)   1.12 uA (1.21)   183.0 mV (178.3)
+   ==========  ===============  ===============  =========================
+
+   The figures in parentheses are the earlier cut's. ff_hot lost speed, because the rest-current
+   fix takes current away there and the standard-Vt fire-line pull-downs are slower. step_fast
+   gave 153.4 mV at tt (152.4 before) and 167.4 mV at ff_hot (156.7 before). core_step on the
+   schematic core gave 162.6 mV at tt against 175.8 mV.
+
+Start-up copy of 12 replicas
+   With 12 replicas in the start-up copy the bias started in 6.5 us at ss_cold instead of 8.7 us,
+   but the sense node settled about 8 mV higher after arming, and the NAP-only undershoot at
+   ff_hot rose by 2 mV in nap_drive (4 mV on our block deck). The copy stays at 8 replicas.
 
 Sense gate outputs under wiring
    The sense gate output cannot drive wiring. With 100 fF added on each output, core_step on the
-   schematic core gave 359 mV against 164 mV without, and with 61 and 122 fF it gave 351 mV (both
-   about as before the change above). The set device threshold needs the output to swing about
-   0.6 V, so every femtofarad there costs time at a few hundred nanoamperes. Only a placement
-   that keeps those two nets short will help.
+   schematic core gave 359 mV, and with 61 and 122 fF it gave 351 mV (361 and 359 mV before the
+   change above). The set device needs the output to swing about 0.6 V, so every femtofarad
+   there costs time at a few hundred nanoamperes. Only a placement that keeps those two nets
+   short will help.
 
 Layout
 ------
