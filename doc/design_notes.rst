@@ -308,7 +308,8 @@ NAP rest current at ff_hot
    it, and the lvt fire-line pull-downs, which rest with VCP across them, leaked about 40 nA. The
    lvt NAND2 pull-ups leak only about 1 nA there. The pull-downs are standard-Vt now and the
    supply resistor is 580 um, which gives 1.12 uA at ff_hot and 0.66 to 0.93 uA at the other
-   corners. At the crossed corner with VIN at 0.8 V and VREF at 0.7 V it is still 1.42 uA (1.56 uA before).
+   corners. At the crossed corner with VIN at 0.8 V and VREF at 0.7 V it is still 1.42 uA
+   (1.56 uA before).
 
 Sense gate output too slow to reach the set threshold
    The trip to 1 mA still takes 2.3 to 2.9 ns against 1 ns. The latch's 0.42/0.15 lvt set device
