@@ -574,13 +574,40 @@ The NAP's rest current at ``ff_hot_low`` stands in ``signoff/pending``. The trip
 the NAP misses its row at every crossing, as at every locked corner.
 
 
+Undershoot at other seeds and step times
+----------------------------------------
+
+The fast-mode step was run at two more controller seeds and step times through ``make step-seeds``
+(``corners/seeds.toml``, copies of the step_fast bench, schematic), with the fast-mode pump stage
+and the 40-finger gate-rail replica, before the NAP's last sizing change. The first row is the
+step_fast bench itself on the same design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed, step time
+     - tt (mV)
+     - ss_cold (mV)
+   * - 21, 6.0 us
+     - 154.1
+     - 159.8
+   * - 57, 7.3 us
+     - 152.5
+     - 149.8
+   * - 83, 8.1 us
+     - 150.8
+     - 152.0
+
+The spread is about 10 mV at ss_cold and 3 mV at tt, set by the register state at the step.
+
 Mismatch of the whole circuit
 -----------------------------
 
 The whole circuit was run at tt with five fixed-seed mismatch samples of every device, window
 comparators and ladders included, through ``make mismatch`` (``corners/mismatch.toml``, the regulate
-bench, schematic). The error at the end of the 1 mA plateau and the static error over the fast-mode
-plateaus (1, 5, 2.5 and 0.2 mA) were:
+bench, schematic). The run was made with the fast-mode pump stage and the 40-finger gate-rail replica,
+before the NAP's last sizing change. The error at the end of the 1 mA plateau and the static error
+over the fast-mode plateaus (1, 5, 2.5 and 0.2 mA) were:
 
 .. list-table::
    :header-rows: 1
@@ -590,30 +617,31 @@ plateaus (1, 5, 2.5 and 0.2 mA) were:
      - Static error (mV)
      - Wake-up (us)
    * - nominal
-     - 2.9
-     - 9.2
-     - 4.6
+     - 8.0
+     - 12.2
+     - 5.1
    * - sample 1
-     - 7.5
-     - 11.9
-     - 4.6
+     - 6.4
+     - 12.6
+     - 5.9
    * - sample 2
-     - 3.9
-     - 8.7
-     - 7.4
+     - 7.3
+     - 7.6
+     - 7.9
    * - sample 3
-     - 3.8
-     - 8.2
-     - 7.7
+     - 3.9
+     - 7.0
+     - 5.8
    * - sample 4
-     - 1.8
-     - 12.4
-     - 4.9
+     - 2.5
+     - 14.9
+     - 6.4
    * - sample 5
-     - 3.4
-     - 3.8
-     - 7.4
+     - 1.1
+     - 9.0
+     - 8.1
 
-Over the five samples the 1 mA error has a sigma of 2.1 mV and the static error one of 3.5 mV, so
+Over the five samples the 1 mA error has a sigma of 2.6 mV and the static error one of 3.4 mV, so
 the loop holds the specification's 25 mV with the comparators' offset included in these samples.
-Three samples woke about 3 us later than the nominal run, still well inside 20 us.
+Every sample woke within 8.2 us. The first run of this record, on the design with one 12 pF pump
+stage, gave sigmas of 2.1 and 3.5 mV.
