@@ -17,8 +17,10 @@ xpump vin clk en en vcp vcp_good 0 pump
 xrail vcp vin vref vg 0 gate_rail
 
 * Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the
-* NAP bias from them.
-.ic v(vcp)={2*vdd-0.1} v(vout)={vref}
+* NAP bias from them. VCP starts at the level that both pump stages reach at this light load, and
+* the step waits until 6 us, because the gate rail rings for about 4 us after the pump's first
+* cycles (VOUT drifted 30 mV between 3 and 4 us at tt).
+.ic v(vcp)={2*vdd-0.015} v(vout)={vref}
 
 * controller levels on VCP, through 500 Ohm with 200 ps edges
 * 8 fine and 2 coarse-low units hold the 0.2 mA, every coarse-high unit is off, arm rises at 1 us
@@ -41,13 +43,13 @@ cf3 firen3 0 10f
 
 * 100 pF on-chip load and the step
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500
-iload vout 0 pwl(0 0.2m 4u 0.2m 4.003u 5.2m)
+iload vout 0 pwl(0 0.2m 6u 0.2m 6.003u 5.2m)
 
 .save v(vout) v(vg) v(vcp) v(arm) v(firen0) v(firen1) v(firen2) v(firen3)
 
 .control
 set num_threads=1
-tran 0.5n 4.6u
+tran 0.5n 6.6u
 
 * A failed meas keeps its old value, so every figure starts at a sentinel.
 let sentinel = -1e9
@@ -57,33 +59,33 @@ let v_early = sentinel
 let v_before = sentinel
 let fire_min = sentinel
 let vg_before = sentinel
-meas tran v_early avg v(vout) from=2.9u to=3.0u
-meas tran v_before avg v(vout) from=3.9u to=3.99u
-meas tran vg_before avg v(vg) from=3.9u to=3.99u
+meas tran v_early avg v(vout) from=4.9u to=5.0u
+meas tran v_before avg v(vout) from=5.9u to=5.99u
+meas tran vg_before avg v(vg) from=5.9u to=5.99u
 let fire_min = 1e9
 let fmin = sentinel
-meas tran fmin min v(firen0) from=1.5u to=3.99u
+meas tran fmin min v(firen0) from=1.5u to=5.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 let fmin = sentinel
-meas tran fmin min v(firen1) from=1.5u to=3.99u
+meas tran fmin min v(firen1) from=1.5u to=5.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 let fmin = sentinel
-meas tran fmin min v(firen2) from=1.5u to=3.99u
+meas tran fmin min v(firen2) from=1.5u to=5.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 let fmin = sentinel
-meas tran fmin min v(firen3) from=1.5u to=3.99u
+meas tran fmin min v(firen3) from=1.5u to=5.99u
 if fmin lt fire_min
   let fire_min = fmin
 end
 
 let v_min = sentinel
-meas tran v_min min v(vout) from=4u to=4.6u
+meas tran v_min min v(vout) from=6u to=6.6u
 
 if (v_early eq sentinel) | (v_before eq sentinel) | (vg_before eq sentinel) | (v_min eq sentinel)
   echo "core_step: VOUT or VG not measured"

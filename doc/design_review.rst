@@ -200,7 +200,8 @@ of the plan review is R3-9 here.
      - The array is built from W = 1.5 um fingers as m copies (written with nf the units took the
        wide model bin), sized for the ss_cold dropout. The replica bias is (VCP - Vgs)/R, and
        capacity is measured with every unit on at VREF - 10 mV against a row of our own of at least
-       6 mA.
+       6 mA. A 40-finger replica stack puts a finger at about 50 times the replica current, and a
+       second pump stage that runs only in fast mode holds VCP under the controller's current.
      - array_iv at every corner (capacity with every unit on at VREF - 10 mV, at least 6 mA);
        regulate's 5 mA plateau at every corner
    * - R3-3
@@ -232,15 +233,16 @@ of the plan review is R3-9 here.
        pull-ups, and pulled VCP to 1.54 V.
      - serious
      - The fire lines rest at VCP, which holds the lvt NAND2 pull-ups off by VCP - VG, and every
-       other PMOS that rests at Vgs = 0 is standard-Vt.
+       other PMOS that rests at Vgs = 0 is standard-Vt. The fire-line pull-downs, which rest with VCP
+       across them, are standard-Vt too, and the sense supply resistor is 580 um long.
      - nap_drive (rest current) at every corner; iq
    * - R3-7
      - The gate rail took 12.8 us to start at ss_cold, the NAP bias 13.6 us at ff_cold and printed
        nothing at ff_hot.
      - serious
      - Gate rail: bias from VCP, a pull-down that clamps the overshoot, and a precharge from VIN
-       while VCP ramps. NAP: the start-up copy shares the replica's supply. Both start-ups stay just
-       over 10 us at ss_cold, set by the pump's current there, and stand in the pending list.
+       while VCP ramps. NAP: the start-up copy shares the replica's supply. The pump's fast-mode
+       stage brought both start-ups at ss_cold under 10 us.
      - gate_rail and nap_bias at every corner; regulate (wake-up)
    * - R3-8
      - CI took 36 min on 8 cores, with 840 us of whole-circuit transients.
@@ -258,7 +260,8 @@ of the plan review is R3-9 here.
        each mode on the routed netlist, gave 7.6 uA in slow mode and 25 uA in fast mode at the
        1.8 V library, mostly the count logic. After the count logic's rework it gives 4.2 and
        11.8 uA, and the whole-circuit benches' stand-in is set from that. It is still three
-       times the budget, so iq and the fast-mode load on VCP stay open.
+       times the budget, so iq stays open. A second pump stage, parked in slow mode, carries the
+       fast-mode share.
      - iq at tt; the flow's power report (``flow``)
    * - P-2
      - 0.42/0.42 sense units give the first trip about 50 mV of 3-sigma spread, and adjacent trips
