@@ -136,7 +136,8 @@ from the whole sign-off run (``make check``) of the design as committed, whose r
 lists by corner. S marks the schematic with every analog block as transistors and the controller
 cosimulated from its RTL, X the extracted layout of the core, M the Python model, and flow the
 controller's stock OpenROAD flow. Limit is the specification's where it has one. Where a corner
-gave no figure, its bench found VOUT outside 25 mV of VREF before the event and printed nothing.
+gave no figure, its bench would have found VOUT outside 25 mV of VREF before the event and printed
+nothing. In this run every whole-circuit bench printed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -150,68 +151,68 @@ gave no figure, its bench found VOUT outside 25 mV of VREF before the event and 
      - Unit
      - Source
    * - Fast-mode undershoot, 0.2 to 5.2 mA in 3 ns, 100 pF
-     - 148.0
-     - 152.4
-     - 156.7
+     - 143.3
+     - 148.2
+     - 172.0
      - 180
      - mV
-     - S, step_fast; no figure at ss_cold
+     - S, step_fast
    * - The same step, NAP capacitor open
      -
-     - 248.9
+     - 325.8
      -
      -
      - mV
      - S, step_open
    * - The same step, drawn core alone
-     - 321.9
-     - 361.2
-     - 363.7
+     - 214.5
+     - 234.9
+     - 234.9
      - 180
      - mV
-     - X, core_step
+     - X, core_step; no figure at the ff corners
    * - The same step, model
      -
-     - 158.2
+     - 135.4
      -
      -
      - mV
      - M, model
    * - Slow-mode undershoot, 0.2 to 2.2 mA in 3 ns
-     - 96.4
-     - 99.1
+     - 86.9
+     - 94.1
      - 104.1
      - 150
      - mV
-     - S, step_slow; no figure at ss_cold
+     - S, step_slow
    * - Overshoot, 5.2 to 0.2 mA in 3 ns, fast mode
-     - 121.7
-     -
-     - 146.3
+     - 104.3
+     - 114.2
+     - 147.7
      - 250
      - mV
-     - S, step_fast; no figure at tt and ss_cold
+     - S, step_fast
    * - Static error, 0.2 to 5 mA, fast mode
-     - 19.4
-     -
-     - 30.3
+     - 8.2
+     - 8.2
+     - 22.8
      - 25
      - mV
-     - S, regulate; no figure at tt and ss_cold
+     - S, regulate
    * - Static error, 0.2 and 2.2 mA, slow mode
-     - 17.8
-     - 18.2
-     - 18.6
+     - 4.2
+     - 6.8
+     - 12.4
      - 25
      - mV
-     - S, step_slow; no figure at ss_cold
+     - S, step_slow
    * - Error at 1 mA, fast mode
-     - 5.7
-     - 5.7
-     - 10.2
+     - 2.2
+     - 3.5
+     - 13.0
      - 25
      - mV
-     - S, regulate; no figure at ss_cold
+     - S, regulate
    * - Fine comparator offset, 3-sigma of 30 samples
      -
      - 9.1
@@ -227,30 +228,30 @@ gave no figure, its bench found VOUT outside 25 mV of VREF before the event and 
      - mV
      - M, estimate from .noise
    * - Wake-up from EN, pump discharged, to within 20 mV
-     - 4.6
-     - 5.9
-     - 9.9
+     - 5.0
+     - 5.1
+     - 7.9
      - 20
      - us
-     - S, regulate; no figure at ss_cold
+     - S, regulate
    * - Quiescent current, slow mode, no load
      -
-     - 14.96
+     - 14.41
      -
      - 10
      - uA
      - S, iq
    * - Array capacity, every unit on
-     - 5.13
-     - 7.54
-     - 15.44
+     - 6.68
+     - 9.93
+     - 19.63
      -
      - mA
      - S, array_iv
    * - NAP rest current, armed
-     - 0.62
-     - 0.94
-     - 1.21
+     - 0.68
+     - 0.93
+     - 1.14
      -
      - uA
      - S, nap_drive
@@ -270,16 +271,15 @@ gave no figure, its bench found VOUT outside 25 mV of VREF before the event and 
      - flow
    * - Core area (array, drivers, NAP, R_B, C_C)
      -
-     - 81,300
+     - 77,500
      -
      -
      - um2
      - X, layout
 
-The whole-circuit benches stand in the controller's supply current from the flow's power report, so
-the rows that need fast mode at 5.2 mA fail at tt and ss_cold. VCP sags under the controller's
-fast-mode current and the gate rail falls into dropout. The quiescent current misses for the same
-reason in slow mode.
+The whole-circuit benches stand in the controller's supply current from the flow's power report.
+The pump's fast-mode stage carries its fast-mode share, and the quiescent current misses because of
+its slow-mode share.
 
 Curves
 ------
@@ -360,15 +360,16 @@ Open items
 The sign-off is open. ``signoff/pending`` lists every row that is not met with its reason and
 best figure. In short:
 
-- The controller draws three times the supply current that the pump and the quiescent budget were
-  designed for (4.2 uA from VCP in slow mode and 11.8 uA in fast mode by the flow's power report).
-  Fast mode does not hold 5.2 mA at tt and ss_cold, and at ss_cold it does not bring VOUT within
-  20 mV of VREF even at 1 mA. The quiescent current is 14.96 uA against 10.
-- The NAP needs about 2.7 ns from its first trip to 1 mA against 1 ns, and the drawn core's
-  undershoot is 322 to 364 mV against 180, because of the wiring on the sense gates' outputs.
-  The layout fault waits for the drawn core to meet its row.
+- The controller draws three times the supply current that the first pump and the quiescent budget
+  were designed for (4.2 uA from VCP in slow mode and 11.8 uA in fast mode by the flow's power
+  report). The quiescent current is 14.41 uA against 10.
+- The NAP needs about 2.5 ns from its first trip to 1 mA against 1 ns (2.3 to 2.9 ns over the
+  corners). With the first trip's 3-sigma spread added, the worst fast-mode undershoot comes to
+  204.9 mV against 180. The drawn core's undershoot is 214.5 to 234.9 mV against 180 at tt and ss_cold, because each
+  femtofarad on the sense gates' outputs costs about 9 mV. The layout fault waits for the drawn core
+  to meet its row.
 - The fast-mode undershoot is judged on the schematic core in the whole circuit, not yet on the
   extracted one.
-- Array capacity at ss_cold is 5.13 mA against the 6 mA of margin we hold it to, and the NAP's
-  rest current at ff_hot is 1.208 uA against 1.2.
+- The static error at ss_cold is 22.8 mV on the 5 mA plateau, where every unit is on. With the
+  comparator's 3-sigma offset added it is 31.8 mV against 25.
 - Delay-ordered carry between the coarse registers is later work.

@@ -153,6 +153,16 @@ Array short of current at ss_cold, second time
    puts a finger at about 50 times the replica current: 6.76 mA at ss_cold and 18.1 mA at ff_hot,
    with the gate rail's phase margin at ff_cold 55.5 degrees against 56.4.
 
+Gate rail oscillates in core_step at the ff corners
+   With both pump stages running and no controller in the bench, core_step at ff_hot shows VG
+   swinging from 1.13 to 1.36 V at about 1 MHz (schematic core), and VOUT follows it, so the bench
+   prints no figure at ff_cold and ff_hot. The controller's supply stand-in on VCP does not stop it,
+   a 32-finger replica does not either, and with the fast stage parked VG settles at 1.259 V. The
+   whole circuit at ff_hot holds VOUT within 8 mV before its step, so the condition that makes the
+   rail oscillate alone is not yet known. It stands open in the pending list. Separately, the
+   gate rail rings for about 4 us after the pump's first cycles in this bench, and core_step now
+   steps at 6 us instead of 4 us.
+
 Replica bias followed VREF
    The replica current was (VREF - Vgs)/R, which gave 2.7 uA units at ff with its 0.6 V VREF and
    low resistors. It is now (VCP - Vgs)/R through 7 MOhm of res_high_po, with no dead state.

@@ -248,7 +248,7 @@ of the plan review is R3-9 here.
      - CI took 36 min on 8 cores, with 840 us of whole-circuit transients.
      - serious
      - Every bench but regulate starts from charged rails, the step benches judge their own
-       plateaus, and the whole-circuit runs add up to 460 us with none over 40 us. The two
+       plateaus, and the whole-circuit runs add up to about 490 us with none over 40 us. The two
        configurations run side by side.
      - the clean-clone CI time in the README (20 min 53 s on 8 cores with both configurations)
    * - R3-9

@@ -23,85 +23,97 @@ units as soon as VOUT dips, and the controller adopts them at its next decision.
 ## Results
 
 Every figure below comes from one whole sign-off run of both configurations (`make check`) on the
-committed design. Figures marked S are from the schematic, with every analog block as transistors and
+committed design, except core_step, which comes from a run of `signoff/core.toml` after its bench
+was changed to step at 6 us. Figures marked S are from the schematic, with every analog block as transistors and
 the controller cosimulated from the RTL in the whole-circuit benches; figures marked X are from the
 core's extracted layout (signoff/core.toml), and M from the Python model. A dash means that the bench
-printed no figure there, because its precondition (regulating before the event) did not hold. Every
+printed no figure there, because its precondition (regulating, or for core_step VOUT settled, before the
+event) did not hold. Every
 open row stands in `signoff/pending` with its reason and best figure, and `make check` prints that
 list. The datasheet (doc/datasheet.rst) gives the same figures to an integrator.
 
 The whole-circuit benches stand in the controller's supply current from the flow's power report,
-4.24 uA from VCP in slow mode and 11.83 uA in fast mode, three times the budget that the pump and
-the quiescent current were designed for. That is why fast mode does not hold 5.2 mA at tt and ss_cold
-and why iq misses. The design notes tell how the count logic was cut from 7.6 and 25 uA.
+4.24 uA from VCP in slow mode and 11.83 uA in fast mode, three times the budget that the first pump and
+the quiescent current were designed for. A second pump stage, three times the first, carries the
+fast-mode share and is parked in slow mode, so every row on transistors now holds at every corner
+except the quiescent current, which the slow-mode share sets. The design notes tell how the count
+logic was cut from 7.6 and 25 uA.
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|---|
-| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 152.4 | - | 148.0 | 156.7 | step_fast | open at ss_cold |
-| fast-mode undershoot, core alone (X) | 180 mV | 361.2 | 363.3 | 321.9 | 363.7 | core_step | open |
-| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 99.1 | - | 96.4 | 104.1 | step_slow | open at ss_cold |
-| overshoot, 5.2 to 0.2 mA (S) | 250 mV | - | - | 121.7 | 146.3 | step_fast | open |
-| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | - | - | 19.4 | 30.3 | regulate | open |
-| static error on the step plateaus, fast (S) | 25 mV | - | - | 11.9 | 13.9 | step_fast | open |
-| static error on the step plateaus, slow (S) | 25 mV | 18.2 | - | 17.8 | 18.6 | step_slow | open at ss_cold |
-| main function at 1 mA (S) | 25 mV | 5.7 | - | 8.1 | 10.2 | regulate | open at ss_cold |
-| wake-up from EN, pump discharged (S) | 20 us | 5.9 | - | 9.9 | 4.6 | regulate | open at ss_cold |
-| quiescent current, slow mode, no load (S) | 10 uA | 14.96 | | | | iq | open |
-| settling after the fast steps (S) | 20 us | - | - | 4.2 | 4.4 | step_fast | open |
-| settling after the slow step (S) | 80 us | 0.0 | - | 6.8 | 6.9 | step_slow | open at ss_cold |
-| pump start-up (S) | 10 us | 1.9 | 4.5 | 1.4 | 1.4 | pump | met |
-| gate rail start-up (S) | 10 us | 5.5 | - | 5.5 | 5.6 | gate_rail | open at ss_cold |
-| gate rail phase margin (S) | 45 deg | 65.9 | 98.7 | 56.4 | 57.1 | gate_rail | met |
-| NAP bias start-up (S) | 10 us | 3.5 | 6.9 | 2.9 | 2.8 | nap_bias | met |
-| NAP replica loop phase margin (S) | 45 deg | 93.7 | 94.1 | 93.9 | 94.1 | nap_bias | met |
+| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 148.2 | 156.6 | 143.3 | 172.0 | step_fast | met on the schematic |
+| fast-mode undershoot, core alone (X) | 180 mV | 234.9 | 214.5 | - | - | core_step | open |
+| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 94.1 | 95.3 | 86.9 | 104.1 | step_slow | met |
+| overshoot, 5.2 to 0.2 mA (S) | 250 mV | 114.2 | 104.3 | 125.5 | 147.7 | step_fast | met |
+| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | 8.2 | 22.8 | 10.3 | 13.0 | regulate | met |
+| static error on the step plateaus, fast (S) | 25 mV | 6.1 | 13.6 | 4.0 | 7.9 | step_fast | met |
+| static error on the step plateaus, slow (S) | 25 mV | 6.8 | 6.2 | 12.4 | 4.2 | step_slow | met |
+| main function at 1 mA (S) | 25 mV | 3.5 | 2.2 | 10.3 | 13.0 | regulate | met |
+| wake-up from EN, pump discharged (S) | 20 us | 5.1 | 5.0 | 6.9 | 7.9 | regulate | met |
+| quiescent current, slow mode, no load (S) | 10 uA | 14.41 | | | | iq | open |
+| settling after the fast steps (S) | 20 us | 2.7 | 3.6 | 3.3 | 2.2 | step_fast | met |
+| settling after the slow step (S) | 80 us | 4.0 | 9.9 | 9.9 | 10.6 | step_slow | met |
+| pump start-up (S) | 10 us | 0.8 | 1.5 | 0.6 | 0.5 | pump | met |
+| gate rail start-up (S) | 10 us | 6.3 | 5.0 | 6.6 | 6.1 | gate_rail | met |
+| gate rail phase margin (S) | 45 deg | 61.5 | 99.1 | 55.6 | 56.7 | gate_rail | met |
+| NAP bias start-up (S) | 10 us | 4.9 | 5.3 | 6.6 | 6.8 | nap_bias | met |
+| NAP replica loop phase margin (S) | 45 deg | 95.0 | 95.3 | 95.2 | 96.8 | nap_bias | met |
 | fine comparator offset, 3-sigma of 30 samples (S) | 25 mV | 9.1 | | | | offset | met |
-| model against the transistors, fast-mode undershoot (M, S) | 20 mV | 5.8 | | | | model | met |
+| model against the transistors, fast-mode undershoot (M, S) | 20 mV | 12.9 | | | | model | met |
 | controller bench failures | 0 | 0 | | | | ctrl | met |
 | controller reset test, unknown outputs | 0 | 0 | | | | ctrl | met |
 | controller setup slack, 1.60 and 1.95 V Liberty | 0 ns | 52.2 | | | | flow | met |
 | controller hold slack | 0 ns | 0.125 | | | | flow | met |
 | controller routing and antenna violations | 0 | 0 | | | | flow | met |
-| same step, NAP capacitor open (S, printed) | | 248.9 | | | | step_open | printed |
+| same step, NAP capacitor open (S, printed) | | 325.8 | | | | step_open | printed |
+
+Goals: the static error plus the comparator's 3-sigma offset is 31.8 mV against 25 (ss_cold, where
+the 5 mA plateau has every unit on and VOUT 20 mV under VREF), and the worst fast-mode undershoot
+plus the first trip's 3-sigma spread is 204.9 mV against 180 (ff_hot). Both stand in
+`signoff/pending`.
 
 The controller's setup slack of 52.2 ns is 21 % of the 250 ns loop period (42 % of the half period
-that the decision path has). VCP at ss_cold is about 1.45 V, below the kit's 1.60 V slow library,
-and the kit's 1.44 V library gave 9.0 ns of setup slack on the routed controller in a separate
-timing run.
+that the decision path has). VCP at ss_cold is about 1.45 to 1.55 V, below the kit's 1.60 V slow
+library, and the kit's 1.44 V library gave 9.0 ns of setup slack on the routed controller in a
+separate timing run.
 
 Rows of our own, for the design review's findings:
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| array capacity, every unit on at VREF - 10 mV | at least 6 mA | 7.54 | 5.13 | 15.44 | 14.07 | array_iv |
-| worst carry into the coarse-high register | 10 mV | 3.7 | 3.3 | 3.8 | 4.6 | array_iv |
-| NAP rest current, armed | 1.2 uA | 0.94 | 0.62 | 0.95 | 1.21 | nap_drive |
-| NAP first trip to 1 mA of coarse-high current | 1 ns (tt), 1.5 ns | 2.68 | 3.27 | 2.53 | 2.47 | nap_drive |
-| NAP first trip, referred to VOUT | 35 to 70 mV | 52.8 | 49.9 | 48.7 | 55.1 | nap_trip |
-| first trip over 30 mismatch samples, mean plus 3-sigma | 85 mV | 82.4 | | | | nap_trip |
-| VCP margin over 2 x VIN - 0.15 V, pump bench's 7.3 uA load | at least 0 | 62.4 | 41.9 | 57.1 | 51.0 | pump |
-| re-wake after EN low for 1 us | 20 us | | - | | 3.6 | enable_toggle |
-| VOUT error while SPEED toggles at no load | 25 mV | 7.4 | 6.2 | | | speed_toggle |
-| model's fast-mode undershoot (M) | 180 mV | 158.2 | | | | model |
+| array capacity, every unit on at VREF - 10 mV | at least 6 mA | 9.93 | 6.68 | 19.63 | 18.24 | array_iv |
+| worst carry into the coarse-high register | 10 mV | 3.7 | 3.3 | 3.9 | 4.6 | array_iv |
+| NAP rest current, armed | 1.2 uA | 0.93 | 0.68 | 0.95 | 1.14 | nap_drive |
+| NAP first trip to 1 mA of coarse-high current | 1 ns (tt), 1.5 ns | 2.47 | 2.85 | 2.30 | 2.61 | nap_drive |
+| NAP first trip, referred to VOUT | 35 to 70 mV | 50.9 | 50.5 | 45.4 | 52.8 | nap_trip |
+| first trip over 30 mismatch samples, mean plus 3-sigma | 85 mV | 83.8 | | | | nap_trip |
+| VCP margin over 2 x VIN - 0.15 V, whole fast-mode load | at least 0 | 95.1 | 89.7 | 90.9 | 85.3 | pump |
+| re-wake after EN low for 1 us | 20 us | | 6.0 | | 4.7 | enable_toggle |
+| VOUT error while SPEED toggles at no load | 25 mV | 10.9 | 8.9 | | | speed_toggle |
+| model's fast-mode undershoot (M) | 180 mV | 135.4 | | | | model |
 | controller VCP current, slow and fast mode, tt 1.8 V Liberty | | 4.52, 12.89 uA | | | | flow (printed) |
 
-The NAP takes about 96 mV off the fast-mode undershoot at tt (152.4 mV against 248.9 mV with C_C's
+The NAP takes about 178 mV off the fast-mode undershoot at tt (148.2 mV against 325.8 mV with C_C's
 VOUT plate on VSS). It is armed at a reversal inside the window, where VOUT is about at VREF; armed
 on the climb out of reset it had held its trip points about 40 mV deeper for the next step. It still
-needs about 2.7 ns from its first trip to 1 mA against a budget of 1 ns, and the drawn core does far
-worse than its schematic, because the rows-over-a-channel placement gives the sense gates' weak
-outputs 60 to 120 fF of wiring. The controller's flow in this run printed 4.52 and 12.89 uA, a little
-above the 4.24 and 11.83 uA of the flow run from which the benches' stand-in was set.
+needs about 2.5 ns from its first trip to 1 mA (2.3 to 2.9 ns over the corners) against a budget of
+1 ns, and the drawn core does worse than its schematic. The sense gates, replica and latches now sit
+in a block of their own with local wiring, which cut the wiring on the sense gates' outputs from 61
+and 122 fF to 2.3 and 3.2 fF, but about 9 mV of undershoot a femtofarad remains there. The
+controller's flow in this run printed 4.52 and 12.89 uA, a little above the 4.24 and 11.83 uA of the
+flow run from which the benches' stand-in was set.
 
 ![core layout](doc/core_layout.png)
 
-The drawn core (array, gate drivers, NAP with R_B and C_C) is 81,300 um2, drawn by `layout/core.py`
-through Magic. The array is eight rows of 1.5 um fingers, each coarse unit split into mirrored halves
+The drawn core (array, gate drivers, NAP with R_B and C_C) is 77,500 um2, drawn by `layout/core.py`
+through Magic. The NAP's sense gates, replica and trip latches sit in a block of their own beside the
+rows, with a channel of their own for their inner nets. The array is eight rows of 1.5 um fingers, each coarse unit split into mirrored halves
 about the centre with dummies at the row ends, and its gate tracks join on a metal4 crossbar. C_C
 comes from the kit's MIM generator and R_B is a run of res_high_po generator segments.
 
 ## Run time
 
-Most benches start from charged rails, and the whole-circuit transients add up to about 460 us, none
+Most benches start from charged rails, and the whole-circuit transients add up to about 490 us, none
 longer than 40 us. The model bench at tt adds its block runs and one more fast step (about 4.5 min of
 CPU), the controller's flow takes about 8 min on 2 threads, and the two model faults each rerun the
 model bench at tt. `make check` runs both configurations side by side. The whole `.ci/run` on a clean
@@ -134,6 +146,7 @@ make ctrl-bench     # the controller's self-checking bench and reset test, outsi
 make flow           # the controller through the stock OpenROAD flow, slack and supply current (8 min)
 make model-records  # model records at tt: static error and undershoot sweeps, in build/records and doc/plots
 make mismatch       # whole circuit at 1 mA with five mismatch samples (corners/mismatch.toml)
+make step-seeds     # the fast step at two more controller seeds and step times, tt and ss_cold
 make plots          # datasheet curves from the run folders of the last make check
 ```
 
