@@ -35,8 +35,9 @@ list. The datasheet (doc/datasheet.rst) gives the same figures to an integrator.
 The whole-circuit benches stand in the controller's supply current from the flow's power report,
 4.24 uA from VCP in slow mode and 11.83 uA in fast mode, three times the budget that the first pump and
 the quiescent current were designed for. A second pump stage, three times the first, carries the
-fast-mode share and is parked in slow mode, so every row on transistors now holds at every corner
-except the quiescent current, which the slow-mode share sets. The design notes tell how the count
+fast-mode share and is parked in slow mode, so every specification row on the schematic now holds at
+every corner except the quiescent current, which the slow-mode share sets. The NAP's drive rows of our
+own and core_step on the extracted core are still open. The design notes tell how the count
 logic was cut from 7.6 and 25 uA.
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
@@ -117,8 +118,10 @@ Most benches start from charged rails, and the whole-circuit transients add up t
 longer than 40 us. The model bench at tt adds its block runs and one more fast step (about 4.5 min of
 CPU), the controller's flow takes about 8 min on 2 threads, and the two model faults each rerun the
 model bench at tt. `make check` runs both configurations side by side. The whole `.ci/run` on a clean
-clone with an empty HOME took 26 min 58 s of wall time on 8 cores and ended SIGNOFF OPEN for both
-configurations, every open item listed.
+clone with an empty HOME took 33 min 12 s of wall time on 8 cores and ended SIGNOFF OPEN for both
+configurations, every open item listed. That is over the 30 min aim: the four core_step runs on the
+extracted core took about 17 min each in this run since the step moved to 6 us, and the runs are CPU-bound
+on 8 cores.
 
 ## Set-up and use
 
