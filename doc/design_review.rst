@@ -250,7 +250,7 @@ of the plan review is R3-9 here.
      - Every bench but regulate starts from charged rails, the step benches judge their own
        plateaus, and the whole-circuit runs add up to about 490 us with none over 40 us. The two
        configurations run side by side.
-     - the clean-clone CI time in the README (33 min 12 s on 8 cores with both configurations, over the 30 min aim since core_step steps at 6 us)
+     - the clean-clone CI time in the README (33 min 12 s and 28 min 38 s in two runs on 8 cores with both configurations)
    * - R3-9
      - Every register was clocked at 4 MHz in both modes, about 3.5 uA from VCP against a 0.3 uA
        stand-in.
