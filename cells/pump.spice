@@ -64,6 +64,7 @@ xslow_nb_p1 nb_slow clkb vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 
 xslow_nb_p2 nb_slow en vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fast-mode off, NAND of EN and SPEED
+* minimum sizes: it switches only with the mode and drives four gates
 xfe_n1 fast_off speed fast_off_s vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfe_n2 fast_off_s en vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfe_p1 fast_off speed vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -72,6 +73,9 @@ xfe_p2 fast_off en vin vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=
 * fast stage phases, NOR with fast_off, so a parked stage rests with both bottom plates at VIN
 * Parked at VSS, the plate that had been delivering fell by VIN and its switch then recharged the
 * 36 pF from VCP, which dropped VCP by 0.2 V at ss_cold at every change to slow mode.
+* The series pull-ups are twice the NAND's parallel ones so that both gates give the first driver
+* stage about the same edge. The first driver stage is not scaled with size, so its taper into the
+* fast stage is about 7 instead of 3; its edge still settles within the 125 ns phase.
 xfast_na_n1 na_fast clk vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfast_na_n2 na_fast fast_off vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xfast_na_p1 na_fast_s clk vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
