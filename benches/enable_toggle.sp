@@ -13,13 +13,13 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 9u {vdd} 9.001u 0 10u 0 10.001u {vdd})
 vspeed speed_src 0 {vdd}
 vset set 0 1
 
-.save v(vout) v(vref) v(en) v(set) i(vload)
+.save v(vout) v(vref) v(en) v(set) i(vload) v(xdut.xblocks.vg)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 27u
-wrdata waves.txt v(vout) v(vref) v(en) v(set) i(vload)
+wrdata waves.txt v(vout) v(vref) v(en) v(set) i(vload) v(xdut.xblocks.vg)
 .endc
 .end

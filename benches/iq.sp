@@ -13,13 +13,13 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 pwl(0 {vdd} 3u {vdd} 3.001u 0)
 vset set 0 0
 
-.save v(vout) v(vref) i(vsup) i(vrefsup)
+.save v(vout) v(vref) i(vsup) i(vrefsup) v(xdut.xblocks.vg)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 16u
-wrdata waves.txt v(vout) v(vref) i(vsup) i(vrefsup)
+wrdata waves.txt v(vout) v(vref) i(vsup) i(vrefsup) v(xdut.xblocks.vg)
 .endc
 .end

@@ -121,6 +121,19 @@ def edge(waves, name, level, rising, index=0):
     return float(times[index])
 
 
+def peak_to_peak(time, value, start, stop):
+    mask = window(time, start, stop)
+    return float(np.max(value[mask]) - np.min(value[mask]))
+
+
+def swing(time, value, start, stop, span):
+    """Largest peak-to-peak over windows of span, a quarter span apart, from start to stop."""
+    if stop - start <= span:
+        return peak_to_peak(time, value, start, stop)
+    ends = np.append(np.arange(start + span, stop, span / 4), stop)
+    return max(peak_to_peak(time, value, end - span, end) for end in ends)
+
+
 # benches
 
 SETTLE_BAND = 0.025
@@ -128,6 +141,12 @@ WAKE_BAND = 0.020
 # VOUT must be within READY_BAND of VREF for READY_TIME before each event
 READY_BAND = 0.025
 READY_TIME = 1e-6
+# Peak-to-peak bounds over any READY_TIME of a regulating span. The band alone passes a rail that
+# rings about VREF, so VOUT and the gate rail VG must be quiet too. At tt the loop's own limit cycle
+# reached 11 mV on VOUT (one fine step at no load) and the decisions kicked VG by up to 7 mV.
+VOUT_RIPPLE = 0.015
+VG_RIPPLE = 0.015
+VG = "v(xdut.xblocks.vg)"
 # highest load of the static error, in mA of the load setting
 STATIC_LOAD = 5.0
 # windows end just ahead of the next event, whose first sample already belongs to it
@@ -138,37 +157,52 @@ def warn(message):
     print(f"measure.py: {message}", file=sys.stderr)
 
 
-def ready(time, vout, vref, event):
-    """True when VOUT was within READY_BAND of VREF for READY_TIME before the event."""
-    error = worst_error(time, vout, vref, event - READY_TIME, event - GUARD)
-    if abs(error) > READY_BAND:
-        warn(f"not regulating before the event at {1e6 * event:.3f} us: VOUT - VREF reached "
-             f"{1e3 * error:.1f} mV")
+def rails(waves, gate):
+    return (column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)"),
+            column(waves, gate))
+
+
+def quiet(time, vout, vref, vg, start, stop):
+    """True when VOUT stays within READY_BAND of VREF from start to stop, and VOUT and VG swing no
+    more than their ripple bounds within any READY_TIME of it."""
+    error = worst_error(time, vout, vref, start, stop)
+    vout_swing = swing(time, vout, start, stop, READY_TIME)
+    vg_swing = swing(time, vg, start, stop, READY_TIME)
+    seen = (f"VOUT - VREF {1e3 * error:.1f} mV, peak-to-peak VOUT {1e3 * vout_swing:.1f} mV "
+            f"and VG {1e3 * vg_swing:.1f} mV in {1e6 * READY_TIME:.0f} us, "
+            f"from {1e6 * start:.3f} to {1e6 * stop:.3f} us")
+    if abs(error) > READY_BAND or vout_swing > VOUT_RIPPLE or vg_swing > VG_RIPPLE:
+        warn(f"not regulating: {seen}")
         return False
+    warn(f"regulating: {seen}")
     return True
 
 
+def ready(time, vout, vref, vg, event):
+    """True when VOUT and VG were quiet and VOUT near VREF for READY_TIME before the event."""
+    return quiet(time, vout, vref, vg, event - READY_TIME, event - GUARD)
+
+
 def plateaus(time, setting, events, tail):
-    """(start, stop) of the judged end of each plateau that ends at an event or at the end of the
-    run, for plateaus whose load setting is within the static error's range."""
+    """(start, stop, load) of the judged end of each plateau, which ends at an event or at the end of
+    the run."""
     stops = [event - GUARD for event in events] + [float(time[-1])]
-    judged = []
-    for stop in stops:
-        load = float(setting[np.searchsorted(time, stop) - 1])
-        if load <= STATIC_LOAD + 1e-6:
-            judged.append((stop - tail, stop))
-    return judged
+    return [(stop - tail, stop, float(setting[np.searchsorted(time, stop) - 1])) for stop in stops]
+
+
+def plateau_error(time, vout, vref, judged):
+    return 1e3 * max(abs(worst_error(time, vout, vref, start, stop)) for start, stop, _ in judged)
 
 
 def static_error(time, vout, vref, judged):
-    return 1e3 * max(abs(worst_error(time, vout, vref, start, stop)) for start, stop in judged)
+    return plateau_error(time, vout, vref, [span for span in judged if span[2] <= STATIC_LOAD + 1e-6])
 
 
-def step_response(waves, overshoot, tail):
-    """Undershoot after the first load step, overshoot after the second, the slower settling, and
-    the static error over the plateaus in the static range. A step taken while VOUT was not
-    regulating gives no figure from then on."""
-    time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+def step_response(waves, overshoot, tail, gate=VG):
+    """Undershoot after the first load step, overshoot after the second, the slower settling, the
+    static error over the plateaus in the static range, and the error on plateaus above it. A step
+    taken while VOUT was not regulating gives no figure from then on."""
+    time, vout, vref, vg = rails(waves, gate)
     setting = column(waves, "v(set)")
     events = steps(time, setting)
     wanted = 2 if overshoot else 1
@@ -178,7 +212,7 @@ def step_response(waves, overshoot, tail):
     figures, settles = {}, []
     for number, kind in enumerate(["undershoot", "overshoot"][:wanted]):
         start, stop = events[number], bounds[number + 1]
-        if not ready(time, vout, vref, start):
+        if not ready(time, vout, vref, vg, start):
             break
         level = mean(time, vout, start - READY_TIME, start - GUARD)
         settle = settle_time(time, vout, vref, SETTLE_BAND, start, stop)
@@ -192,14 +226,20 @@ def step_response(waves, overshoot, tail):
     else:
         if all(settle is not None for settle in settles):
             figures["settle_us"] = 1e6 * max(settles)
-        figures["static_error_mv"] = static_error(time, vout, vref, plateaus(time, setting, events, tail))
+        judged = plateaus(time, setting, events, tail)
+        figures["static_error_mv"] = static_error(time, vout, vref, judged)
+        # plateaus that end at a step were checked before it, but the run's last one was not
+        full = [span for span in judged if span[2] > STATIC_LOAD + 1e-6]
+        ended = judged[-1] not in full or ready(time, vout, vref, vg, judged[-1][1] + GUARD)
+        if full and ended:
+            figures["full_load_error_mv"] = plateau_error(time, vout, vref, full)
     return figures
 
 
 def regulate(waves, vdd, tail):
     """Wake-up from EN, the error at the end of the first plateau when it ends regulating, and the
     static error over every plateau when they all do."""
-    time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    time, vout, vref, vg = rails(waves, VG)
     setting = column(waves, "v(set)")
     enable = edge(waves, "v(en)", vdd / 2, rising=True)
     events = [t for t in steps(time, setting) if t > enable]
@@ -213,7 +253,7 @@ def regulate(waves, vdd, tail):
         warn(f"VOUT not within {1e3 * WAKE_BAND:.0f} mV of VREF before the first event")
         return figures
     figures["wake_us"] = 1e6 * wake
-    settled = [ready(time, vout, vref, event) for event in events]
+    settled = [ready(time, vout, vref, vg, event) for event in events]
     if settled[0]:
         figures["error_mv"] = 1e3 * abs(worst_error(time, vout, vref, events[0] - tail, events[0] - GUARD))
     if all(settled):
@@ -224,10 +264,10 @@ def regulate(waves, vdd, tail):
 def wake_again(waves, vdd):
     """Re-wake after EN was low: from the second EN rise to VOUT within 20 mV of VREF, taken only
     when VOUT was regulating as EN fell."""
-    time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    time, vout, vref, vg = rails(waves, VG)
     fall = edge(waves, "v(en)", vdd / 2, rising=False)
     enable = edge(waves, "v(en)", vdd / 2, rising=True, index=1)
-    if not ready(time, vout, vref, fall):
+    if not ready(time, vout, vref, vg, fall):
         return {}
     wake = settle_time(time, vout, vref, WAKE_BAND, enable, float(time[-1]))
     return {} if wake is None else {"wake_us": 1e6 * wake}
@@ -237,26 +277,24 @@ IQ_WINDOW = 10e-6
 
 
 def quiescent(waves):
-    """Supply current from VIN and VREF averaged over the last 10 us, while VOUT stays within
-    READY_BAND of VREF throughout."""
-    time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    """Supply current from VIN and VREF averaged over the last 10 us, while the loop regulates
+    throughout."""
+    time, vout, vref, vg = rails(waves, VG)
+    supply = -column(waves, "i(vsup)") - column(waves, "i(vrefsup)")
     stop = float(time[-1])
     start = stop - IQ_WINDOW
-    error = worst_error(time, vout, vref, start, stop)
-    if abs(error) > READY_BAND:
-        warn(f"not regulating while the current is averaged: VOUT - VREF reached {1e3 * error:.1f} mV")
+    if not quiet(time, vout, vref, vg, start, stop):
         return {}
-    supply = -column(waves, "i(vsup)") - column(waves, "i(vrefsup)")
     return {"iq_ua": 1e6 * mean(time, supply, start, stop)}
 
 
 def speed_toggle(waves, vdd):
-    time, vout, vref = column(waves, "time"), column(waves, "v(vout)"), column(waves, "v(vref)")
+    time, vout, vref, vg = rails(waves, VG)
     toggles = crossings(time, column(waves, "v(speed)"), vdd / 2, rising=False)
     if toggles.size == 0:
         raise MeasureError("SPEED never falls")
     first = float(toggles[0])
-    if not ready(time, vout, vref, first):
+    if not ready(time, vout, vref, vg, first):
         return {}
     fires = 0
     for line in range(4):
@@ -271,6 +309,10 @@ def speed_toggle(waves, vdd):
 FAST_TAIL = 2e-6
 SLOW_TAIL = 4e-6
 
+# step_open's DUT is the block level, one hierarchy step up
+OPEN_VG = "v(xdut.vg)"
+
+
 def undershoot_only(figures):
     return {name: value for name, value in figures.items() if name == "undershoot_mv"}
 
@@ -279,7 +321,8 @@ BENCHES = {
     "regulate": lambda waves, vdd: regulate(waves, vdd, FAST_TAIL),
     "step_fast": lambda waves, vdd: step_response(waves, overshoot=True, tail=FAST_TAIL),
     "step_slow": lambda waves, vdd: step_response(waves, overshoot=False, tail=SLOW_TAIL),
-    "step_open": lambda waves, vdd: undershoot_only(step_response(waves, overshoot=False, tail=FAST_TAIL)),
+    "step_open": lambda waves, vdd: undershoot_only(
+        step_response(waves, overshoot=False, tail=FAST_TAIL, gate=OPEN_VG)),
     "iq": lambda waves, vdd: quiescent(waves),
     "enable_toggle": lambda waves, vdd: wake_again(waves, vdd),
     "speed_toggle": lambda waves, vdd: speed_toggle(waves, vdd),

@@ -12,13 +12,13 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 12u {vdd} 12.001u 0)
 vset set 0 0
 
-.save v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3)
+.save v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3) v(xdut.xblocks.vg)
 .options interp
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 16u
-wrdata waves.txt v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3)
+wrdata waves.txt v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3) v(xdut.xblocks.vg)
 .endc
 .end

@@ -12,7 +12,7 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 {vdd}
 vset set 0 pwl(0 0.2 6u 0.2 6.003u 5.2 14u 5.2 14.003u 0.2)
 
-.save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
+.save v(vout) v(vref) v(en) v(speed) v(set) i(vload) v(xdut.xblocks.vg)
 * Every time point is written, so that the lowest sample is the simulator's own: on a 2 ns
 * output grid it missed the bottom of the dip by up to 6 mV.
 .control
@@ -20,6 +20,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 22u
-wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
+wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload) v(xdut.xblocks.vg)
 .endc
 .end

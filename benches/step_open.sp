@@ -11,7 +11,7 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 {vdd}
 vset set 0 pwl(0 0.2 6u 0.2 6.003u 5.2)
 
-.save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
+.save v(vout) v(vref) v(en) v(speed) v(set) i(vload) v(xdut.vg)
 * Every time point is written, so that the lowest sample is the simulator's own: on a 2 ns
 * output grid it missed the bottom of the dip by up to 6 mV.
 .control
@@ -19,6 +19,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 12u
-wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
+wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload) v(xdut.vg)
 .endc
 .end

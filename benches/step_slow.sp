@@ -15,7 +15,7 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vspeed speed_src 0 pwl(0 {vdd} 7u {vdd} 7.001u 0)
 vset set 0 pwl(0 0.2 15u 0.2 15.003u 2.2)
 
-.save v(vout) v(vref) v(en) v(speed) v(set) i(vload)
+.save v(vout) v(vref) v(en) v(speed) v(set) i(vload) v(xdut.xblocks.vg)
 * Every time point is written, so that the lowest sample is the simulator's own: on a 2 ns
 * output grid it missed the bottom of the dip by up to 6 mV.
 .control
@@ -23,6 +23,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 31u
-wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload)
+wrdata waves.txt v(vout) v(vref) v(en) v(speed) v(set) i(vload) v(xdut.xblocks.vg)
 .endc
 .end

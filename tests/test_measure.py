@@ -10,6 +10,7 @@ import measure  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 0.85
 TAIL = 2e-6
+GATE = measure.VG
 
 
 def write(path, columns):
@@ -40,7 +41,7 @@ def step_waves(undershoot, overshoot, settle, tmp_path, settle_back=None):
     bump = (time >= 30e-6) & (time < 30e-6 + settle_back)
     vout[bump] += overshoot * (1 - (time[bump] - 30e-6) / settle_back)
     columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70),
-               "v(set)": ramp(time, 10e-6, 30e-6, 0.2, 5.2)}
+               "v(set)": ramp(time, 10e-6, 30e-6, 0.2, 5.2), GATE: np.full_like(time, 1.30)}
     return measure.read_waves(write(tmp_path / "waves.txt", columns))
 
 
@@ -85,7 +86,7 @@ def regulate_waves(tmp_path, offset_first, offset_last):
     vout = vout + np.where(time >= 20e-6, offset_last, 0.0)
     columns = {"time": time, "v(vout)": vout, "v(vref)": vref,
                "v(en)": np.where(time < 1e-6, 0.0, VDD), "v(speed)": np.full_like(time, VDD),
-               "v(set)": ramp(time, 20e-6, 1.0, 1.0, 0.2)}
+               "v(set)": ramp(time, 20e-6, 1.0, 1.0, 0.2), GATE: np.full_like(time, 1.30)}
     return measure.read_waves(write(tmp_path / "waves.txt", columns))
 
 
@@ -109,7 +110,8 @@ def iq_waves(tmp_path, dip_at=None):
     if dip_at is not None:
         vout[(time > dip_at) & (time < dip_at + 0.5e-6)] = 0.66
     columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70),
-               "i(vsup)": np.where(time < 25e-6, -6e-6, -8e-6), "i(vrefsup)": np.full_like(time, -0.5e-6)}
+               "i(vsup)": np.where(time < 25e-6, -6e-6, -8e-6), "i(vrefsup)": np.full_like(time, -0.5e-6),
+               GATE: np.full_like(time, 1.30)}
     return measure.read_waves(write(tmp_path / "waves.txt", columns))
 
 
@@ -170,7 +172,8 @@ def test_wake_again_counts_from_second_enable(tmp_path):
     # VOUT falls to 0.3 V while EN is low and is back within 20 mV 4 us after the second rise
     vout = np.full_like(time, 0.70)
     vout[(time > 12e-6) & (time < 17e-6)] = 0.30
-    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en}
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en,
+               GATE: np.full_like(time, 1.30)}
     figures = measure.wake_again(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD)
     assert figures["wake_us"] == pytest.approx(4.0, abs=0.01)
 
@@ -179,7 +182,7 @@ def test_speed_toggle_counts_fires_after_the_toggle(tmp_path):
     time = np.linspace(0, 25e-6, 25001)
     speed = np.where((time > 10e-6) & (time < 15e-6), 0.0, VDD)
     columns = {"time": time, "v(vout)": np.full_like(time, 0.70), "v(vref)": np.full_like(time, 0.70),
-               "v(speed)": speed}
+               "v(speed)": speed, GATE: np.full_like(time, 1.30)}
     for line in range(4):
         columns[f"v(xdut.xblocks.firen{line})"] = np.full_like(time, 1.3)
     # one fire before the toggle, which does not count, and two on line 2 after it
@@ -219,7 +222,8 @@ def plateau_waves(tmp_path, errors, loads):
         span = time >= 10e-6 * number
         setting[span] = load
         vout[span] = 0.70 + error
-    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(set)": setting}
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(set)": setting,
+               GATE: np.full_like(time, 1.30)}
     return measure.read_waves(write(tmp_path / "waves.txt", columns))
 
 
@@ -276,7 +280,8 @@ def test_wake_again_needs_regulation_before_enable_falls(tmp_path):
     en = np.where((time < 1e-6) | ((time > 12e-6) & (time < 13e-6)), 0.0, VDD)
     vout = np.full_like(time, 0.70)
     vout[(time > 11.5e-6) & (time < 17e-6)] = 0.30
-    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en}
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en,
+               GATE: np.full_like(time, 1.30)}
     assert measure.wake_again(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD) == {}
 
 
@@ -284,7 +289,7 @@ def test_speed_toggle_needs_regulation_before_the_toggle(tmp_path):
     time = np.linspace(0, 25e-6, 25001)
     speed = np.where((time > 10e-6) & (time < 15e-6), 0.0, VDD)
     columns = {"time": time, "v(vout)": np.where(time < 10e-6, 0.74, 0.70),
-               "v(vref)": np.full_like(time, 0.70), "v(speed)": speed}
+               "v(vref)": np.full_like(time, 0.70), "v(speed)": speed, GATE: np.full_like(time, 1.30)}
     for line in range(4):
         columns[f"v(xdut.xblocks.firen{line})"] = np.full_like(time, 1.3)
     assert measure.speed_toggle(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD) == {}
@@ -292,7 +297,7 @@ def test_speed_toggle_needs_regulation_before_the_toggle(tmp_path):
 
 def test_main_prints_nothing_when_not_regulating(tmp_path, monkeypatch, capsys):
     waves = late_waves(tmp_path, late_first=True)
-    write(tmp_path / "waves.txt", {name: waves[name] for name in ["time", "v(vout)", "v(vref)", "v(set)"]})
+    write(tmp_path / "waves.txt", {name: waves[name] for name in ["time", "v(vout)", "v(vref)", "v(set)", GATE]})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.85")
     assert measure.main(["measure.py", "step_fast"]) == 0
@@ -305,3 +310,168 @@ def test_wrong_number_of_steps_fails(tmp_path):
     waves = plateau_waves(tmp_path, [0.0, 0.0, 0.0], [0.2, 2.2, 0.2])
     with pytest.raises(measure.MeasureError):
         measure.step_response(waves, overshoot=False, tail=TAIL)
+
+
+def sine(time, start, frequency, swing):
+    """Ripple of the given peak-to-peak swing from start on, zero before."""
+    return np.where(time >= start, 0.5 * swing * np.sin(2 * np.pi * frequency * (time - start)), 0.0)
+
+
+def test_peak_to_peak_known_answer():
+    time = np.linspace(0, 2e-6, 2001)
+    assert measure.peak_to_peak(time, 0.70 + sine(time, 0, 1e6, 0.020), 0, 2e-6) == pytest.approx(0.020, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.006, -0.002), (-0.002, 0.006), (-0.006, 0.002), (0.002, -0.006)])
+def test_peak_to_peak_either_order(first, second):
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time < 0.5e-6, first, second)
+    assert measure.peak_to_peak(time, value, 0, 1e-6) == pytest.approx(0.008)
+
+
+def test_ringing_vout_refused_before_the_step(tmp_path):
+    # 1 MHz and 20 mV peak-to-peak centred on VREF stays inside the 25 mV band and must still be refused
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    waves["v(vout)"] += sine(waves["time"], 5e-6, 1e6, 0.020) * (waves["time"] < 10e-6)
+    time, vout, vref, vg = measure.rails(waves, GATE)
+    assert abs(measure.worst_error(time, vout, vref, 9e-6, 10e-6 - measure.GUARD)) < measure.READY_BAND
+    assert not measure.ready(time, vout, vref, vg, 10e-6)
+    assert measure.step_response(waves, overshoot=True, tail=TAIL) == {}
+
+
+def test_limit_cycle_passes(tmp_path):
+    # a clean loop: 4 mV of 4 MHz limit cycle on VOUT, and VG kicked at each decision
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    waves["v(vout)"] += sine(waves["time"], 0, 4e6, 0.004)
+    waves[GATE] += sine(waves["time"], 0, 4e6, measure.VG_RIPPLE / 2)
+    figures = measure.step_response(waves, overshoot=True, tail=TAIL)
+    assert figures["undershoot_mv"] == pytest.approx(150, abs=2)
+    assert figures["overshoot_mv"] == pytest.approx(80, abs=2)
+    assert "settle_us" in figures and "static_error_mv" in figures
+
+
+def test_ringing_gate_rail_refused(tmp_path):
+    # VOUT clean, VG ringing at 1 MHz with twice its bound
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    waves[GATE] += sine(waves["time"], 5e-6, 1e6, 2 * measure.VG_RIPPLE) * (waves["time"] < 10e-6)
+    assert measure.step_response(waves, overshoot=True, tail=TAIL) == {}
+
+
+def test_ringing_before_the_second_step_keeps_the_first(tmp_path):
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    waves["v(vout)"] += sine(waves["time"], 25e-6, 1e6, 0.020) * (waves["time"] < 30e-6)
+    figures = measure.step_response(waves, overshoot=True, tail=TAIL)
+    assert figures == {"undershoot_mv": pytest.approx(150, abs=1)}
+
+
+def test_missing_gate_rail_fails(tmp_path, monkeypatch, capsys):
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    write(tmp_path / "waves.txt", {name: waves[name] for name in ["time", "v(vout)", "v(vref)", "v(set)"]})
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(measure.read_waves(str(tmp_path / "waves.txt")), overshoot=True, tail=TAIL)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.85")
+    assert measure.main(["measure.py", "step_fast"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_step_open_reads_its_own_gate_rail(tmp_path, monkeypatch, capsys):
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    time = waves["time"]
+    columns = {"time": time, "v(vout)": waves["v(vout)"], "v(vref)": waves["v(vref)"],
+               "v(set)": ramp(time, 10e-6, 1.0, 0.2, 5.2), measure.OPEN_VG: waves[GATE]}
+    write(tmp_path / "waves.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.85")
+    assert measure.main(["measure.py", "step_open"]) == 0
+    assert capsys.readouterr().out.split() == ["undershoot_mv", "=", "150"]
+
+
+def test_regulate_ringing_plateau_keeps_the_first(tmp_path):
+    waves = regulate_waves(tmp_path, 0.004, 0.0)
+    time = waves["time"]
+    waves["v(set)"][time > 30e-6] = 2.0
+    waves["v(vout)"] += sine(time, 27e-6, 1e6, 0.020) * (time < 30e-6)
+    figures = measure.regulate(waves, VDD, TAIL)
+    assert figures["error_mv"] == pytest.approx(4, abs=0.1)
+    assert "static_error_mv" not in figures
+
+
+def test_quiescent_current_refused_while_gate_rail_rings(tmp_path):
+    waves = iq_waves(tmp_path)
+    waves[GATE] += sine(waves["time"], 22e-6, 1e6, 2 * measure.VG_RIPPLE)
+    assert measure.quiescent(waves) == {}
+
+
+def test_wake_again_refused_while_ringing(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    en = np.where((time < 1e-6) | ((time > 12e-6) & (time < 13e-6)), 0.0, VDD)
+    vout = np.full_like(time, 0.70) + sine(time, 8e-6, 1e6, 0.020) * (time < 12e-6)
+    vout[(time > 12e-6) & (time < 17e-6)] = 0.30
+    columns = {"time": time, "v(vout)": vout, "v(vref)": np.full_like(time, 0.70), "v(en)": en,
+               GATE: np.full_like(time, 1.30)}
+    assert measure.wake_again(measure.read_waves(write(tmp_path / "waves.txt", columns)), VDD) == {}
+
+
+def test_full_load_error_known_answer(tmp_path):
+    waves = plateau_waves(tmp_path, [0.003, -0.014, 0.008], [0.2, 5.2, 0.2])
+    figures = measure.step_response(waves, overshoot=True, tail=TAIL)
+    assert figures["full_load_error_mv"] == pytest.approx(14, abs=0.01)
+    assert figures["static_error_mv"] == pytest.approx(8, abs=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(-0.014, 0.006), (0.006, -0.014), (0.014, -0.006), (-0.006, 0.014)])
+def test_full_load_error_either_order(tmp_path, early, late):
+    # the full-load plateau runs from 10 to 20 us; its tail from 18 us holds early, then late after 18.5 us
+    waves = plateau_waves(tmp_path, [0.0, late, 0.0], [0.2, 5.2, 0.2])
+    time = waves["time"]
+    waves["v(vout)"][(time > 18e-6) & (time < 18.5e-6)] = 0.70 + early
+    figures = measure.step_response(waves, overshoot=True, tail=TAIL)
+    assert figures["full_load_error_mv"] == pytest.approx(14, abs=0.01)
+
+
+def test_full_load_error_needs_regulation_at_its_end(tmp_path):
+    # ringing over the last microsecond of the 5.2 mA plateau: no full-load or static figure
+    waves = plateau_waves(tmp_path, [0.0, -0.004, 0.0], [0.2, 5.2, 0.2])
+    waves["v(vout)"] += sine(waves["time"], 18e-6, 1e6, 0.020) * (waves["time"] < 20e-6)
+    figures = measure.step_response(waves, overshoot=True, tail=TAIL)
+    assert "full_load_error_mv" not in figures and "static_error_mv" not in figures
+    assert "undershoot_mv" in figures
+
+
+def test_full_load_error_on_the_last_plateau_needs_regulation(tmp_path):
+    # a run that ends at full load is checked over its own last microsecond
+    waves = plateau_waves(tmp_path, [0.0, -0.006], [0.2, 5.2])
+    assert measure.step_response(waves, overshoot=False, tail=TAIL)["full_load_error_mv"] == pytest.approx(6, abs=0.01)
+    waves["v(vout)"] += sine(waves["time"], 19e-6, 1e6, 0.020)
+    assert "full_load_error_mv" not in measure.step_response(waves, overshoot=False, tail=TAIL)
+
+
+def test_no_full_load_error_below_the_static_range(tmp_path):
+    waves = plateau_waves(tmp_path, [0.0, -0.006], [0.2, 2.2])
+    assert "full_load_error_mv" not in measure.step_response(waves, overshoot=False, tail=4e-6)
+
+
+@pytest.mark.parametrize("ringing_first", [True, False])
+def test_swing_finds_the_ringing_microsecond(ringing_first):
+    # 10 us of which 2 us ring at 1 MHz with 20 mV; the rest steps by 12 mV once, as a fine step does
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time < 5e-6, 0.70, 0.712)
+    at = 1e-6 if ringing_first else 7e-6
+    value = value + sine(time, at, 1e6, 0.020) * (time < at + 2e-6)
+    assert measure.swing(time, value, 0, 10e-6, 1e-6) == pytest.approx(0.020, abs=2e-4)
+    assert measure.peak_to_peak(time, value, 0, 10e-6) == pytest.approx(0.022, abs=2e-4)
+
+
+def test_quiescent_current_with_a_fine_step_limit_cycle(tmp_path):
+    # at no load one fine step lifts VOUT by 10 mV, which then drains at 4 mV/us
+    waves = iq_waves(tmp_path)
+    time = waves["time"]
+    waves["v(vout)"] = 0.695 + 0.010 - 0.004e6 * np.mod(time, 2.5e-6)
+    assert measure.quiescent(waves)["iq_ua"] == pytest.approx(7.5, abs=0.02)
+
+
+def test_quiescent_current_refused_while_vout_rings(tmp_path):
+    waves = iq_waves(tmp_path)
+    waves["v(vout)"] += sine(waves["time"], 26e-6, 1e6, 0.020) * (waves["time"] < 28e-6)
+    assert measure.quiescent(waves) == {}
