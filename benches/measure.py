@@ -126,6 +126,17 @@ def peak_to_peak(time, value, start, stop):
     return float(np.max(value[mask]) - np.min(value[mask]))
 
 
+def running_mean(time, value, span):
+    """Average of value over the span that ends at each sample (less at the start of the record)."""
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))])
+    earliest = np.maximum(time - span, time[0])
+    width = time - earliest
+    averaged = value.astype(float)
+    inside = width > 0
+    averaged[inside] = (area[inside] - np.interp(earliest[inside], time, area)) / width[inside]
+    return averaged
+
+
 def swing(time, value, start, stop, span):
     """Largest peak-to-peak over windows of span, a quarter span apart, from start to stop."""
     if stop - start <= span:
@@ -142,10 +153,14 @@ WAKE_BAND = 0.020
 READY_BAND = 0.025
 READY_TIME = 1e-6
 # Peak-to-peak bounds over any READY_TIME of a regulating span. The band alone passes a rail that
-# rings about VREF, so VOUT and the gate rail VG must be quiet too. At tt the loop's own limit cycle
-# reached 11 mV on VOUT (one fine step at no load) and the decisions kicked VG by up to 7 mV.
+# rings about VREF, so VOUT and the gate rail VG must be quiet too. Regulating runs at tt, ss_cold
+# and the ff corners swung VOUT by up to 12 mV (fine steps at light load) and VG by up to 7 mV
+# (the drivers' gate charge at each decision).
 VOUT_RIPPLE = 0.015
 VG_RIPPLE = 0.015
+# Both rails are averaged over 50 ns first. A decision at ff_hot dips VOUT 8 mV for about 10 ns,
+# which is no ringing, while a 1 MHz ring keeps its swing.
+RIPPLE_AVERAGE = 50e-9
 VG = "v(xdut.xblocks.vg)"
 # highest load of the static error, in mA of the load setting
 STATIC_LOAD = 5.0
@@ -166,8 +181,8 @@ def quiet(time, vout, vref, vg, start, stop):
     """True when VOUT stays within READY_BAND of VREF from start to stop, and VOUT and VG swing no
     more than their ripple bounds within any READY_TIME of it."""
     error = worst_error(time, vout, vref, start, stop)
-    vout_swing = swing(time, vout, start, stop, READY_TIME)
-    vg_swing = swing(time, vg, start, stop, READY_TIME)
+    vout_swing = swing(time, running_mean(time, vout, RIPPLE_AVERAGE), start, stop, READY_TIME)
+    vg_swing = swing(time, running_mean(time, vg, RIPPLE_AVERAGE), start, stop, READY_TIME)
     seen = (f"VOUT - VREF {1e3 * error:.1f} mV, peak-to-peak VOUT {1e3 * vout_swing:.1f} mV "
             f"and VG {1e3 * vg_swing:.1f} mV in {1e6 * READY_TIME:.0f} us, "
             f"from {1e6 * start:.3f} to {1e6 * stop:.3f} us")
@@ -183,19 +198,21 @@ def ready(time, vout, vref, vg, event):
     return quiet(time, vout, vref, vg, event - READY_TIME, event - GUARD)
 
 
-def plateaus(time, setting, events, tail):
+def loaded_plateaus(time, setting, events, tail):
     """(start, stop, load) of the judged end of each plateau, which ends at an event or at the end of
     the run."""
     stops = [event - GUARD for event in events] + [float(time[-1])]
     return [(stop - tail, stop, float(setting[np.searchsorted(time, stop) - 1])) for stop in stops]
 
 
-def plateau_error(time, vout, vref, judged):
-    return 1e3 * max(abs(worst_error(time, vout, vref, start, stop)) for start, stop, _ in judged)
+def plateaus(time, setting, events, tail):
+    """(start, stop) of the judged end of each plateau whose load is within the static error's range."""
+    return [(start, stop) for start, stop, load in loaded_plateaus(time, setting, events, tail)
+            if load <= STATIC_LOAD + 1e-6]
 
 
 def static_error(time, vout, vref, judged):
-    return plateau_error(time, vout, vref, [span for span in judged if span[2] <= STATIC_LOAD + 1e-6])
+    return 1e3 * max(abs(worst_error(time, vout, vref, start, stop)) for start, stop in judged)
 
 
 def step_response(waves, overshoot, tail, gate=VG):
@@ -226,13 +243,13 @@ def step_response(waves, overshoot, tail, gate=VG):
     else:
         if all(settle is not None for settle in settles):
             figures["settle_us"] = 1e6 * max(settles)
-        judged = plateaus(time, setting, events, tail)
-        figures["static_error_mv"] = static_error(time, vout, vref, judged)
+        figures["static_error_mv"] = static_error(time, vout, vref, plateaus(time, setting, events, tail))
         # plateaus that end at a step were checked before it, but the run's last one was not
-        full = [span for span in judged if span[2] > STATIC_LOAD + 1e-6]
-        ended = judged[-1] not in full or ready(time, vout, vref, vg, judged[-1][1] + GUARD)
-        if full and ended:
-            figures["full_load_error_mv"] = plateau_error(time, vout, vref, full)
+        judged = loaded_plateaus(time, setting, events, tail)
+        full = [(start, stop) for start, stop, load in judged if load > STATIC_LOAD + 1e-6]
+        last = judged[-1][2] <= STATIC_LOAD + 1e-6 or ready(time, vout, vref, vg, judged[-1][1] + GUARD)
+        if full and last:
+            figures["full_load_error_mv"] = static_error(time, vout, vref, full)
     return figures
 
 

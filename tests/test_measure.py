@@ -475,3 +475,48 @@ def test_quiescent_current_refused_while_vout_rings(tmp_path):
     waves = iq_waves(tmp_path)
     waves["v(vout)"] += sine(waves["time"], 26e-6, 1e6, 0.020) * (waves["time"] < 28e-6)
     assert measure.quiescent(waves) == {}
+
+
+def test_running_mean_of_a_ramp_on_an_uneven_grid():
+    # the mean of a 1 V/us ramp over the last 50 ns lags it by 25 mV
+    time = np.sort(np.concatenate([np.linspace(0, 1e-6, 301), np.linspace(0.4e-6, 0.6e-6, 97)]))
+    averaged = measure.running_mean(time, 1e6 * time, 50e-9)
+    late = time >= 50e-9
+    assert averaged[late] == pytest.approx(1e6 * time[late] - 0.025, abs=1e-4)
+    assert averaged[0] == 0
+
+
+def test_running_mean_keeps_a_ring_and_drops_a_glitch():
+    time = np.linspace(0, 3e-6, 30001)
+    ring = 0.70 + sine(time, 0, 1e6, 0.020)
+    assert measure.peak_to_peak(time, measure.running_mean(time, ring, 50e-9), 1e-6, 3e-6) > 0.0199
+    glitch = np.where((time > 1.5e-6) & (time < 1.51e-6), 0.69, 0.70)
+    assert measure.peak_to_peak(time, measure.running_mean(time, glitch, 50e-9), 1e-6, 3e-6) < 0.0021
+
+
+def test_decision_glitch_is_no_ringing(tmp_path):
+    # a 4 mV limit cycle with a 14 mV dip of 10 ns before the step, as a decision at the ff corners makes
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    time = waves["time"]
+    waves["v(vout)"] += sine(time, 0, 4e6, 0.004)
+    waves["v(vout)"][(time > 9.5e-6) & (time < 9.51e-6)] -= 0.014
+    assert measure.peak_to_peak(time, waves["v(vout)"], 9e-6, 10e-6 - measure.GUARD) > measure.VOUT_RIPPLE
+    assert measure.step_response(waves, overshoot=True, tail=TAIL)["undershoot_mv"] == pytest.approx(150, abs=2)
+
+
+@pytest.mark.parametrize("bench", sorted(measure.BENCHES))
+def test_every_bench_fails_without_its_gate_rail(tmp_path, monkeypatch, capsys, bench):
+    waves = step_waves(0.150, 0.080, 4e-6, tmp_path)
+    time = waves["time"]
+    columns = {name: waves[name] for name in ["time", "v(vout)", "v(vref)", "v(set)"]}
+    columns.update({"v(en)": np.where(time < 1e-6, 0.0, VDD), "v(speed)": np.full_like(time, VDD),
+                    "i(vsup)": np.full_like(time, -6e-6), "i(vrefsup)": np.full_like(time, -0.5e-6)})
+    for line in range(4):
+        columns[f"v(xdut.xblocks.firen{line})"] = np.full_like(time, 1.3)
+    write(tmp_path / "waves.txt", columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert measure.main(["measure.py", bench]) == 1
+    output = capsys.readouterr()
+    assert "=" not in output.out
+    assert "no column v(xdut." in output.err and ".vg)" in output.err
