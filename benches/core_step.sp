@@ -54,14 +54,16 @@ tran 0.5n 6.6u
 * A failed meas keeps its old value, so every figure starts at a sentinel.
 let sentinel = -1e9
 
-* settled before the step: VOUT flat within 5 mV over the last microsecond, no fire line down
-let v_early = sentinel
+* settled before the step: VOUT and VG within 5 mV peak to peak over the last microsecond,
+* no fire line down
 let v_before = sentinel
-let fire_min = sentinel
 let vg_before = sentinel
-meas tran v_early avg v(vout) from=4.9u to=5.0u
+let vout_pp = sentinel
+let vg_pp = sentinel
 meas tran v_before avg v(vout) from=5.9u to=5.99u
 meas tran vg_before avg v(vg) from=5.9u to=5.99u
+meas tran vout_pp pp v(vout) from=5u to=6u
+meas tran vg_pp pp v(vg) from=5u to=6u
 let fire_min = 1e9
 let fmin = sentinel
 meas tran fmin min v(firen0) from=1.5u to=5.99u
@@ -87,13 +89,12 @@ end
 let v_min = sentinel
 meas tran v_min min v(vout) from=6u to=6.6u
 
-if (v_early eq sentinel) | (v_before eq sentinel) | (vg_before eq sentinel) | (v_min eq sentinel)
+if (v_before eq sentinel) | (vg_before eq sentinel) | (vout_pp eq sentinel) | (vg_pp eq sentinel) | (v_min eq sentinel)
   echo "core_step: VOUT or VG not measured"
 else
-  let drift = abs(v_before - v_early)
   let half = vg_before/2
-  if drift gt 5m
-    echo "core_step: VOUT not settled before the step"
+  if (vout_pp gt 5m) | (vg_pp gt 5m)
+    echo "core_step: VOUT or VG not settled before the step"
   else
     if fire_min lt half
       echo "core_step: a fire line fell before the step"

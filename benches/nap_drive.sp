@@ -63,7 +63,7 @@ rvoutc voutc_src voutc 1
 xarrc vin voutc 0 0 0 0 0 0 0 0 0 0 0 0 0 ghc0 ghc1 ghc2 ghc3 ghc4 ghc5 ghc6 ghc7 ghc8 ghc9 ghc10 ghc11 ghc12 ghc13 ghc14 ghc15 array
 
 .save v(vouta) v(voutb) v(vga) i(vmha) i(vmhb) i(vmcpa) i(vmvga) v(firena0) v(firenb0) v(firenc0) v(vgc)
-+ v(sensea) v(sensec) v(gha0)
++ v(sensea) v(sensec) v(gha0) v(vgb) v(senseb) v(vcpa) v(vcpb) v(vcpc) v(voutc)
 
 .control
 set num_threads=1
@@ -76,12 +76,54 @@ tran 0.5n 17u 0 2n uic
 * A failed meas keeps its old value, so every figure starts at a sentinel.
 let sentinel = -1e9
 
+* settled before the step, copy by copy, over 13 to 14 us
+* VG, VOUT and the sense node are bounded peak to peak at 5 mV. VCP carries the pump's 4 MHz
+* ripple (about 10 to 20 mV peak to peak), so its average over one clock period is bounded
+* instead, taken every 125 ns, which still shows any ringing slower than the clock.
+let settled_a = 1
+let settled_b = 1
+let settled_c = 1
+foreach copy a b c
+  let settled = 1
+  foreach node vg$copy vout$copy sense$copy
+    let swing = sentinel
+    meas tran swing pp v($node) from=13u to=14u
+    if (swing eq sentinel) | (swing gt 5m)
+      let settled = 0
+      echo "nap_drive: $node not settled before the step"
+    end
+  end
+  let high = -1e9
+  let low = 1e9
+  let start = 13e-6
+  while start lt 13.76e-6
+    let stop = start + 250e-9
+    let mean = sentinel
+    meas tran mean avg v(vcp$copy) from=$&start to=$&stop
+    if mean eq sentinel
+      let high = 1e9
+    end
+    if mean gt high
+      let high = mean
+    end
+    if mean lt low
+      let low = mean
+    end
+    let start = start + 125e-9
+  end
+  if (high - low) gt 5m
+    let settled = 0
+    echo "nap_drive: vcp$copy not settled before the step"
+  end
+  let settled_$copy = settled
+end
+
 * rest current of copy a, armed, VOUT steady
 let icp = sentinel
 let ivg = sentinel
 meas tran icp avg i(vmcpa) from=13u to=13.95u
 meas tran ivg avg i(vmvga) from=13u to=13.95u
-if (icp ne sentinel) & (ivg ne sentinel)
+if (icp ne sentinel) & (ivg ne sentinel) & (settled_a eq 1)
   let rest = (icp + ivg)*1e6
   echo "rest_ua = $&rest"
 else
@@ -105,11 +147,11 @@ if strip gt 0
   meas tran ttrip when v(sensea)=strip fall=1 from=14u
   meas tran t1ma when i(vmha)=1m rise=1 from=14u
 end
-if (ttrip gt 0) & (t1ma gt 0)
+if (ttrip gt 0) & (t1ma gt 0) & (settled_a eq 1) & (settled_c eq 1)
   let tdelay = (t1ma - ttrip)*1e9
   echo "trip_to_1ma_ns = $&tdelay"
 else
-  echo "nap_drive: no trip or no coarse-high current"
+  echo "nap_drive: no trip, no coarse-high current or not settled"
 end
 
 * no copy may fire before the step
@@ -130,13 +172,17 @@ meas tran vbmin min v(voutb) from=14u to=17u
 if (va0 eq sentinel) | (vb0 eq sentinel) | (vamin eq sentinel) | (vbmin eq sentinel)
   echo "nap_drive: VOUT of copies a and b not measured"
 else
-  if (famin gt half) & (fbmin gt half)
-    let ua = (va0 - vamin)*1e3
-    let ub = (vb0 - vbmin)*1e3
-    echo "undershoot_mv = $&ua"
-    echo "undershoot_open_mv = $&ub"
+  if (settled_a eq 0) | (settled_b eq 0)
+    echo "nap_drive: copy a or b not settled, no undershoot"
   else
-    echo "nap_drive: a NAP fired before the step"
+    if (famin gt half) & (fbmin gt half)
+      let ua = (va0 - vamin)*1e3
+      let ub = (vb0 - vbmin)*1e3
+      echo "undershoot_mv = $&ua"
+      echo "undershoot_open_mv = $&ub"
+    else
+      echo "nap_drive: a NAP fired before the step"
+    end
   end
 end
 .endc
