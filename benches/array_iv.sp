@@ -14,8 +14,9 @@ ren en_src en 500
 .param vh={2*vdd-0.1}
 vhi hi 0 {vh}
 vlo lo 0 0
-* NAP armed by the controller once regulating, and disarmed again at 51 us, as it stays on a
-* full-load plateau that the loop cannot reach from below
+* NAP armed by the controller once regulating, and disarmed again at 51 us. On a full-load plateau
+* that VOUT cannot reach from below the controller never sees the reversal that arms the NAP, and
+* the disarmed NAP's start-up copy then loads VG.
 * At ss_cold VG is still ramping at 6 us, and a NAP armed then fired at once and stayed latched,
 * its keepers drawing about 3 uA from VG, which pulled VCP down and the rail into dropout.
 varm arm 0 pwl(0 0 12u 0 12.0002u {vh} 51u {vh} 51.0002u 0)
@@ -27,8 +28,8 @@ xcc nsense vout_a sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 xnap vg vcp nsense 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 nap
 
 * window comparators and pin level shifters, as VCP loads
-* 1.8 uA at ss_cold (VCP 1.54 V) and 2.0 uA at ff_hot (1.7 V) in block runs at 4 MHz, and 1.8 uA
-* in step_fast at ss_cold; 2.5 uA at 2 x VIN - 0.1 V covers every corner.
+* 1.4 uA at ss_cold (VCP 1.5 V) and 2.0 uA at ff_hot (1.7 V) in block runs at 4 MHz, and 1.8 uA
+* in step_fast at ss_cold, so 2.5 uA at 2 x VIN - 0.1 V covers every corner.
 rblocks vcp 0 {(2*vdd-0.1)/2.5u}
 
 * controller supply stand-in, off until 34 us and then at its fast-mode current
@@ -120,9 +121,9 @@ while state lt 3
   end
 
 * settled: VG within 5 mV peak to peak from 1 us before the window to its end. VCP carries the
-* pump's 4 MHz ripple (about 17 mV peak to peak at ss_cold under the fast-mode load), so its
-* average over one clock period is bounded instead, taken every 125 ns, which still shows any
-* ringing slower than the clock.
+* pump's 4 MHz ripple (17 mV peak to peak at ss_cold to 57 mV at ff_hot), so its average over one
+* clock period is bounded instead, taken every 125 ns, which still shows any ringing slower than
+* the clock.
   let settled = 1
   let vg_swing = sentinel
   meas tran vg_swing pp v(vg) from=$&win_quiet to=$&win_to

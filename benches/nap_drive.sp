@@ -11,6 +11,8 @@ ven en_src 0 {vdd}
 ren en_src en 500
 
 * controller levels: arm rises at 12 us, every coarse-high unit off
+* Arming takes the NAP's start-up copy off VG, which then rises about 30 mV at tt and settles
+* over 2 to 3 us, so the step waits until 16 us.
 varm arm_src 0 pwl(0 0 12u 0 12.0002u {2*vdd-0.1})
 rarm arm_src arm 500
 vchoff choff_src 0 {2*vdd-0.1}
@@ -31,7 +33,7 @@ xholda vin vouta 0 vga vga vga vga 0 0 0 0 vga vga 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 vmha vin draina 0
 xarra draina vouta 0 0 0 0 0 0 0 0 0 0 0 0 0 gha0 gha1 gha2 gha3 gha4 gha5 gha6 gha7 gha8 gha9 gha10 gha11 gha12 gha13 gha14 gha15 array
 xcla vouta 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500
-iloada vouta 0 pwl(0 0 8u 0 9u 0.2m 14u 0.2m 14.003u 5.2m)
+iloada vouta 0 pwl(0 0 8u 0 9u 0.2m 16u 0.2m 16.003u 5.2m)
 
 * the same step with C_C left out
 * copy b: pump, gate rail, NAP and its loads
@@ -46,7 +48,7 @@ xholdb vin voutb 0 vgb vgb vgb vgb 0 0 0 0 vgb vgb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 vmhb vin drainb 0
 xarrb drainb voutb 0 0 0 0 0 0 0 0 0 0 0 0 0 ghb0 ghb1 ghb2 ghb3 ghb4 ghb5 ghb6 ghb7 ghb8 ghb9 ghb10 ghb11 ghb12 ghb13 ghb14 ghb15 array
 xclb voutb 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500
-iloadb voutb 0 pwl(0 0 8u 0 9u 0.2m 14u 0.2m 14.003u 5.2m)
+iloadb voutb 0 pwl(0 0 8u 0 9u 0.2m 16u 0.2m 16.003u 5.2m)
 
 * static trip level of nap_sense on a 50 mV/us ramp
 * copy c: pump, gate rail, NAP and its loads
@@ -58,7 +60,7 @@ xccc sensec voutc sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 ccbotc voutc 0 1.5p
 xnapc nvgc nvcpc sensec 0 arm choff choff choff choff choff choff choff choff choff choff choff choff choff choff choff choff
 + firenc0 firenc1 firenc2 firenc3 ghc0 ghc1 ghc2 ghc3 ghc4 ghc5 ghc6 ghc7 ghc8 ghc9 ghc10 ghc11 ghc12 ghc13 ghc14 ghc15 nap
-vvoutc voutc_src 0 pwl(0 {vref} 14u {vref} 17u {vref-0.15})
+vvoutc voutc_src 0 pwl(0 {vref} 16u {vref} 19u {vref-0.15})
 rvoutc voutc_src voutc 1
 xarrc vin voutc 0 0 0 0 0 0 0 0 0 0 0 0 0 ghc0 ghc1 ghc2 ghc3 ghc4 ghc5 ghc6 ghc7 ghc8 ghc9 ghc10 ghc11 ghc12 ghc13 ghc14 ghc15 array
 
@@ -71,15 +73,16 @@ set num_threads=1
 * and latch switch. On a block deck at tt that gave 2.0 ns and 141 mV where 10 ps steps gave
 * 2.8 ns and 167 mV; trtol=1 comes within 2 mV of the fine steps.
 option trtol=1
-tran 0.5n 17u 0 2n uic
+tran 0.5n 19u 0 2n uic
 
 * A failed meas keeps its old value, so every figure starts at a sentinel.
 let sentinel = -1e9
 
-* settled before the step, copy by copy, over 13 to 14 us
+* settled before the step, copy by copy, over 15 to 16 us
 * VG, VOUT and the sense node are bounded peak to peak at 5 mV. VCP carries the pump's 4 MHz
-* ripple (about 10 to 20 mV peak to peak), so its average over one clock period is bounded
-* instead, taken every 125 ns, which still shows any ringing slower than the clock.
+* ripple (tens of millivolts peak to peak, printed for copy a), so its average over one clock
+* period is bounded instead, taken every 125 ns, which still shows any ringing slower than the
+* clock.
 let settled_a = 1
 let settled_b = 1
 let settled_c = 1
@@ -87,7 +90,7 @@ foreach copy a b c
   let settled = 1
   foreach node vg$copy vout$copy sense$copy
     let swing = sentinel
-    meas tran swing pp v($node) from=13u to=14u
+    meas tran swing pp v($node) from=15u to=16u
     if (swing eq sentinel) | (swing gt 5m)
       let settled = 0
       echo "nap_drive: $node not settled before the step"
@@ -95,8 +98,8 @@ foreach copy a b c
   end
   let high = -1e9
   let low = 1e9
-  let start = 13e-6
-  while start lt 13.76e-6
+  let start = 15e-6
+  while start lt 15.76e-6
     let stop = start + 250e-9
     let mean = sentinel
     meas tran mean avg v(vcp$copy) from=$&start to=$&stop
@@ -117,12 +120,18 @@ foreach copy a b c
   end
   let settled_$copy = settled
 end
+let ripple = sentinel
+meas tran ripple pp v(vcpa) from=15u to=16u
+if ripple ne sentinel
+  let vcp_ripple_mv = ripple*1e3
+  echo "vcp_ripple_mv = $&vcp_ripple_mv"
+end
 
 * rest current of copy a, armed, VOUT steady
 let icp = sentinel
 let ivg = sentinel
-meas tran icp avg i(vmcpa) from=13u to=13.95u
-meas tran ivg avg i(vmvga) from=13u to=13.95u
+meas tran icp avg i(vmcpa) from=15u to=15.95u
+meas tran ivg avg i(vmvga) from=15u to=15.95u
 if (icp ne sentinel) & (ivg ne sentinel) & (settled_a eq 1)
   let rest = (icp + ivg)*1e6
   echo "rest_ua = $&rest"
@@ -133,19 +142,19 @@ end
 * static trip level of nap_sense, then trip to 1 mA of coarse-high current
 * (vg_c, not vgc: a vector named after a node would replace that node's waveform)
 let vg_c = sentinel
-meas tran vg_c find v(vgc) at=13.9u
+meas tran vg_c find v(vgc) at=15.9u
 if vg_c eq sentinel
   echo "nap_drive: VG of copy c not measured"
   let vg_c = 1e9
 end
 let half = vg_c/2
 let strip = -1
-meas tran strip find v(sensec) when v(firenc0)=half fall=1 from=14u
+meas tran strip find v(sensec) when v(firenc0)=half fall=1 from=16u
 let ttrip = -1
 let t1ma = -1
 if strip gt 0
-  meas tran ttrip when v(sensea)=strip fall=1 from=14u
-  meas tran t1ma when i(vmha)=1m rise=1 from=14u
+  meas tran ttrip when v(sensea)=strip fall=1 from=16u
+  meas tran t1ma when i(vmha)=1m rise=1 from=16u
 end
 if (ttrip gt 0) & (t1ma gt 0) & (settled_a eq 1) & (settled_c eq 1)
   let tdelay = (t1ma - ttrip)*1e9
@@ -157,18 +166,18 @@ end
 * no copy may fire before the step
 let famin = sentinel
 let fbmin = sentinel
-meas tran famin min v(firena0) from=12.5u to=14u
-meas tran fbmin min v(firenb0) from=12.5u to=17u
+meas tran famin min v(firena0) from=12.5u to=16u
+meas tran fbmin min v(firenb0) from=12.5u to=19u
 
 * undershoot from the settled level, with and without C_C
 let va0 = sentinel
 let vb0 = sentinel
 let vamin = sentinel
 let vbmin = sentinel
-meas tran va0 avg v(vouta) from=13.5u to=13.99u
-meas tran vb0 avg v(voutb) from=13.5u to=13.99u
-meas tran vamin min v(vouta) from=14u to=17u
-meas tran vbmin min v(voutb) from=14u to=17u
+meas tran va0 avg v(vouta) from=15.5u to=15.99u
+meas tran vb0 avg v(voutb) from=15.5u to=15.99u
+meas tran vamin min v(vouta) from=16u to=19u
+meas tran vbmin min v(voutb) from=16u to=19u
 if (va0 eq sentinel) | (vb0 eq sentinel) | (vamin eq sentinel) | (vbmin eq sentinel)
   echo "nap_drive: VOUT of copies a and b not measured"
 else
