@@ -278,7 +278,7 @@ class Controller:
                 state_next = "clearing"
         elif self.state == "clearing":
             state_next, arm_next = "disarmed", False
-        elif not outside and not same:
+        elif not outside and (not same or (go_up and self.count() == LOW_SPAN + sum(self.weights))):
             state_next, arm_next = "armed", True
 
         self.fine, self.low, self.high = fine_next, low_next, high_next

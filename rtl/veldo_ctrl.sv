@@ -329,9 +329,10 @@ module veldo_ctrl #(
         moved = |switch_on || |switch_off || target != count_t'(low_total);
     end
 
-    // NAP: adopt, then clear the fire latches for one decision, re-arm at a reversal inside the window
+    // NAP: adopt, then clear the fire latches for one decision, re-arm inside the window
     nap_state_t nap_next;
     logic       arm_next;
+    wire        full_up = go_up && total == sum_t'(HIGH_SPAN + LOW_SPAN);
 
     always_comb begin
         nap_next = nap_state;
@@ -345,9 +346,11 @@ module veldo_ctrl #(
             end
             // Arm at a reversal inside the window, where VOUT is about at VREF. C_C holds the
             // level at arming for R_B C_C, about 60 us, so arming on the climb out of reset left
-            // the trip points 40 mV deeper for the next step.
+            // the trip points 40 mV deeper for the next step. A full count asked up gives no
+            // reversal, so it arms too: left disarmed there, the NAP's start-up copy loaded VG
+            // and took a third of the array's capacity at ss.
             default:
-                if (!outside && !same) begin
+                if (!outside && (!same || full_up)) begin
                     nap_next = ARMED;
                     arm_next = 1'b1;
                 end

@@ -203,14 +203,15 @@ module veldo_ctrl_reference (
         previous_moved = switched || residual != old_low;
         previous_up = up;
 
-        // NAP: adopt, release the fire lines one decision later, re-arm at a reversal inside the window
+        // NAP: adopt, release the fire lines one decision later, re-arm inside the window at a
+        // reversal or with every unit on and asked up
         case (nap_phase)
             WATCHING: if (adopt) nap_phase = RELEASING;
             RELEASING: begin
                 nap_phase = IDLE;
                 arm = 0;
             end
-            default: if (!outside && !same_way) begin
+            default: if (!outside && (!same_way || (up && total == SPAN + high_weight('1)))) begin
                 nap_phase = WATCHING;
                 arm = 1;
             end
