@@ -1,4 +1,4 @@
-VELDO gate rail start-up, loop stability and NAP burst
+VELDO gate rail start-up, ringing after rail events, loop stability and idle current
 
 * pins
 vvin vin_src 0 {vdd}
@@ -18,7 +18,19 @@ vlo lo 0 0
 * NAP armed by the controller once regulating
 varm arm 0 pwl(0 0 6u 0 6.0002u {2*vdd-0.1})
 
-* start-up: the real pump and its loads
+* rail events, 4 us apart after the rail has settled
+* burst: a 2.7 pF MIM held discharged, switched onto VG at 12 us (about 4 pC in 3 ns)
+vburst_g burst_g_src 0 pulse({2*vdd} 0 12u 1n 1n 1 2)
+vburst_r burst_r_src 0 pulse({vdd} 0 11.9u 1n 1n 1 2)
+* lift: 1.8 V stepped onto a 2.7 pF MIM, about 100 mV on VG, at 16.1 us
+* The lift is this large because a rail with a bang-bang pull-down went into a relaxation
+* oscillation at ff_hot after a 93 mV lift, and came back cleanly from 30 and 65 mV.
+vlift lift_src 0 pulse(0 1.8 16.1u 1n 1n 1 2)
+* release: the load of an array whose gates sit on VG falls from 5.2 to 0.2 mA in 3 ns at 20.2 us
+
+* Each VCP load has a station of its own: pump, rail and the rail's loads.
+.subckt rail_station vin vref clk en vout arm hi lo burst_g_src burst_r_src lift_src vg vcp vcp_good
+
 xpump vin clk en en vcp vcp_good 0 pump
 xdut vcp vin vref vg 0 gate_rail
 xdrv vg 0 hi hi hi hi lo lo lo lo hi hi lo lo gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 drivers
@@ -27,17 +39,37 @@ xarr vin vout 0 gf0 gf1 gf2 gf3 gf4 gf5 gf6 gf7 gl0 gl1 gl2 gl3 gh0 gh1 gh2 gh3 
 xcc nsense vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 xnap vg vcp nsense 0 arm hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi fn0 fn1 fn2 fn3 gh0 gh1 gh2 gh3 gh4 gh5 gh6 gh7 gh8 gh9 gh10 gh11 gh12 gh13 gh14 gh15 nap
 
-* remaining fast-mode VCP load: controller, comparators and level shifters
-rload vcp 0 {2*vdd/1.5u}
-
-* NAP burst: a 2.7 pF MIM held discharged, switched onto VG at 16 us (about 4 pC in 3 ns)
-vburst_g burst_g_src 0 pulse({2*vdd} 0 16u 1n 1n 1 2)
+* burst
 rburst_g burst_g_src burst_g 500
-vburst_r burst_r_src 0 pulse({vdd} 0 15.9u 1n 1n 1 2)
 rburst_r burst_r_src burst_r 500
 xburst_sw burst burst_g vg vcp sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=41 ps=41
 xburst_rst burst burst_r 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xburst_c burst 0 sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+
+* lift
+rlift lift_src lift 500
+xlift_c vg lift sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+
+* release: every unit on, 100 pF on its VOUT, and a mirrored sink that cannot pull the node
+* below ground while the rail starts
+xarr_rel vin vout_rel 0 vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg vg array
+xcload_rel vout_rel 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=500
+irelease 0 sink_d pwl(0 5.2m 20.2u 5.2m 20.203u 0.2m)
+xsink_d sink_d sink_d 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=40 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink vout_rel sink_d 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=40 ad=1.45 as=1.45 pd=10.6 ps=10.6
+.ends rail_station
+
+* light end: nothing else on VCP
+xlight vin vref clk en vout arm hi lo burst_g_src burst_r_src lift_src vg_light vcp_light vcp_good_light rail_station
+
+* full fast-mode load on VCP: the controller's supply stand-in of the top level, its fast-mode
+* share switched in by vcp_good, and the comparators, window and level shifters
+xfull vin vref clk en vout arm hi lo burst_g_src burst_r_src lift_src vg_full vcp_full vcp_good_full rail_station
+rctrl_supply vcp_full 0 425k
+rctrl_fast vcp_full ctrl_fast 237k
+xctrl_fast ctrl_fast vcp_full ctrl_fast_good 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctrl_good ctrl_fast_good vcp_good_full 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rload vcp_full 0 {2*vdd/1.5u}
 
 * loop gain and idle current: a copy of the rail core at the settled point, broken at the
 * amplifier input, with its own pins and VCP through the pump's output resistance
@@ -60,100 +92,193 @@ xcc_ac nsense_ac vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
 
 * The armed trip latches are bistable, and a plain operating point lands on the fired state.
-* The copy therefore starts at its resting point, here and in the transient operating point
-* before the loop gain, and both analyses check the latches before using the copy.
+* The copy therefore starts at its resting point in the transient, which checks the latches,
+* and the loop gain's operating point is checked against the settled transient.
 .ic v(vga)={vref+0.64} v(vcpa)={2*vdd-0.17} v(asrc)={vref} v(asense)={vref}
 + v(xac.pg)={vref+0.65} v(xac.det)={2*vdd-0.17} v(xac.preg)=0
 + v(xnap_ac.xcore.x0)={vref+0.64} v(xnap_ac.xcore.x1)={vref+0.64}
 + v(xnap_ac.xcore.f0)=0 v(xnap_ac.xcore.f1)=0
 + v(an0)={2*vdd-0.05} v(an1)={2*vdd-0.05} v(an2)={2*vdd-0.05} v(an3)={2*vdd-0.05}
-.ic v(vcp)=0 v(vg)=0 v(xpump.xslow.topa)=0 v(xpump.xslow.topb)=0 v(xpump.xfast.topa)=0 v(xpump.xfast.topb)=0 v(burst)=0
+* stations from a discharged pump
+.ic v(vcp_light)=0 v(vg_light)=0 v(xlight.burst)=0 v(xlight.vout_rel)=0
++ v(xlight.xpump.xslow.topa)=0 v(xlight.xpump.xslow.topb)=0 v(xlight.xpump.xfast.topa)=0 v(xlight.xpump.xfast.topb)=0
+.ic v(vcp_full)=0 v(vg_full)=0 v(xfull.burst)=0 v(xfull.vout_rel)=0
++ v(xfull.xpump.xslow.topa)=0 v(xfull.xpump.xslow.topb)=0 v(xfull.xpump.xfast.topa)=0 v(xfull.xpump.xfast.topb)=0
 
 .csparam vdd_c={vdd}
-.save v(vg) v(vcp) v(en) v(burst) v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) i(vina) i(vrefa) i(vcp_ac)
-+ v(xnap_ac.xcore.f0) v(xnap_ac.xcore.f1) v(xnap.xcore.f0) v(xnap.xcore.f1)
+.save v(en) v(vg_light) v(vcp_light) v(vg_full) v(vcp_full)
++ v(xlight.vout_rel) v(xfull.vout_rel)
++ v(xlight.xnap.xcore.f0) v(xlight.xnap.xcore.f1) v(xfull.xnap.xcore.f0) v(xfull.xnap.xcore.f1)
++ v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) v(xac.pg) i(vina) i(vrefa) i(vcp_ac)
++ v(xnap_ac.xcore.f0) v(xnap_ac.xcore.f1)
 
 .control
 set num_threads=1
 let sentinel = -1e9
 
-* start-up and burst
-tran 2n 20u
+tran 10n 24.25u
 let en_half = vdd_c/2
 let t_en = sentinel
 meas tran t_en when v(en)=en_half rise=1
-let vg_final = sentinel
-meas tran vg_final avg v(vg) from=14u to=15.9u
-let vcp_final = sentinel
-meas tran vcp_final avg v(vcp) from=14u to=15.9u
-* A NAP that fires as it is armed stays latched here, with no controller to clear it, and its
-* keepers then load VG by a few uA: the rail's final level would be a different state.
-let nap_fired = sentinel
-meas tran nap_fired max v(xnap.xcore.f0) from=6u to=15.9u
-let nap_fired1 = sentinel
-meas tran nap_fired1 max v(xnap.xcore.f1) from=6u to=15.9u
-let nap_rest = 0
-if (nap_fired ne sentinel) and (nap_fired1 ne sentinel)
-  if (nap_fired lt 0.1) and (nap_fired1 lt 0.1)
-    let nap_rest = 1
-  end
-end
-if nap_rest eq 0
-  echo "gate_rail: the NAP fired when armed, no start-up or burst figures"
-  let vg_final = sentinel
-end
-if (t_en ne sentinel) and (vg_final ne sentinel)
-  echo "vg_v = $&vg_final"
-  if vcp_final ne sentinel
-    echo "vcp_v = $&vcp_final"
-  end
-* last time VG was outside 20 mV of its final level before the burst
-  let outside = (abs(v(vg) - vg_final) gt 0.02)*(time lt 15.9u)
-  let t_settle = vecmax(outside*time)
-  let startup_us = (t_settle - t_en)*1e6
-  echo "startup_us = $&startup_us"
-  let t_probe = 2u
-  while t_probe lt 14u
-    let vg_probe = sentinel
-    meas tran vg_probe find v(vg) at=$&t_probe
-    let vcp_probe = sentinel
-    meas tran vcp_probe find v(vcp) at=$&t_probe
-    echo "trace (t, vg, vcp): $&t_probe $&vg_probe $&vcp_probe"
-    let t_probe = t_probe + 2u
-  end
-end
 
-let vg_dip = sentinel
-meas tran vg_dip min v(vg) from=16u to=20u
-if (vg_dip ne sentinel) and (vg_final ne sentinel)
-  let burst_dip_mv = (vg_final - vg_dip)*1e3
-  echo "burst_dip_mv = $&burst_dip_mv"
-* last time VG was more than 10 mV away from its level before the burst
-  let away = (abs(v(vg) - vg_final) gt 0.01)*(time gt 16u)
-  let t_away = vecmax(away*time)
-  if t_away gt 19.9u
-    echo "gate_rail: VG not back within 10 mV by 20 us"
-  else
-    if t_away gt 16u
-      let burst_recovery_us = (t_away - 16u)*1e6
-    else
-      let burst_recovery_us = 0
+* event times; each event's ringing is VG's peak-to-peak over the microsecond from 3 us after it
+let t_burst = 12u
+let t_lift = 16.1u
+let t_release = 20.2u
+let t_end = 24.2u
+
+foreach station light full
+  echo "gate_rail: $station load on VCP"
+
+* settled before the first event: final level, and VG flat within 5 mV over the last microsecond
+  let vg_final = sentinel
+  meas tran vg_final avg v(vg_{$station}) from=10u to=11.9u
+  let vcp_final = sentinel
+  meas tran vcp_final avg v(vcp_{$station}) from=10u to=11.9u
+  let vg_top = sentinel
+  meas tran vg_top max v(vg_{$station}) from=10.9u to=11.9u
+  let vg_bottom = sentinel
+  meas tran vg_bottom min v(vg_{$station}) from=10.9u to=11.9u
+  let settled = 0
+  if (vg_final ne sentinel) and (vg_top ne sentinel) and (vg_bottom ne sentinel)
+    let settle_pp_mv = (vg_top - vg_bottom)*1e3
+    echo "settle_pp_mv = $&settle_pp_mv"
+    if settle_pp_mv lt 5
+      let settled = 1
     end
-    echo "burst_recovery_us = $&burst_recovery_us"
+  end
+  if settled eq 0
+    echo "gate_rail: VG not settled before the first event, no figures at this load"
+  end
+
+* A NAP that fires stays latched here, with no controller to clear it, and its keepers then
+* load VG by a few uA: the rail would be in a different state. Each event is judged only while
+* both latches have stayed at rest since arming, to the end of its window.
+  let rest_until = 6u
+  foreach t_check 11.9u 16u 20.1u 24.2u
+    let f0 = sentinel
+    meas tran f0 max v(x{$station}.xnap.xcore.f0) from=6.5u to=$t_check
+    let f1 = sentinel
+    meas tran f1 max v(x{$station}.xnap.xcore.f1) from=6.5u to=$t_check
+    if (f0 ne sentinel) and (f1 ne sentinel) and (f0 lt 0.1) and (f1 lt 0.1) and (rest_until ge 6u)
+      let rest_until = $t_check
+    else
+      let rest_until = -1
+    end
+  end
+  if rest_until lt 24.2u
+    echo "gate_rail: the NAP fired at this load, no figures after it"
+  end
+
+  if (settled eq 1) and (t_en ne sentinel) and (rest_until ge 11.9u)
+    echo "vg_v = $&vg_final"
+    if vcp_final ne sentinel
+      echo "vcp_v = $&vcp_final"
+    end
+* last time VG was outside 20 mV of its settled level
+    let outside = (abs(v(vg_{$station}) - vg_final) gt 0.02)*(time lt t_burst)
+    let t_settle = vecmax(outside*time)
+    let startup_us = (t_settle - t_en)*1e6
+    echo "startup_us = $&startup_us"
+    let t_trace = 2u
+    while t_trace lt 12u
+      let vg_trace = sentinel
+      meas tran vg_trace find v(vg_{$station}) at=$&t_trace
+      let vcp_trace = sentinel
+      meas tran vcp_trace find v(vcp_{$station}) at=$&t_trace
+      echo "trace (t, vg, vcp): $&t_trace $&vg_trace $&vcp_trace"
+      let t_trace = t_trace + 2u
+    end
+  end
+
+* burst: dip and recovery to within 10 mV
+  if (settled eq 1) and (rest_until ge 16u)
+    let vg_dip = sentinel
+    meas tran vg_dip min v(vg_{$station}) from=$&t_burst to=$&t_lift
+    if vg_dip ne sentinel
+      let burst_dip_mv = (vg_final - vg_dip)*1e3
+      echo "burst_dip_mv = $&burst_dip_mv"
+      let away = (abs(v(vg_{$station}) - vg_final) gt 0.01)*(time gt t_burst)*(time lt t_lift)
+      let t_away = vecmax(away*time)
+      if t_away gt t_lift - 0.1u
+        echo "gate_rail: VG not back within 10 mV of its level before the lift"
+      else
+        let burst_recovery_us = 0
+        if t_away gt t_burst
+          let burst_recovery_us = (t_away - t_burst)*1e6
+        end
+        echo "burst_recovery_us = $&burst_recovery_us"
+      end
+    end
+  end
+
+* lift: its size, for reference, from the level just before it
+  if (settled eq 1) and (rest_until ge 20.1u)
+    let vg_pre_lift = sentinel
+    meas tran vg_pre_lift avg v(vg_{$station}) from=15.9u to=16.09u
+    let vg_lift = sentinel
+    meas tran vg_lift max v(vg_{$station}) from=16.1u to=16.2u
+    if (vg_pre_lift ne sentinel) and (vg_lift ne sentinel)
+      let lift_mv = (vg_lift - vg_pre_lift)*1e3
+      echo "lift_mv = $&lift_mv"
+    end
+  end
+
+* release: the array copy must have carried the 5.2 mA in saturation of its sink
+  let carried = 0
+  let vout_loaded = sentinel
+  meas tran vout_loaded avg v(x{$station}.vout_rel) from=19.9u to=20.19u
+  let vout_released = sentinel
+  meas tran vout_released avg v(x{$station}.vout_rel) from=23.2u to=24.2u
+  if (vout_loaded ne sentinel) and (vout_released ne sentinel)
+    echo "release_vout_loaded_v = $&vout_loaded"
+    echo "release_vout_released_v = $&vout_released"
+    if vout_loaded gt 0.3
+      let carried = 1
+    end
+  end
+  if carried eq 0
+    echo "gate_rail: the array copy did not carry its load before the release"
+  end
+
+* ringing after each event
+  let vg_top = sentinel
+  let vg_bottom = sentinel
+  if (settled eq 1) and (rest_until ge 16u)
+    meas tran vg_top max v(vg_{$station}) from=15u to=16u
+    meas tran vg_bottom min v(vg_{$station}) from=15u to=16u
+    if (vg_top ne sentinel) and (vg_bottom ne sentinel)
+      let ringing_burst_mv = (vg_top - vg_bottom)*1e3
+      echo "ringing_burst_mv = $&ringing_burst_mv"
+    end
+  end
+  let vg_top = sentinel
+  let vg_bottom = sentinel
+  if (settled eq 1) and (rest_until ge 20.1u)
+    meas tran vg_top max v(vg_{$station}) from=19.1u to=20.1u
+    meas tran vg_bottom min v(vg_{$station}) from=19.1u to=20.1u
+    if (vg_top ne sentinel) and (vg_bottom ne sentinel)
+      let ringing_lift_mv = (vg_top - vg_bottom)*1e3
+      echo "ringing_lift_mv = $&ringing_lift_mv"
+    end
+  end
+  let vg_top = sentinel
+  let vg_bottom = sentinel
+  if (settled eq 1) and (rest_until ge 24.2u) and (carried eq 1)
+    meas tran vg_top max v(vg_{$station}) from=23.2u to=24.2u
+    meas tran vg_bottom min v(vg_{$station}) from=23.2u to=24.2u
+    if (vg_top ne sentinel) and (vg_bottom ne sentinel)
+      let ringing_release_mv = (vg_top - vg_bottom)*1e3
+      echo "ringing_release_mv = $&ringing_release_mv"
+    end
   end
 end
 
 * idle current of the copy, VCP current counted twice
-let i_vin = sentinel
-meas tran i_vin avg i(vina) from=10u to=15.9u
-let i_ref = sentinel
-meas tran i_ref avg i(vrefa) from=10u to=15.9u
-let i_vcp = sentinel
-meas tran i_vcp avg i(vcp_ac) from=10u to=15.9u
 let fired_tran = sentinel
-meas tran fired_tran max v(xnap_ac.xcore.f0) from=10u to=15.9u
+meas tran fired_tran max v(xnap_ac.xcore.f0) from=6u to=24.2u
 let fired_tran1 = sentinel
-meas tran fired_tran1 max v(xnap_ac.xcore.f1) from=10u to=15.9u
+meas tran fired_tran1 max v(xnap_ac.xcore.f1) from=6u to=24.2u
 let copy_at_rest = 0
 if (fired_tran ne sentinel) and (fired_tran1 ne sentinel)
   if (fired_tran lt 0.1) and (fired_tran1 lt 0.1)
@@ -161,56 +286,114 @@ if (fired_tran ne sentinel) and (fired_tran1 ne sentinel)
   end
 end
 if copy_at_rest eq 0
-  echo "gate_rail: the copy's NAP latches are not at rest, no idle current"
+  echo "gate_rail: the copy's NAP latches are not at rest, no idle current or loop gain"
 end
-if (copy_at_rest eq 1) and (i_vin ne sentinel) and (i_ref ne sentinel) and (i_vcp ne sentinel)
+* the copy's settled state, which the operating point below must reproduce
+let vga_top = sentinel
+meas tran vga_top max v(vga) from=20u to=24.2u
+let vga_bottom = sentinel
+meas tran vga_bottom min v(vga) from=20u to=24.2u
+let vga_settled = sentinel
+meas tran vga_settled avg v(vga) from=23.2u to=24.2u
+let pga_settled = sentinel
+meas tran pga_settled avg v(xac.pg) from=23.2u to=24.2u
+let copy_settled = 0
+if (vga_top ne sentinel) and (vga_bottom ne sentinel) and (vga_settled ne sentinel) and (pga_settled ne sentinel)
+  if (vga_top - vga_bottom) lt 1m
+    let copy_settled = 1
+  end
+end
+if copy_settled eq 0
+  echo "gate_rail: the copy's VG is not settled in the transient, no idle current or loop gain"
+end
+let i_vin = sentinel
+meas tran i_vin avg i(vina) from=20u to=24.2u
+let i_ref = sentinel
+meas tran i_ref avg i(vrefa) from=20u to=24.2u
+let i_vcp = sentinel
+meas tran i_vcp avg i(vcp_ac) from=20u to=24.2u
+if (copy_at_rest eq 1) and (copy_settled eq 1) and (i_vin ne sentinel) and (i_ref ne sentinel) and (i_vcp ne sentinel)
   let iq_ua = -(i_vin + i_ref + 2*i_vcp)*1e6
   echo "iq_ua = $&iq_ua"
 end
+* Vectors made here stay with the transient's plot, so the operating point below gets the
+* copy's state through shell variables.
+let copy_ok = copy_at_rest*copy_settled
+set copy_ok_s = "$&copy_ok"
+set vga_settled_s = "$&vga_settled"
+set pga_settled_s = "$&pga_settled"
 
-* loop gain, from a transient operating point that starts at the .ic values
-optran 0 0 0 10n 5u 0
-op
-let vga_op = v(vga)
-let vcpa_op = v(vcpa)
-let headroom_op = (vcpa_op - vga_op)*1e3
-set headroom = "$&headroom_op"
-let error_op = abs(v(asrc) - v(vrefa))*1e3
-set error_ac = "$&error_op"
-let fired_op = vecmax(v(xnap_ac.xcore.f0))
-if vecmax(v(xnap_ac.xcore.f1)) gt fired_op
-  let fired_op = vecmax(v(xnap_ac.xcore.f1))
-end
-set fired_ac = "$&fired_op"
-echo "vg_ac_v = $&vga_op"
-echo "vcp_ac_v = $&vcpa_op"
-ac dec 20 10 100meg
-let headroom_mv = $headroom
-let error_ac_mv = $error_ac
-let fired_ac_v = $fired_ac
-let lg = -v(asrc)/v(asense)
-let lg_db = db(lg)
-let lg_ph = 180*cph(lg)/pi
-let lg_dc = lg_db[0]
-echo "loop_gain_db = $&lg_dc"
-* In dropout the amplifier is saturated with the pass gate low: no loop to measure.
-if fired_ac_v gt 0.1
-  echo "gate_rail: the copy's NAP latches are fired at the operating point, no loop gain to measure"
-end
-if (fired_ac_v lt 0.1) and (headroom_mv gt 20) and (lg_dc gt 0) and (error_ac_mv lt 20)
-  let f_unity = sentinel
-  meas ac f_unity when lg_db=0 fall=1
-  let ph_unity = sentinel
-  meas ac ph_unity find lg_ph when lg_db=0 fall=1
-  if (f_unity ne sentinel) and (ph_unity ne sentinel)
-    let phase_margin_deg = 180 + ph_unity
-    let unity_khz = f_unity/1e3
-    echo "unity_khz = $&unity_khz"
-    echo "phase_margin_deg = $&phase_margin_deg"
+* loop gain
+* Newton iteration fails on this deck and ngspice falls back to a transient operating point,
+* which lands on either state of the NAP latches depending on its step. The steps below are
+* tried in turn, and the first whose operating point has the latches at rest and sits within
+* 2 mV of the copy's settled transient (VG and the pass gate) is kept. The AC analysis then
+* repeats that same operating point.
+set op_found = 0
+foreach step 500n 200n 1u 100n
+  if $op_found eq 0
+    optran 0 0 0 $step 300u 0
+    op
+    let copy_ok_op = $copy_ok_s
+    let vga_op = v(vga)
+    let pga_op = v(xac.pg)
+    let fired_op = vecmax(v(xnap_ac.xcore.f0))
+    if vecmax(v(xnap_ac.xcore.f1)) gt fired_op
+      let fired_op = vecmax(v(xnap_ac.xcore.f1))
+    end
+    let vga_settled_op = $vga_settled_s
+    let pga_settled_op = $pga_settled_s
+    let op_shift = abs(vga_op - vga_settled_op)
+    if abs(pga_op - pga_settled_op) gt op_shift
+      let op_shift = abs(pga_op - pga_settled_op)
+    end
+    let op_shift_mv = op_shift*1e3
+    echo "operating point with a $step step: $&op_shift_mv mV from the settled transient, latches at $&fired_op V"
+    if (copy_ok_op eq 1) and (fired_op lt 0.1) and (op_shift_mv le 2)
+      set op_found = 1
+      set op_step = $step
+      let headroom_op = (v(vcpa) - vga_op)*1e3
+      set headroom = "$&headroom_op"
+      let error_op = abs(v(asrc) - v(vrefa))*1e3
+      set error_ac = "$&error_op"
+      let vcpa_op = v(vcpa)
+      echo "vg_ac_v = $&vga_op"
+      echo "vcp_ac_v = $&vcpa_op"
+      echo "op_shift_mv = $&op_shift_mv"
+    end
   end
 end
-if (headroom_mv le 20) or (lg_dc le 0) or (error_ac_mv ge 20)
-  echo "gate_rail: copy not regulating (in dropout, or replica source $&error_ac_mv mV from VREF), no loop gain to measure"
+if $op_found eq 0
+  echo "gate_rail: no operating point reproduces the copy's settled transient with its latches at rest, no loop gain to measure"
+else
+  optran 0 0 0 $op_step 300u 0
+  ac dec 20 10 100meg
+  let headroom_mv = $headroom
+  let error_ac_mv = $error_ac
+  let lg = -v(asrc)/v(asense)
+  let lg_db = db(lg)
+  let lg_ph = 180*cph(lg)/pi
+  let lg_dc = lg_db[0]
+  echo "loop_gain_db = $&lg_dc"
+  echo "replica_error_mv = $&error_ac_mv"
+* In dropout the amplifier is saturated with the pass gate low: no loop to measure. A regulating
+* rail rests 13 to 25 mV under VREF at its replica source, the error of its finite loop gain,
+* which is largest at ss_cold. The bound is 40 mV, where the input pair is about 3 to 1 out of
+* balance.
+  if (headroom_mv le 20) or (lg_dc le 0) or (error_ac_mv ge 40)
+    echo "gate_rail: copy not regulating (in dropout, or replica source $&error_ac_mv mV from VREF), no loop gain to measure"
+  else
+    let f_unity = sentinel
+    meas ac f_unity when lg_db=0 fall=1
+    let ph_unity = sentinel
+    meas ac ph_unity find lg_ph when lg_db=0 fall=1
+    if (f_unity ne sentinel) and (ph_unity ne sentinel)
+      let phase_margin_deg = 180 + ph_unity
+      let unity_khz = f_unity/1e3
+      echo "unity_khz = $&unity_khz"
+      echo "phase_margin_deg = $&phase_margin_deg"
+    end
+  end
 end
 .endc
 .end

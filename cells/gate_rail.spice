@@ -85,18 +85,16 @@ xgd_bias pgb bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 
 * kept no wider than this.
 xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* static pull-down, half the bias branch, keeps the pass device near threshold
-xpd vg bias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
-
-* overshoot pull-down
-* The sense-side load current is compared with 1.5 times the reference side, so xdis turns on
-* only once the replica source is about 15 mV above VREF, and is off at rest. It discharges C_G
-* after the start-up ramp and after the pass device's recovery from a gate-charge burst.
-xcopy_c pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_c pdn nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=3 ad=0.15 as=0.15 pd=1.6 ps=1.6
-* about 20 to 40 uA at full gate drive: fast enough for C_G, slow enough that VG does not
-* fall far below its level in the few nanoseconds pdn takes to let go
-xdis vg pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* class-AB pull-down
+* pdn is fed 2 I_b - I_a, a few nA at rest, so xdis idles at 15 to 250 nA over the corners and
+* carries several uA once VG is tens of mV high. It is part of the small-signal loop, and it lets
+* go as soon as the error reverses, because the I_a sink then pulls pdn down.
+xc_pdn pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_pdn pdn nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* R_S under the diode lifts pdn by I R_S, so xdis grows faster than its input; L = 0.15 keeps pdn light
+xdn pdn pdn pds vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs pds vss vss sky130_fd_pr__res_high_po_0p35 l=2000
+xdis vg pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up precharge from VIN
 * Until VCP passes VIN + |Vtp| (about 1.2 V), xpre ties VG to VIN with its gate at VCP and xhold
