@@ -61,15 +61,15 @@ plots:
 # fast-mode step at two more controller seeds and step times, outside CI
 step-seeds: ctrl
 	mkdir -p build/seeds
-	sed -e 's/+seed=21/+seed=57/' -e 's/6u 0.2 6.003u 5.2 14u 5.2 14.003u/7.3u 0.2 7.303u 5.2 15.3u 5.2 15.303u/' \
-		-e 's/tran 2n 22u/tran 2n 23.3u/' benches/step_fast.sp > build/seeds/step_fast_seed57.sp
-	sed -e 's/+seed=21/+seed=83/' -e 's/6u 0.2 6.003u 5.2 14u 5.2 14.003u/8.1u 0.2 8.103u 5.2 16.1u 5.2 16.103u/' \
-		-e 's/tran 2n 22u/tran 2n 24.1u/' benches/step_fast.sp > build/seeds/step_fast_seed83.sp
+	sed -e 's/+seed=21/+seed=57/' -e 's/8u 0.2 8.003u 5.2 16u 5.2 16.003u/9.3u 0.2 9.303u 5.2 17.3u 5.2 17.303u/' \
+		-e 's/tran 2n 24u/tran 2n 25.3u/' benches/step_fast.sp > build/seeds/step_fast_seed57.sp
+	sed -e 's/+seed=21/+seed=83/' -e 's/8u 0.2 8.003u 5.2 16u 5.2 16.003u/10.1u 0.2 10.103u 5.2 18.1u 5.2 18.103u/' \
+		-e 's/tran 2n 24u/tran 2n 26.1u/' benches/step_fast.sp > build/seeds/step_fast_seed83.sp
 	# a substitution that no longer matches step_fast.sp would rerun step_fast unchanged
-	grep -q 'seed=57' build/seeds/step_fast_seed57.sp && grep -q '7.303u 5.2' build/seeds/step_fast_seed57.sp \
-		&& grep -q 'tran 2n 23.3u' build/seeds/step_fast_seed57.sp
-	grep -q 'seed=83' build/seeds/step_fast_seed83.sp && grep -q '8.103u 5.2' build/seeds/step_fast_seed83.sp \
-		&& grep -q 'tran 2n 24.1u' build/seeds/step_fast_seed83.sp
+	grep -q 'seed=57' build/seeds/step_fast_seed57.sp && grep -q '9.303u 5.2' build/seeds/step_fast_seed57.sp \
+		&& grep -q 'tran 2n 25.3u' build/seeds/step_fast_seed57.sp
+	grep -q 'seed=83' build/seeds/step_fast_seed83.sp && grep -q '10.103u 5.2' build/seeds/step_fast_seed83.sp \
+		&& grep -q 'tran 2n 26.1u' build/seeds/step_fast_seed83.sp
 	for bench in step_fast_seed57 step_fast_seed83; do \
 		for corner in tt ss_cold; do \
 			signoff sim corners/seeds.toml $$bench --corner $$corner --out build/seeds/$$bench-$$corner || exit 1; \

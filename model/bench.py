@@ -28,8 +28,8 @@ SECOND_GROUP_LEAD = 0.3e-9
 # printed beside it.
 OUTPUT_GRID = 0.25e-9
 
-STEP_TIME = 6e-6
-STEP_END = 14e-6
+STEP_TIME = 8e-6
+STEP_END = 16e-6
 LOAD_LOW = 0.2e-3
 LOAD_HIGH = 5.2e-3
 STATIC_LOADS = (0.2e-3, 1e-3, 2.5e-3, 5e-3)
