@@ -377,7 +377,7 @@ else
   echo "loop_gain_db = $&lg_dc"
   echo "replica_error_mv = $&error_ac_mv"
 * In dropout the amplifier is saturated with the pass gate low: no loop to measure. A regulating
-* rail rests 13 to 25 mV under VREF at its replica source, the error of its finite loop gain,
+* rail rests 12 to 25 mV under VREF at its replica source, the error of its finite loop gain,
 * which is largest at ss_cold. The bound is 40 mV, where the input pair is about 3 to 1 out of
 * balance.
   if (headroom_mv le 20) or (lg_dc le 0) or (error_ac_mv ge 40)

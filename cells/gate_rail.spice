@@ -87,8 +87,8 @@ xpass vg pg vcp vcp sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=2 ad=1.45 as=1.45 pd=10
 
 * class-AB pull-down
 * pdn is fed 2 I_b - I_a, a few nA at rest, so xdis idles at 15 to 250 nA over the corners and
-* carries several uA once VG is tens of mV high. It is part of the small-signal loop, and it lets
-* go as soon as the error reverses, because the I_a sink then pulls pdn down.
+* carries several uA once VG is tens of mV high. It is part of the small-signal loop, and it turns
+* off within about 0.1 us once the error reverses, because the I_a sink then pulls pdn down.
 xc_pdn pdn pb vcp vcp sky130_fd_pr__pfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_pdn pdn nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=2 ad=0.15 as=0.15 pd=1.6 ps=1.6
 * R_S under the diode lifts pdn by I R_S, so xdis grows faster than its input; L = 0.15 keeps pdn light
