@@ -18,8 +18,8 @@ xrail vcp vin vref vg 0 gate_rail
 
 * Charged rails: VCP and VOUT are held for the operating point, which settles the gate rail and the
 * NAP bias from them. VCP starts at the level that both pump stages reach at this light load, and
-* the step waits until 6 us, because the gate rail rings for about 4 us after the pump's first
-* cycles (VOUT drifted 30 mV between 3 and 4 us at tt).
+* the step waits until 6 us, after the pump's first cycles have lifted VCP and the gate rail has
+* come back from them.
 .ic v(vcp)={2*vdd-0.015} v(vout)={vref}
 
 * controller levels on VCP, through 500 Ohm with 200 ps edges

@@ -19,6 +19,25 @@ Coarse loop stopped above the window
    now drops from coarse-high units to coarse-low steps at the first reversal and stops at the
    second.
 
+Settled checks that passed an oscillation
+   core_step compared two 0.1 us averages of VOUT taken 1 us apart, so a 1 MHz swing passed: the
+   schematic core at ff_hot printed 233.6 mV while VOUT swung 159 mV peak-to-peak. array_iv,
+   nap_drive and the whole-circuit checks had the same blind spot. The block benches now bound VG,
+   VOUT and the sense node at 5 mV peak-to-peak over the last microsecond before the event, and
+   VCP, whose pump ripple is 10 to 57 mV, by the movement of its 250 ns average. The whole-circuit
+   benches bound VOUT and VG at 15 mV over any microsecond before an event, after a 50 ns average
+   that leaves a 1 MHz ring but takes out the 10 ns dip of a decision at ff_hot (8 mV).
+
+Fast step taken during the settling from the climb
+   At ss and 70 C the fine loop walked down from the climb's overshoot 1 to 2 mV a decision and was
+   still 14 mV over VREF, swinging 15.4 mV in the last microsecond, when step_fast stepped at 6 us,
+   so it printed no undershoot there. The steps now come at 8 and 16 us.
+
+NAP drive stepped before VG settled
+   Arming takes the NAP's start-up copy off VG, which rose about 30 mV at tt and still drifted
+   7.3 mV between 13 and 14 us, so nap_drive at tt printed nothing once its settled check was
+   strict. Its step now comes at 16 us.
+
 Simulation time
    The whole circuit costs about 25 ms of CPU a time point, mostly in the BSIM4 model evaluation of
    about 400 transistors, or 25 to 35 s of CPU a simulated microsecond. The whole-circuit schedules
@@ -153,15 +172,46 @@ Array short of current at ss_cold, second time
    puts a finger at about 50 times the replica current: 6.76 mA at ss_cold and 18.1 mA at ff_hot,
    with the gate rail's phase margin at ff_cold 55.5 degrees against 56.4.
 
-Gate rail oscillates in core_step at the ff corners
-   With both pump stages running and no controller in the bench, core_step at ff_hot shows VG
-   swinging from 1.13 to 1.36 V at about 1 MHz (schematic core), and VOUT follows it, so the bench
-   prints no figure at ff_cold and ff_hot. The controller's supply stand-in on VCP does not stop it,
-   a 32-finger replica does not either, and with the fast stage parked VG settles at 1.259 V. The
-   whole circuit at ff_hot holds VOUT within 8 mV before its step, so the condition that makes the
-   rail oscillate alone is not yet known. It stands open in the pending list. Separately, the
-   gate rail rings for about 4 us after the pump's first cycles in this bench, and core_step now
-   steps at 6 us instead of 4 us.
+Gate rail relaxation oscillation
+   On the schematic core at ff_hot, core_step held VG between 1.15 and 1.35 V at 0.88 MHz, and
+   VOUT between 0.52 and 0.69 V. The overshoot pull-down's gate swung rail to rail on about 100 nA,
+   so it let go 210 to 270 ns after the replica error reversed while it pulled VG down at
+   0.4 V/us, and came back on 400 ns late while the amplifier slewed the pass gate over 0.6 V.
+   With that pull-down removed the same run settled within 3.5 us. The pull-down is now class-AB,
+   fed 2 I_b - I_a through a diode with a source resistor, so it idles at 15 to 250 nA inside the
+   loop and lets go within about 0.1 us. core_step now holds VOUT and VG within 0.3 mV
+   peak-to-peak before its step at every corner.
+
+Gate rail phase margin at an unsettled point
+   The loop-gain copy's operating point came from a 5 us transient fallback. At ss_cold it sat
+   14 mV in VG and 61 mV at the pass gate away from where the copy rests, so the 99 degrees
+   printed there belonged to another point. The operating point must now land within 2 mV of the
+   copy's settled transient with the NAP latches at rest. At rest the replica source sits 25 mV
+   under VREF at ss_cold (15 dB of loop gain), so the bench's bound on that error is 40 mV.
+
+Gate rail lift too small to start the oscillation
+   With the earlier pull-down, a 30 or 65 mV lift of VG died away at ff_hot and a 93 mV lift
+   started the relaxation (21.7 mV peak-to-peak 3 us later). gate_rail therefore lifts VG by
+   100 mV, which the earlier rail fails at ff_hot (21.3 mV) and ff_cold (139.7 mV, sustained).
+
+VG sags while the NAP is disarmed
+   On the 5.2 mA plateau of step_fast at ss_cold VG sat at 1.471 V against 1.496 V at 0.2 mA,
+   and VOUT 23 mV under VREF. Every unit was on and VOUT never rose above VREF, so the controller
+   saw no reversal and left the NAP disarmed after the step. The disarmed NAP's start-up copy then
+   drew about 2.4 uA more from VG, and the rail's output resistance (about 9 kOhm) turned that into
+   22 mV less VG. array_iv with the NAP disarmed gives 3.9 mA at ss_cold, against 6.1 mA armed.
+   The controller now also arms at a decision up inside the window with every unit on, so the
+   plateau ends 3.7 mV under VREF at ss_cold and 7.8 mV at ss and 70 C.
+
+Array capacity under the fast-mode VCP load
+   array_iv loaded VCP with 1.5 uA against about 16 uA in the whole circuit. With the controller's
+   fast-mode stand-in and 2.5 uA for the window and level shifters, VCP fell from 1.581 to 1.551 V
+   and the capacity from 6.63 to 6.13 mA at ss_cold (6.61 to 6.24 mA at ss and 70 C). Measured
+   levers, armed, at ss_cold: the array's bulk on VOUT with the replica's on its bottom source
+   6.74 mA, coarse-high units 1.5 times wider 8.97 mA, a fast pump stage of size 5 6.37 mA. None
+   was taken, because the row holds under the real load and none reached 6 mA with the NAP
+   disarmed, which was the case the whole circuit met. Wider units would need every weight,
+   the NAND2 sizes and the layout regraded, and the body bias a deep n-well under the array.
 
 Replica bias followed VREF
    The replica current was (VREF - Vgs)/R, which gave 2.7 uA units at ff with its 0.6 V VREF and

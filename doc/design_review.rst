@@ -289,3 +289,93 @@ of the plan review is R3-9 here.
      - The first circuit fault is the pump's cross-coupled NMOS back at W = 2 um, caught by our own
        row pump_level. The NAP drive fault comes with the model.
      - the faults check of signoff/veldo.toml
+
+Review of the corner-closed design
+----------------------------------
+
+The design with every schematic row closed at the four corners was read as netlists and as the
+waveforms of hand runs of its benches with more nodes written out. Each finding was reproduced by
+simulation before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - The gate rail oscillated. core_step on the schematic core at ff_hot held VG between 1.15
+       and 1.35 V and VOUT between 0.52 and 0.69 V at about 0.9 MHz, and rang three times after
+       start-up at tt. The overshoot pull-down's gate swung rail to rail on about 100 nA, so it let
+       go 210 to 270 ns late, and the phase margin was taken where that pull-down was off, at an
+       operating point from ngspice's transient fallback.
+     - fatal
+     - Confirmed by simulation: without the pull-down the same run settles. It is now class-AB,
+       driven from the amplifier with the pass device, idles at 15 to 250 nA and lets go within
+       about 0.1 us. The loop gain is taken at the copy's settled point.
+     - gate_rail at every corner: VG's peak-to-peak from 3 us after a 4 pC burst, a 100 mV lift
+       and a 5.2 to 0.2 mA release, with VCP unloaded and under the whole fast-mode load (rows of
+       our own, 5 mV), and the phase margin; core_step at every corner
+   * - R4-2
+     - core_step's settled check compared two averages of VOUT 1 us apart, so a 1 MHz swing passed
+       (233.6 mV printed at ff_hot with 159 mV of swing before the step). array_iv, nap_drive and
+       the whole-circuit checks had the same blind spot.
+     - serious
+     - Every settled or regulating precondition bounds the peak-to-peak of VOUT and VG over the
+       last microsecond before its event (5 mV in the block benches, 15 mV after a 50 ns average
+       in the whole circuit), and the block benches bound VCP's 250 ns average.
+     - core_step, nap_drive, array_iv; tests/test_measure.py, whose 1 MHz, 20 mV ripple must be
+       refused
+   * - R4-3
+     - array_iv and gate_rail loaded VCP with about 1.5 uA against about 19 uA in the whole circuit,
+       and the whole circuit sat 22 to 25 mV under VREF on its 5 mA and 5.2 mA plateaus at ss_cold
+       and at ss with 70 C (static_error_total 31.8 mV against 25).
+     - serious
+     - array_iv and gate_rail load VCP with the controller's fast-mode stand-in and the window and
+       level shifters, and print VCP and VG beside the capacity (6.1 mA at ss_cold). The plateau's
+       cause was a trap: with every unit on and no reversal the NAP stayed disarmed, its start-up
+       copy took 22 mV off VG and the capacity fell to 3.9 mA. The controller now arms at a full
+       count asked up inside the window. Body bias, wider units and a larger pump stage were
+       measured and not taken (design notes).
+     - array_iv at every corner and at ss with 70 C; step_fast's 5.2 mA plateau (full_load_error,
+       15 mV) at every corner and at ss with 70 C; regulate; the goal on step_slow's static error
+       with the offset
+   * - R4-4
+     - The NAP's fire path is too slow for the drawn core: nap_drive gives 2.47 ns from the first
+       trip to 1 mA at tt and 2.85 ns at ss_cold against 1 and 1.5 ns, and core_step on the
+       extracted core 234.9 mV at tt. The latch's 0.42/0.15 set device needs about 0.6 V at its gate
+       (0.7 V at ss_cold), while the sense stage's output only rises to about 0.7 to 0.9 V, so the
+       set device conducts only near the top of the swing, where the pull-up is weakest. Every
+       femtofarad on the sense outputs then costs about 9 mV.
+     - fatal
+     - Open. The set device's gate is to rest just under its threshold, or the latch is to be set
+       by current, with fewer stages between the sense gate and the fire line.
+     - Not yet run: nap_drive at every corner and core_step on the extracted core
+   * - R4-5
+     - Magic's flat extraction writes one device a finger (1,791 devices and 2,415 capacitors), so
+       one core_step run takes 15 to 17 minutes, and on a busy machine all four corners timed out
+       and the drawn core was signed on nothing.
+     - serious
+     - Open. The core is to be extracted with identical parallel devices merged and every capacitor
+       kept, built by ``make`` and signed through the cell's ``extracted`` key, and then given its
+       layout key in signoff/veldo.toml.
+     - Not yet run: core_step on the merged extraction, the whole-circuit benches on the extracted
+       core, and the clean-clone CI time
+   * - R4-6
+     - The controller draws 4.24 uA from VCP in slow mode by the flow's power report, more than
+       half of the 14.41 uA iq at tt once the doubler's factor of two is counted. The pin clock and
+       the divider, pulse register and clock-tree root run at 4 MHz in slow mode too.
+     - fatal (iq)
+     - Open. The slow-mode power report is to be split into clock network, registers, logic and
+       leakage, and the largest share cut.
+     - Not yet run: iq at tt and the flow's power report
+   * - R4-7
+     - Bias currents fed from VG and VCP count twice at VIN: the NAP's 0.93 uA rest current is
+       1.9 uA at VIN, though nap_rest_current reads it against a 1.2 uA share.
+     - serious
+     - Open. nap_rest_current is to be read at VIN, and the NAP's slow-mode rest current and the
+       gate rail's tail, mirrors and detector cut where the undershoot rows still hold.
+     - Not yet run: nap_drive and iq at tt
