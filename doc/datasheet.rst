@@ -117,7 +117,8 @@ whole count of fine, coarse-low and coarse-high units by a step that doubles on 
 the same way and halves after a reversal, down to one fine unit, so VOUT dithers by one fine unit
 about VREF at a steady load.
 
-The NAP is armed after the first decision inside the window. C_C couples VOUT onto a sense node
+The NAP is armed at a reversal inside the window, where VOUT is about at VREF, or at a decision up
+inside the window with every unit already on. C_C couples VOUT onto a sense node
 that an R_B bias holds a little above the sense gates' trip points, so a fast dip of VOUT trips
 them within nanoseconds. Each trip pulls a fire line low, and the NAND2s turn on every coarse-high
 unit that is off on that line. The controller adopts the fired units into its register at the
@@ -137,7 +138,9 @@ lists by corner. S marks the schematic with every analog block as transistors an
 cosimulated from its RTL, X the extracted layout of the core, M the Python model, and flow the
 controller's stock OpenROAD flow. Limit is the specification's where it has one. Where a corner
 gave no figure, its bench would have found VOUT outside 25 mV of VREF before the event and printed
-nothing. In this run every whole-circuit bench printed at every corner.
+nothing. A whole-circuit figure is taken only while VOUT is within 25 mV of VREF and VOUT and VG
+swing no more than 15 mV peak-to-peak over any microsecond before the event. In this run every
+whole-circuit bench printed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -151,65 +154,65 @@ nothing. In this run every whole-circuit bench printed at every corner.
      - Unit
      - Source
    * - Fast-mode undershoot, 0.2 to 5.2 mA in 3 ns, 100 pF
-     - 143.3
-     - 148.2
-     - 172.0
+     - 143.0
+     - 145.0
+     - 172.3
      - 180
      - mV
      - S, step_fast
    * - The same step, NAP capacitor open
      -
-     - 325.8
+     - 325.1
      -
      -
      - mV
      - S, step_open
    * - The same step, drawn core alone
-     - 214.5
-     - 234.9
-     - 234.9
+     -
+     -
+     -
      - 180
      - mV
-     - X, core_step; no figure at the ff corners
+     - X, core_step; no figure in the last run (time-out on the flat extraction); 234.9 (tt) and 214.5 (ss_cold) in the run before
    * - The same step, model
      -
-     - 135.4
+     - 155.1
      -
      -
      - mV
      - M, model
    * - Slow-mode undershoot, 0.2 to 2.2 mA in 3 ns
-     - 86.9
+     - 88.3
      - 94.1
-     - 104.1
+     - 103.5
      - 150
      - mV
      - S, step_slow
    * - Overshoot, 5.2 to 0.2 mA in 3 ns, fast mode
-     - 104.3
-     - 114.2
-     - 147.7
+     - 87.6
+     - 114.3
+     - 148.3
      - 250
      - mV
      - S, step_fast
    * - Static error, 0.2 to 5 mA, fast mode
-     - 8.2
-     - 8.2
-     - 22.8
+     - 8.3
+     - 12.5
+     - 16.2
      - 25
      - mV
      - S, regulate
    * - Static error, 0.2 and 2.2 mA, slow mode
-     - 4.2
-     - 6.8
-     - 12.4
+     - 6.7
+     - 11.6
+     - 17.1
      - 25
      - mV
      - S, step_slow
    * - Error at 1 mA, fast mode
-     - 2.2
-     - 3.5
-     - 13.0
+     - 1.2
+     - 2.7
+     - 10.8
      - 25
      - mV
      - S, regulate
@@ -228,43 +231,43 @@ nothing. In this run every whole-circuit bench printed at every corner.
      - mV
      - M, estimate from .noise
    * - Wake-up from EN, pump discharged, to within 20 mV
-     - 5.0
-     - 5.1
-     - 7.9
+     - 4.1
+     - 6.9
+     - 6.9
      - 20
      - us
      - S, regulate
    * - Quiescent current, slow mode, no load
      -
-     - 14.41
+     - 14.35
      -
      - 10
      - uA
      - S, iq
    * - Array capacity, every unit on
-     - 6.68
-     - 9.93
-     - 19.63
+     - 6.28
+     - 9.54
+     - 18.67
      -
      - mA
-     - S, array_iv
+     - S, array_iv, VCP under the fast-mode load
    * - NAP rest current, armed
      - 0.68
      - 0.93
-     - 1.14
+     - 1.15
      -
      - uA
      - S, nap_drive
    * - Controller VCP current, slow / fast mode
      -
-     - 4.52 / 12.89
+     - 4.39 / 12.44
      -
      -
      - uA
      - flow, tt 1.8 V Liberty
    * - Controller setup slack at 4 MHz, 1.60 and 1.95 V Liberty
      -
-     - 52.2
+     - 53.4
      -
      -
      - ns
@@ -362,14 +365,16 @@ best figure. In short:
 
 - The controller draws three times the supply current that the first pump and the quiescent budget
   were designed for (4.2 uA from VCP in slow mode and 11.8 uA in fast mode by the flow's power
-  report). The quiescent current is 14.41 uA against 10.
+  report). The quiescent current is 14.35 uA against 10.
 - The NAP needs about 2.5 ns from its first trip to 1 mA against 1 ns (2.3 to 2.9 ns over the
   corners). With the first trip's 3-sigma spread added, the worst fast-mode undershoot comes to
-  204.9 mV against 180. The drawn core's undershoot is 214.5 to 234.9 mV against 180 at tt and ss_cold, because each
-  femtofarad on the sense gates' outputs costs about 9 mV. The layout fault waits for the drawn core
-  to meet its row.
+  210.0 mV against 180. The first trip's mean plus 3-sigma is 90.9 mV against 85. The drawn core's
+  undershoot was 214.5 to 234.9 mV against 180 at tt and ss_cold in the run before the last, because
+  each femtofarad on the sense gates' outputs costs about 9 mV, and its runs on the flat extraction
+  now run into their time-out. The layout fault waits for the drawn core to meet its row.
 - The fast-mode undershoot is judged on the schematic core in the whole circuit, not yet on the
   extracted one.
-- The static error at ss_cold is 22.8 mV on the 5 mA plateau, where every unit is on. With the
-  comparator's 3-sigma offset added it is 31.8 mV against 25.
+- The static error with the comparator's 3-sigma offset added is 25.3 mV against 25 in fast mode
+  (ff_hot) and 26.1 mV in slow mode (ss_cold). VG moves by 20 to 35 mV as the NAP disarms and
+  re-arms, because its start-up copy loads VG while it is disarmed.
 - Delay-ordered carry between the coarse registers is later work.
