@@ -308,7 +308,8 @@ sign-off run named under the table, on the schematic with the controller cosimul
 
    Static error against load: the model at tt, and |VOUT - VREF| over the last 2 us of each
    regulate plateau on the transistors at each corner. The dashed line is the specification's
-   25 mV.
+   25 mV. This curve and the model's are from the run before the last; the other transistor
+   curves are from the last.
 
 .. figure:: plots/wake.png
 
@@ -333,7 +334,7 @@ sign-off run named under the table, on the schematic with the controller cosimul
 
 .. figure:: core_layout.png
 
-   The drawn core (array, gate drivers, NAP with R_B and C_C), 81,300 um2.
+   The drawn core (array, gate drivers, NAP with R_B and C_C), 77,500 um2.
 
 Model
 -----
