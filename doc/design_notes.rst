@@ -199,7 +199,7 @@ VG sags while the NAP is disarmed
    and VOUT 23 mV under VREF. Every unit was on and VOUT never rose above VREF, so the controller
    saw no reversal and left the NAP disarmed after the step. The disarmed NAP's start-up copy then
    drew about 2.4 uA more from VG, and the rail's output resistance (about 9 kOhm) turned that into
-   22 mV less VG. array_iv with the NAP disarmed gives 3.9 mA at ss_cold, against 6.1 mA armed.
+   22 mV less VG. array_iv with the NAP disarmed gives 3.9 mA at ss_cold, against 6.3 mA armed.
    The controller now also arms at a decision up inside the window with every unit on, so the
    plateau ends 3.7 mV under VREF at ss_cold and 7.8 mV at ss and 70 C.
 

@@ -335,7 +335,7 @@ simulation before it was fixed.
        and at ss with 70 C (static_error_total 31.8 mV against 25).
      - serious
      - array_iv and gate_rail load VCP with the controller's fast-mode stand-in and the window and
-       level shifters, and print VCP and VG beside the capacity (6.1 mA at ss_cold). The plateau's
+       level shifters, and print VCP and VG beside the capacity (6.3 mA at ss_cold). The plateau's
        cause was a trap: with every unit on and no reversal the NAP stayed disarmed, its start-up
        copy took 22 mV off VG and the capacity fell to 3.9 mA. The controller now arms at a full
        count asked up inside the window. Body bias, wider units and a larger pump stage were
