@@ -373,9 +373,9 @@ best figure. In short:
   undershoot was 214.5 to 234.9 mV against 180 at tt and ss_cold in the run before the last, because
   each femtofarad on the sense gates' outputs costs about 9 mV, and its runs on the flat extraction
   now run into their time-out. The layout fault waits for the drawn core to meet its row.
-- The fast-mode undershoot is judged on the schematic core in the whole circuit, not yet on the
-  extracted one.
+- The fast-mode undershoot fails on the extracted core. The whole circuit is still judged on the
+  schematic core.
 - The static error with the comparator's 3-sigma offset added is 25.3 mV against 25 in fast mode
-  (ff_hot) and 26.1 mV in slow mode (ss_cold). VG moves by 20 to 35 mV as the NAP disarms and
+  (ff_hot) and 26.1 mV in slow mode (ss_cold). It fails by more at ss, 70 C. VG moves by 20 to 35 mV as the NAP disarms and
   re-arms, because its start-up copy loads VG while it is disarmed.
 - Delay-ordered carry between the coarse registers is later work.

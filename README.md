@@ -39,7 +39,7 @@ The NAP's drive rows of our own, core_step on the extracted core, and three goal
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|---|
-| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 145.0 | 149.8 | 143.0 | 172.3 | step_fast | met on the schematic |
+| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 145.0 | 149.8 | 143.0 | 172.3 | step_fast | met on the schematic, fails on the extracted core |
 | fast-mode undershoot, core alone (X) | 180 mV | - | - | - | - | core_step | open (time-out) |
 | slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 94.1 | 95.9 | 88.3 | 103.5 | step_slow | met |
 | overshoot, 5.2 to 0.2 mA (S) | 250 mV | 114.3 | 87.6 | 124.2 | 148.3 | step_fast | met |
