@@ -14,9 +14,8 @@ ren en_src en 500
 .param vh={2*vdd-0.1}
 vhi hi 0 {vh}
 vlo lo 0 0
-* NAP armed by the controller once regulating, and disarmed again at 51 us. On a full-load plateau
-* that VOUT cannot reach from below the controller never sees the reversal that arms the NAP, and
-* the disarmed NAP's start-up copy then loads VG.
+* NAP armed by the controller once regulating, and disarmed again at 51 us, as on a full-load
+* plateau that VOUT cannot reach from below, where the controller never sees the reversal that arms it.
 * At ss_cold VG is still ramping at 6 us, and a NAP armed then fired at once and stayed latched,
 * its keepers drawing about 3 uA from VG, which pulled VCP down and the rail into dropout.
 varm arm 0 pwl(0 0 12u 0 12.0002u {vh} 51u {vh} 51.0002u 0)

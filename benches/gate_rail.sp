@@ -71,8 +71,11 @@ xctrl_fast ctrl_fast vcp_full ctrl_fast_good 0 sky130_fd_pr__nfet_01v8 w=2 l=0.1
 xctrl_good ctrl_fast_good vcp_good_full 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rload vcp_full 0 {2*vdd/1.5u}
 
-* loop gain and idle current: a copy of the rail core at the settled point, broken at the
-* amplifier input, with its own pins and VCP through the pump's output resistance
+* loop gain and idle current: copies of the rail core at the settled point, broken at the
+* amplifier input, with their own pins and VCP through the pump's output resistance. One copy's
+* NAP is armed, as while the rail regulates; the other's is disarmed, as from EN until the first
+* arming and after every fire until the controller re-arms it. Their pins are apart, so each
+* AC source drives its own loop only.
 vina vina_src 0 {vdd}
 rvina vina_src vina 1
 vrefa vrefa_src 0 {vref}
@@ -83,13 +86,29 @@ xcb_ac vcpa 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 xac vcpa vina vrefa vga 0 asrc asense gate_rail_core
 vprobe asense asrc dc 0 ac 1
 * the copy's load: drivers and NAP, the NAP on a VCP of its own so the rail current is alone
-* The NAP is armed, as it is while the rail regulates. Disarmed, its start-up copy draws about
-* 5 uA from VG at ff_hot, which left the replica source 32 mV under VREF.
 vcpn vcpn 0 {2*vdd-0.05}
 xdrv_ac vga 0 hi hi hi hi lo lo lo lo hi hi lo lo af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 drivers
 xarr_ac vin vout 0 af0 af1 af2 af3 af4 af5 af6 af7 al0 al1 al2 al3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 array
 xcc_ac nsense_ac vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
+
+* the disarmed copy, the same with the NAP's arm at VSS
+vind vind_src 0 {vdd}
+rvind vind_src vind 1
+vrefd vrefd_src 0 {vref}
+rrefd vrefd_src vrefd 1k
+vcp_dc vcp_dc_src 0 {2*vdd-0.05}
+rcp_dc vcp_dc_src vcpd 12.5k
+xcb_dc vcpd 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xdc vcpd vind vrefd vgd 0 dsrc dsense gate_rail_core
+vprobed dsense dsrc dc 0 ac 1
+vcpnd vcpnd 0 {2*vdd-0.05}
+voutd voutd_src 0 {vref}
+rvoutd voutd_src voutd 1
+xdrv_dc vgd 0 hi hi hi hi lo lo lo lo hi hi lo lo df0 df1 df2 df3 df4 df5 df6 df7 dl0 dl1 dl2 dl3 drivers
+xarr_dc vind voutd 0 df0 df1 df2 df3 df4 df5 df6 df7 dl0 dl1 dl2 dl3 dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dh9 dh10 dh11 dh12 dh13 dh14 dh15 array
+xcc_dc nsense_dc voutd sky130_fd_pr__cap_mim_m3_1 w=50 l=100
+xnap_dc vgd vcpnd nsense_dc 0 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi dn0 dn1 dn2 dn3 dh0 dh1 dh2 dh3 dh4 dh5 dh6 dh7 dh8 dh9 dh10 dh11 dh12 dh13 dh14 dh15 nap
 
 * The armed trip latches are bistable, and a plain operating point lands on the fired state.
 * The copy therefore starts at its resting point in the transient, which checks the latches,
@@ -99,6 +118,8 @@ xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 
 + v(xnap_ac.xcore.x0)={vref+0.64} v(xnap_ac.xcore.x1)={vref+0.64}
 + v(xnap_ac.xcore.f0)=0 v(xnap_ac.xcore.f1)=0
 + v(an0)={2*vdd-0.05} v(an1)={2*vdd-0.05} v(an2)={2*vdd-0.05} v(an3)={2*vdd-0.05}
+.ic v(vgd)={vref+0.64} v(vcpd)={2*vdd-0.17} v(dsrc)={vref} v(dsense)={vref}
++ v(xdc.pg)={vref+0.65} v(xdc.det)={2*vdd-0.17} v(xdc.preg)=0
 * stations from a discharged pump
 .ic v(vcp_light)=0 v(vg_light)=0 v(xlight.burst)=0 v(xlight.vout_rel)=0
 + v(xlight.xpump.xslow.topa)=0 v(xlight.xpump.xslow.topb)=0 v(xlight.xpump.xfast.topa)=0 v(xlight.xpump.xfast.topb)=0
@@ -111,6 +132,7 @@ xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi 
 + v(xlight.xnap.xcore.f0) v(xlight.xnap.xcore.f1) v(xfull.xnap.xcore.f0) v(xfull.xnap.xcore.f1)
 + v(asrc) v(asense) v(vga) v(vcpa) v(vrefa) v(xac.pg) i(vina) i(vrefa) i(vcp_ac)
 + v(xnap_ac.xcore.f0) v(xnap_ac.xcore.f1)
++ v(dsrc) v(dsense) v(vgd) v(vcpd) v(vrefd) v(xdc.pg) v(xnap_dc.xcore.vsen)
 
 .control
 set num_threads=1
@@ -316,83 +338,152 @@ if (copy_at_rest eq 1) and (copy_settled eq 1) and (i_vin ne sentinel) and (i_re
   let iq_ua = -(i_vin + i_ref + 2*i_vcp)*1e6
   echo "iq_ua = $&iq_ua"
 end
+* the disarmed copy's settled state
+let vgd_top = sentinel
+meas tran vgd_top max v(vgd) from=20u to=24.2u
+let vgd_bottom = sentinel
+meas tran vgd_bottom min v(vgd) from=20u to=24.2u
+let vgd_settled = sentinel
+meas tran vgd_settled avg v(vgd) from=23.2u to=24.2u
+let pgd_settled = sentinel
+meas tran pgd_settled avg v(xdc.pg) from=23.2u to=24.2u
+let disarmed_settled = 0
+if (vgd_top ne sentinel) and (vgd_bottom ne sentinel) and (vgd_settled ne sentinel) and (pgd_settled ne sentinel)
+  if (vgd_top - vgd_bottom) lt 1m
+    let disarmed_settled = 1
+  end
+end
+if disarmed_settled eq 0
+  echo "gate_rail: the disarmed copy's VG is not settled in the transient, no loop gain"
+end
 * Vectors made here stay with the transient's plot, so the operating point below gets the
-* copy's state through shell variables.
-let copy_ok = copy_at_rest*copy_settled
+* copies' states through shell variables.
+let copy_ok = copy_at_rest*copy_settled*disarmed_settled
 set copy_ok_s = "$&copy_ok"
 set vga_settled_s = "$&vga_settled"
 set pga_settled_s = "$&pga_settled"
+set vgd_settled_s = "$&vgd_settled"
+set pgd_settled_s = "$&pgd_settled"
 
 * loop gain
 * Newton iteration fails on this deck and ngspice falls back to a transient operating point,
-* which lands on either state of the NAP latches depending on its step. The steps below are
-* tried in turn, and the first whose operating point has the latches at rest and sits within
-* 2 mV of the copy's settled transient (VG and the pass gate) is kept. The AC analysis then
-* repeats that same operating point.
+* which lands on either state of the armed NAP's latches depending on its step. The steps below
+* are tried in turn, and the first whose operating point has the latches at rest and puts both
+* copies within 2 mV of their settled transients (VG and the pass gate) is kept. The AC analysis
+* then repeats that same operating point.
 set op_found = 0
-foreach step 500n 200n 1u 100n
+foreach step 500n 200n 1u 100n 50n 2u
   if $op_found eq 0
     optran 0 0 0 $step 300u 0
     op
     let copy_ok_op = $copy_ok_s
-    let vga_op = v(vga)
-    let pga_op = v(xac.pg)
     let fired_op = vecmax(v(xnap_ac.xcore.f0))
     if vecmax(v(xnap_ac.xcore.f1)) gt fired_op
       let fired_op = vecmax(v(xnap_ac.xcore.f1))
     end
     let vga_settled_op = $vga_settled_s
     let pga_settled_op = $pga_settled_s
-    let op_shift = abs(vga_op - vga_settled_op)
-    if abs(pga_op - pga_settled_op) gt op_shift
-      let op_shift = abs(pga_op - pga_settled_op)
+    let vgd_settled_op = $vgd_settled_s
+    let pgd_settled_op = $pgd_settled_s
+    let op_shift = abs(v(vga) - vga_settled_op)
+    if abs(v(xac.pg) - pga_settled_op) gt op_shift
+      let op_shift = abs(v(xac.pg) - pga_settled_op)
+    end
+    if abs(v(vgd) - vgd_settled_op) gt op_shift
+      let op_shift = abs(v(vgd) - vgd_settled_op)
+    end
+    if abs(v(xdc.pg) - pgd_settled_op) gt op_shift
+      let op_shift = abs(v(xdc.pg) - pgd_settled_op)
     end
     let op_shift_mv = op_shift*1e3
-    echo "operating point with a $step step: $&op_shift_mv mV from the settled transient, latches at $&fired_op V"
+    echo "operating point with a $step step: $&op_shift_mv mV from the settled transients, latches at $&fired_op V"
     if (copy_ok_op eq 1) and (fired_op lt 0.1) and (op_shift_mv le 2)
       set op_found = 1
       set op_step = $step
-      let headroom_op = (v(vcpa) - vga_op)*1e3
-      set headroom = "$&headroom_op"
-      let error_op = abs(v(asrc) - v(vrefa))*1e3
-      set error_ac = "$&error_op"
-      let vcpa_op = v(vcpa)
-      echo "vg_ac_v = $&vga_op"
-      echo "vcp_ac_v = $&vcpa_op"
       echo "op_shift_mv = $&op_shift_mv"
+* each copy's headroom and replica error at this point, for the regulating check after the AC
+      let vg_op = v(vga)
+      let vcp_op = v(vcpa)
+      echo "vg_ac_v = $&vg_op"
+      echo "vcp_ac_v = $&vcp_op"
+      let headroom_op = (v(vcpa) - v(vga))*1e3
+      set headroom_1 = "$&headroom_op"
+      let error_op = abs(v(asrc) - v(vrefa))*1e3
+      set error_1 = "$&error_op"
+      let vg_op = v(vgd)
+      let vcp_op = v(vcpd)
+      echo "vg_disarmed_ac_v = $&vg_op"
+      echo "vcp_disarmed_ac_v = $&vcp_op"
+      let headroom_op = (v(vcpd) - v(vgd))*1e3
+      set headroom_2 = "$&headroom_op"
+      let error_op = abs(v(dsrc) - v(vrefd))*1e3
+      set error_2 = "$&error_op"
     end
   end
 end
 if $op_found eq 0
-  echo "gate_rail: no operating point reproduces the copy's settled transient with its latches at rest, no loop gain to measure"
+  echo "gate_rail: no operating point reproduces the copies' settled transients with the armed latches at rest, no loop gain to measure"
 else
   optran 0 0 0 $op_step 300u 0
   ac dec 20 10 100meg
-  let headroom_mv = $headroom
-  let error_ac_mv = $error_ac
-  let lg = -v(asrc)/v(asense)
-  let lg_db = db(lg)
-  let lg_ph = 180*cph(lg)/pi
-  let lg_dc = lg_db[0]
-  echo "loop_gain_db = $&lg_dc"
-  echo "replica_error_mv = $&error_ac_mv"
+  let pm_armed = sentinel
+  let pm_disarmed = sentinel
+* copy 1 is armed, copy 2 disarmed
+  foreach k 1 2
+    if $k eq 1
+      let lg = -v(asrc)/v(asense)
+      set copy = armed
+      let headroom_mv = $headroom_1
+      let error_mv = $error_1
+    else
+      let lg = -v(dsrc)/v(dsense)
+      set copy = disarmed
+      let headroom_mv = $headroom_2
+      let error_mv = $error_2
+    end
+    let lg_db = db(lg)
+    let lg_ph = 180*cph(lg)/pi
+    let lg_dc = lg_db[0]
+    if $k eq 1
+      echo "loop_gain_db = $&lg_dc"
+      echo "replica_error_mv = $&error_mv"
+    else
+      echo "loop_gain_disarmed_db = $&lg_dc"
+      echo "replica_error_disarmed_mv = $&error_mv"
+    end
 * In dropout the amplifier is saturated with the pass gate low: no loop to measure. A regulating
 * rail rests 12 to 25 mV under VREF at its replica source, the error of its finite loop gain,
 * which is largest at ss_cold. The bound is 40 mV, where the input pair is about 3 to 1 out of
 * balance.
-  if (headroom_mv le 20) or (lg_dc le 0) or (error_ac_mv ge 40)
-    echo "gate_rail: copy not regulating (in dropout, or replica source $&error_ac_mv mV from VREF), no loop gain to measure"
-  else
-    let f_unity = sentinel
-    meas ac f_unity when lg_db=0 fall=1
-    let ph_unity = sentinel
-    meas ac ph_unity find lg_ph when lg_db=0 fall=1
-    if (f_unity ne sentinel) and (ph_unity ne sentinel)
-      let phase_margin_deg = 180 + ph_unity
-      let unity_khz = f_unity/1e3
-      echo "unity_khz = $&unity_khz"
-      echo "phase_margin_deg = $&phase_margin_deg"
+    if (headroom_mv le 20) or (lg_dc le 0) or (error_mv ge 40)
+      echo "gate_rail: $copy copy not regulating (in dropout, or replica source $&error_mv mV from VREF), no loop gain to measure"
+    else
+      let f_unity = sentinel
+      meas ac f_unity when lg_db=0 fall=1
+      let ph_unity = sentinel
+      meas ac ph_unity find lg_ph when lg_db=0 fall=1
+      if (f_unity ne sentinel) and (ph_unity ne sentinel)
+        let pm_copy = 180 + ph_unity
+        let unity_copy_khz = f_unity/1e3
+        if $k eq 1
+          let pm_armed = pm_copy
+          echo "unity_khz = $&unity_copy_khz"
+          echo "phase_margin_armed_deg = $&pm_copy"
+        else
+          let pm_disarmed = pm_copy
+          echo "unity_disarmed_khz = $&unity_copy_khz"
+          echo "phase_margin_disarmed_deg = $&pm_copy"
+        end
+      end
     end
+  end
+* the rail's margin is the worse of its two states, and needs both
+  if (pm_armed ne sentinel) and (pm_disarmed ne sentinel)
+    let phase_margin_deg = pm_armed
+    if pm_disarmed lt pm_armed
+      let phase_margin_deg = pm_disarmed
+    end
+    echo "phase_margin_deg = $&phase_margin_deg"
   end
 end
 .endc

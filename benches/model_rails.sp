@@ -99,7 +99,7 @@ if t_back eq sentinel
 end
 let recover_us = (t_back - 10.5u)*1e6
 
-* VG while the NAP is disarmed, its start-up copy on
+* VG around the disarm
 let vg_e = sentinel
 let vg_f = sentinel
 meas tran vg_e avg v(vg) from=11.5u to=12u

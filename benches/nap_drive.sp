@@ -11,8 +11,6 @@ ven en_src 0 {vdd}
 ren en_src en 500
 
 * controller levels: arm rises at 12 us, every coarse-high unit off
-* Arming takes the NAP's start-up copy off VG, which then rises about 30 mV at tt and settles
-* over 2 to 3 us, so the step waits until 16 us.
 varm arm_src 0 pwl(0 0 12u 0 12.0002u {2*vdd-0.1})
 rarm arm_src arm 500
 vchoff choff_src 0 {2*vdd-0.1}

@@ -323,7 +323,7 @@ class LoopParameters:
     capacitance: float           # F at VOUT: load, the array's own, C_C's bottom plate
     nap: NapParameters
     comparators: ComparatorParameters
-    disarmed_drop: float = 0.0   # V that VG sags by while the NAP is disarmed, its start-up copy on
+    disarmed_drop: float = 0.0   # V that VG sags by while the NAP is disarmed
 
 
 @dataclass

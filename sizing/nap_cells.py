@@ -6,7 +6,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# sense units, shared by replica, start-up copy and sense gates
+# sense units, shared by replica and sense gates
 # The pull-up keeps the 0.42 um2 of a 0.42/1 device for matching (10.9 mV um of threshold slope
 # in this kit) but is short and wide. Its lower output resistance lets the gate output start
 # rising earlier on a fast dip, which shortens the trip to 1 mA at the same rest current and
@@ -27,8 +27,12 @@ GATES = [(1, 2), (1, 5)]
 # fire lines set by each sense gate's latch
 LINES = [[0, 1], [2, 3]]
 
-# start-up copy, in replicas
-BOOST = 8
+# precharge buffer: tail current in replica pull-down currents, output mirror ratio, and the
+# mirrors' unit devices
+TAIL = 2
+OUTPUT = 10
+MIRROR_N = (1, 4)
+MIRROR_P = (2, 4)
 
 # trip latch
 SET_W = 0.42
@@ -62,8 +66,9 @@ def geom(w):
     return f"ad={w * 0.29:.3g} as={w * 0.29:.3g} pd={2 * w + 0.58:.3g} ps={2 * w + 0.58:.3g}"
 
 
-def fet(name, d, g, s, b, kind, w, l, note=""):
-    line = f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w:g} l={l:g} {geom(w)}"
+def fet(name, d, g, s, b, kind, w, l, note="", m=1):
+    count = f" m={m}" if m > 1 else ""
+    line = f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w:g} l={l:g}{count} {geom(w)}"
     return line + (f"  ; {note}" if note else "")
 
 
@@ -117,21 +122,29 @@ def main(path=ROOT / "cells" / "nap.spice"):
     out += [pull_down(f"rn{k}", "nbias", "rgate", "vss") for k in range(nn)]
     out += [""]
 
-    boost_l = round(SUPPLY_L * main_ups / (BOOST * np_))
-    out += [f"* start-up copy, {BOOST} replicas, on only while arm is low",
-            "* The replica alone charges C_C far too slowly at ss. The copy shares vsen with the replica",
-            "* and adds supply current in proportion to its pull-ups, so every unit carries the current",
-            "* it will carry once armed, and nbias does not move when the copy lets go.",
-            fet("bsw", "bd", "arm", "vg", "vcp", "pfet_01v8", 2, 0.18),
-            f"xrbs bd vsen vss sky130_fd_pr__res_high_po_0p35 l={boost_l}  ; supply scaled from {main_ups} to {BOOST * np_} pull-ups"]
-    out += [pull_up(f"bp{k}", "bpd", "nbias", "vsen") for k in range(BOOST * np_)]
-    out += [fet("bps", "bpd", "armb", "nbias", "vss", "nfet_01v8_lvt", 2, 0.15, "in the drain, where its drop is harmless")]
-    out += [pull_down(f"bn{k}", "nbias", "nbias", "bn") for k in range(BOOST * nn)]
-    out += [fet("bsn", "bn", "armb", "vss", "vss", "nfet_01v8_lvt", 8, 0.15, "source switch, microvolts of drop"), ""]
+    out += ["* precharge buffer, on only while arm is low",
+            "* A unity-gain OTA on VCP holds the sense node at the replica's bias. It draws nothing",
+            "* from VG, so the gate rail carries the same load armed and disarmed. Its outputs reach",
+            "* the sense node through switches, so that nothing runs on into the node after arming.",
+            fet("pen", "pen", "armb", "vss", "vss", "nfet_01v8_lvt", 1, 0.15),
+            fet("pref", "ptd", "nbias", "pen", "vss", "nfet_01v8_lvt", *N_UNIT, "a replica pull-down's current"),
+            fet("ptd", "ptd", "ptd", "vcp", "vcp", "pfet_01v8", 1, 1),
+            fet("pt", "pcs", "ptd", "vcp", "vcp", "pfet_01v8", 1, 1, m=TAIL),
+            fet("pinp", "pdp", "nbias", "pcs", "vcp", "pfet_01v8_lvt", 4, 2, "8 um2 each, 2.5 mV of offset sigma"),
+            fet("pinn", "pdn", "sense", "pcs", "vcp", "pfet_01v8_lvt", 4, 2),
+            "* mirrors at L = 4, where L = 1 left about 4 mV of offset at ff_hot",
+            fet("pdp", "pdp", "pdp", "vss", "vss", "nfet_01v8", *MIRROR_N),
+            fet("pdn", "pdn", "pdn", "vss", "vss", "nfet_01v8", *MIRROR_N),
+            fet("pon", "pon", "pdp", "vss", "vss", "nfet_01v8", *MIRROR_N, m=OUTPUT),
+            fet("pm", "pmd", "pdn", "vss", "vss", "nfet_01v8", *MIRROR_N),
+            fet("pmd", "pmd", "pmd", "vcp", "vcp", "pfet_01v8", *MIRROR_P),
+            fet("pop", "pop", "pmd", "vcp", "vcp", "pfet_01v8", *MIRROR_P, m=OUTPUT),
+            fet("ponsw", "sense", "armb", "pon", "vss", "nfet_01v8_lvt", 0.42, 0.15),
+            fet("popsw", "sense", "armb", "pop", "vss", "nfet_01v8_lvt", 0.42, 0.15, "NMOS: the node is near 0.5 V"),
+            ""]
 
-    out += ["* R_B and precharge",
+    out += ["* R_B",
             "xrb nbias sense vss sky130_fd_pr__res_high_po_0p35 l=5380  ; 5.9 MOhm at tt, 59 us with C_C",
-            fet("pre", "sense", "armb", "nbias", "vss", "nfet_01v8_lvt", 1, 0.15, "closed while arm is low"),
             ""]
 
     for k, (p, n) in enumerate(GATES):
