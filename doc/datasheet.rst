@@ -122,8 +122,9 @@ inside the window with every unit already on. C_C couples VOUT onto a sense node
 that an R_B bias holds a little above the sense gates' trip points, so a fast dip of VOUT trips
 them within nanoseconds. Each trip pulls a fire line low, and the NAND2s turn on every coarse-high
 unit that is off on that line. The controller adopts the fired units into its register at the
-next decision and re-arms the NAP inside the window. Slow changes of VOUT pass through R_B and do
-not fire the NAP, so the loop alone follows them.
+next decision and re-arms the NAP inside the window. While the NAP is disarmed, an amplifier on
+VCP holds the sense node at the bias, so it is ready when the NAP is armed again. Slow changes of
+VOUT pass through R_B and do not fire the NAP, so the loop alone follows them.
 
 In slow mode the loop decides once every four clock cycles, and the pump's second stage, which
 holds VCP under the controller's fast-mode current, is parked. Both save current near sleep. The load steps that slow mode must hold are smaller (0.2 to 2.2 mA).

@@ -34,7 +34,7 @@ Fast step taken during the settling from the climb
    so it printed no undershoot there. The steps now come at 8 and 16 us.
 
 NAP drive stepped before VG settled
-   Arming takes the NAP's start-up copy off VG, which rose about 30 mV at tt and still drifted
+   Arming took the NAP's start-up copy off VG, which rose about 30 mV at tt and still drifted
    7.3 mV between 13 and 14 us, so nap_drive at tt printed nothing once its settled check was
    strict. Its step now comes at 16 us.
 
@@ -203,6 +203,16 @@ VG sags while the NAP is disarmed
    The controller now also arms at a decision up inside the window with every unit on, so the
    plateau ends 3.7 mV under VREF at ss_cold and 7.8 mV at ss and 70 C.
 
+Gate rail margin lost while the NAP is disarmed
+   gate_rail took its loop gain only with the NAP armed. Disarmed, from EN until the first arming
+   and after every fire until the controller re-arms it, the NAP's start-up copy drew 3.1 to
+   4.0 uA from VG. The pass device then carried several times its armed current, and the rail's
+   crossover moved up onto the pole of the pass gate with R_X: 33.2 degrees at ff_cold and 28.3 at
+   ff_hot, and at tt and ss_cold the disarmed rail sat 42 and 53 mV under VREF at the replica
+   source. The start-up copy is replaced by a precharge OTA on VCP (NAP below), so the NAP loads
+   VG alike in both states, and gate_rail now takes the loop gain with the NAP armed and disarmed
+   and gives the worse: 59.7, 78.1, 52.0 and 50.0 degrees at tt, ss_cold, ff_cold and ff_hot.
+
 Array capacity under the fast-mode VCP load
    array_iv loaded VCP with 1.5 uA against about 16 uA in the whole circuit. With the controller's
    fast-mode stand-in and 2.5 uA for the window and level shifters, VCP fell from 1.581 to 1.551 V
@@ -229,7 +239,9 @@ Gate rail start-up set by the pump
 Loop-gain copy on a fired latch
    In ngspice's HSPICE-compatible mode (``ngbehavior=hsa``, which the sign-off runs set) the
    operating point of gate_rail's loop-gain copy put an armed NAP latch half-way, drawing 12.7 uA
-   from VG. The copy's NAP is now disarmed, and a phase margin is printed only while the copy
+   from VG. The operating point is now found by transient fallbacks at several step sizes, and
+   the first one is kept whose armed latches rest and whose copies, one armed and one disarmed,
+   sit within 2 mV of their settled transients. A phase margin is printed only while a copy
    regulates. Scratch decks run without that setting gave other operating points, so decks are
    tried through ``signoff sim``.
 
@@ -298,7 +310,8 @@ Replica rested at the trip point
 Sense node precharged to the wrong bias
    At about 30 nA the replica alone could not charge C_C in time at ss_cold, which left the sense
    node 140 mV below the bias when arm rose. A start-up copy of the replica, at the same follower
-   current density and on only while arm is low, precharges it.
+   current density and on only while arm is low, precharged it, until the precharge OTA below
+   took its place.
 
 Slow sense stages
    The first sense stage runs in weak inversion at 35 to 290 nA a unit, and the VOUT dip grows at
@@ -347,8 +360,8 @@ NAP rest current from off lvt PMOS
 
 Start-up copy off the bias
    On a supply node of its own, the start-up copy precharged the sense node 8.5 mV off the armed
-   bias, and the gap decayed only with R_B x C_C. The copy now shares the replica's supply with a
-   resistor scaled to its pull-ups, so every unit carries the same current before and after arm.
+   bias, and the gap decayed only with R_B x C_C. The copy then shared the replica's supply with a
+   resistor scaled to its pull-ups, so every unit carried the same current before and after arm.
    The bias starts in 5.5 us at ff_cold and 3.3 us at ff_hot.
 
 Latch set device starved at ff_hot
@@ -447,7 +460,21 @@ Sense gate output too slow to reach the set threshold
 Start-up copy of 12 replicas
    With 12 replicas in the start-up copy the bias started in 6.5 us at ss_cold instead of 8.7 us,
    but the sense node settled about 8 mV higher after arming, and the NAP-only undershoot at
-   ff_hot rose by 2 mV in nap_drive (4 mV on our block deck). The copy stays at 8 replicas.
+   ff_hot rose by 2 mV in nap_drive (4 mV on our block deck). The copy stayed at 8 replicas.
+
+Precharge without a load on VG
+   Moving the start-up copy's supply from VG to VCP kept the gate rail's margin but not the bias.
+   The copy's current then followed VCP - vsen instead of VG - vsen, which differ by 1.1 to 2.5
+   times over the corners, and it precharged the sense node 16 mV under to 45 mV over the armed
+   bias (NAP decks with VG and VCP from sources). Keeping the precharge switch closed for about
+   1 us after arming took off only half of that, and with no copy at all the bias started in 2.5
+   to 3.4 us but the sense node needed 3.5 to 5.5 us to come back from 100 mV, against 0.4 to
+   0.7 us with the copy. A class-AB pair of followers had no headroom left for its PMOS level
+   shift at ss_cold. The precharge is now a symmetric OTA on VCP in unity gain, with a PMOS pair
+   and 1:10 mirrors. It leaves the sense node within 1.3 mV of the armed bias and brings it back
+   from 100 mV in 0.5 to 0.7 us. Its mirrors are L = 4, because at L = 1 it had about 4 mV of
+   offset at ff_hot. Its outputs are switched at the sense node, because cutting their supplies
+   let the pull-down run on after the pull-up and left the node 4 mV low at ss_cold.
 
 Sense gate outputs under wiring
    The sense gate output cannot drive wiring. With 100 fF added on each output, core_step on the

@@ -379,3 +379,9 @@ simulation before it was fixed.
      - Open. nap_rest_current is to be read at VIN, and the NAP's slow-mode rest current and the
        gate rail's tail, mirrors and detector cut where the undershoot rows still hold.
      - Not yet run: nap_drive and iq at tt
+   * - R4-8
+     - Disarmed, the NAP's start-up copy drew 3 to 4 uA from VG, and the gate rail kept 28 deg
+       at ff_hot.
+     - serious
+     - A precharge OTA on VCP replaced the copy.
+     - gate_rail, armed and disarmed, every corner
