@@ -155,15 +155,15 @@ whole-circuit bench printed at every corner.
      - Unit
      - Source
    * - Fast-mode undershoot, 0.2 to 5.2 mA in 3 ns, 100 pF
-     - 143.0
-     - 145.0
-     - 172.3
+     - 141.2
+     - 142.3
+     - 166.1
      - 180
      - mV
      - S, step_fast
    * - The same step, NAP capacitor open
      -
-     - 325.1
+     - 307.1
      -
      -
      - mV
@@ -177,43 +177,43 @@ whole-circuit bench printed at every corner.
      - X, core_step; no figure in the last run (time-out on the flat extraction); 234.9 (tt) and 214.5 (ss_cold) in the run before
    * - The same step, model
      -
-     - 155.1
+     - 146.6
      -
      -
      - mV
      - M, model
    * - Slow-mode undershoot, 0.2 to 2.2 mA in 3 ns
-     - 88.3
-     - 94.1
-     - 103.5
+     - 85.0
+     - 90.3
+     - 98.5
      - 150
      - mV
      - S, step_slow
    * - Overshoot, 5.2 to 0.2 mA in 3 ns, fast mode
-     - 87.6
-     - 114.3
-     - 148.3
+     - 87.7
+     - 112.0
+     - 148.9
      - 250
      - mV
      - S, step_fast
    * - Static error, 0.2 to 5 mA, fast mode
-     - 8.3
-     - 12.5
-     - 16.2
+     - 9.4
+     - 10.8
+     - 16.7
      - 25
      - mV
      - S, regulate
    * - Static error, 0.2 and 2.2 mA, slow mode
-     - 6.7
-     - 11.6
-     - 17.1
+     - 3.3
+     - 3.3
+     - 16.1
      - 25
      - mV
      - S, step_slow
    * - Error at 1 mA, fast mode
-     - 1.2
-     - 2.7
-     - 10.8
+     - 1.9
+     - 2.8
+     - 13.1
      - 25
      - mV
      - S, regulate
@@ -232,30 +232,30 @@ whole-circuit bench printed at every corner.
      - mV
      - M, estimate from .noise
    * - Wake-up from EN, pump discharged, to within 20 mV
-     - 4.1
-     - 6.9
-     - 6.9
+     - 4.4
+     - 5.4
+     - 5.9
      - 20
      - us
      - S, regulate
    * - Quiescent current, slow mode, no load
      -
-     - 14.35
+     - 14.33
      -
      - 10
      - uA
      - S, iq
    * - Array capacity, every unit on
-     - 6.28
+     - 6.27
      - 9.54
-     - 18.67
+     - 18.66
      -
      - mA
      - S, array_iv, VCP under the fast-mode load
    * - NAP rest current, armed
-     - 0.68
-     - 0.93
-     - 1.15
+     - 0.70
+     - 0.95
+     - 1.16
      -
      - uA
      - S, nap_drive
@@ -275,7 +275,7 @@ whole-circuit bench printed at every corner.
      - flow
    * - Core area (array, drivers, NAP, R_B, C_C)
      -
-     - 77,500
+     - 75,700
      -
      -
      - um2
@@ -309,8 +309,8 @@ sign-off run named under the table, on the schematic with the controller cosimul
 
    Static error against load: the model at tt, and |VOUT - VREF| over the last 2 us of each
    regulate plateau on the transistors at each corner. The dashed line is the specification's
-   25 mV. This curve and the model's are from the run before the last; the other transistor
-   curves are from the last.
+   25 mV. This curve and the model's are from an earlier run; the other transistor curves are
+   from the last.
 
 .. figure:: plots/wake.png
 
@@ -335,7 +335,7 @@ sign-off run named under the table, on the schematic with the controller cosimul
 
 .. figure:: core_layout.png
 
-   The drawn core (array, gate drivers, NAP with R_B and C_C), 77,500 um2.
+   The drawn core (array, gate drivers, NAP with R_B and C_C), 75,700 um2.
 
 Model
 -----
@@ -352,10 +352,9 @@ The model's noise figure is an estimate from a ``.noise`` run of the comparator'
 weighted by its integration window, because ngspice has no periodic noise analysis. Slow mode,
 overshoot, mismatch and the window comparators' offsets are not modelled.
 
-At tt, from the model bench of the whole sign-off run, the model predicts 158.2 mV of fast-mode
-undershoot against 152.4 mV on the transistors (5.8 mV apart), a static error of 19.8 mV that is
-set by the array's capacity at 5 mA with VCP loaded by the controller, 0.9 mV of limit-cycle ripple
-at 0.2 mA and 0.18 mV rms of comparator noise (estimate from ``.noise``). Its records at tt (static
+At tt, from the model bench of the whole sign-off run, the model predicts 146.6 mV of fast-mode
+undershoot against 142.3 mV on the transistors (4.3 mV apart), a static error of 1.6 mV, 1.4 mV of
+limit-cycle ripple and 0.18 mV rms of comparator noise (estimate from ``.noise``). Its records at tt (static
 error against load, VIN and VREF, undershoot against load step and load capacitance) are made by
 ``make model-records``.
 
@@ -367,16 +366,17 @@ best figure. In short:
 
 - The controller draws three times the supply current that the first pump and the quiescent budget
   were designed for (4.2 uA from VCP in slow mode and 11.8 uA in fast mode by the flow's power
-  report). The quiescent current is 14.35 uA against 10.
-- The NAP needs about 2.5 ns from its first trip to 1 mA against 1 ns (2.3 to 2.9 ns over the
+  report). The quiescent current is 14.33 uA against 10.
+- The NAP needs about 2.7 ns from its first trip to 1 mA against 1 ns (2.5 to 3.1 ns over the
   corners). With the first trip's 3-sigma spread added, the worst fast-mode undershoot comes to
-  210.0 mV against 180. The first trip's mean plus 3-sigma is 90.9 mV against 85. The drawn core's
+  215.2 mV against 180. The first trip's mean plus 3-sigma is 99.3 mV against 85. The drawn core's
   undershoot was 214.5 to 234.9 mV against 180 at tt and ss_cold in the run before the last, because
   each femtofarad on the sense gates' outputs costs about 9 mV, and its runs on the flat extraction
   now run into their time-out. The layout fault waits for the drawn core to meet its row.
 - The fast-mode undershoot fails on the extracted core. The whole circuit is still judged on the
   schematic core.
-- The static error with the comparator's 3-sigma offset added is 25.3 mV against 25 in fast mode
-  (ff_hot) and 26.1 mV in slow mode (ss_cold). It fails by more at ss, 70 C. VG moves by 20 to 35 mV as the NAP disarms and
-  re-arms, because its start-up copy loads VG while it is disarmed.
+- The static error with the comparator's 3-sigma offset added is 25.8 mV against 25 in fast mode
+  (ff_hot) and 25.2 mV in slow mode (ss_cold). It fails by more at ss, 70 C.
+- At no load, while SPEED toggles, VOUT strays 31.2 mV from VREF at tt against a row of our own of
+  25 mV. The bench starts 39 mV over VREF and takes about 9 us to come down at no load.
 - Delay-ordered carry between the coarse registers is later work.

@@ -35,46 +35,49 @@ The whole-circuit benches stand in the controller's supply current from the flow
 4.24 uA from VCP in slow mode and 11.83 uA in fast mode. A second pump stage, three times the first,
 carries the fast-mode share and is parked in slow mode. Every specification row on the schematic
 holds at every corner except the quiescent current, which the controller's slow-mode share sets.
-The NAP's drive rows of our own, core_step on the extracted core, and three goals are still open.
+The NAP's drive and trip-spread rows of our own, the speed-toggle row of our own at tt, core_step on
+the extracted core, and three goals are still open.
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|---|
-| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 145.0 | 149.8 | 143.0 | 172.3 | step_fast | met on the schematic, fails on the extracted core |
+| fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 142.3 | 150.9 | 141.2 | 166.1 | step_fast | met on the schematic, fails on the extracted core |
 | fast-mode undershoot, core alone (X) | 180 mV | - | - | - | - | core_step | open (time-out) |
-| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 94.1 | 95.9 | 88.3 | 103.5 | step_slow | met |
-| overshoot, 5.2 to 0.2 mA (S) | 250 mV | 114.3 | 87.6 | 124.2 | 148.3 | step_fast | met |
-| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | 12.5 | 8.3 | 10.8 | 16.2 | regulate | met |
-| static error on the step plateaus, fast (S) | 25 mV | 4.6 | 4.7 | 3.6 | 2.9 | step_fast | met |
-| static error on the step plateaus, slow (S) | 25 mV | 11.6 | 17.1 | 12.6 | 6.7 | step_slow | met |
-| main function at 1 mA (S) | 25 mV | 2.7 | 2.5 | 10.8 | 1.2 | regulate | met |
-| wake-up from EN, pump discharged (S) | 20 us | 6.9 | 5.1 | 5.6 | 4.1 | regulate | met |
-| quiescent current, slow mode, no load (S) | 10 uA | 14.35 | | | | iq | open |
-| settling after the fast steps (S) | 20 us | 2.4 | 2.1 | 2.7 | 2.4 | step_fast | met |
-| settling after the slow step (S) | 80 us | 4.1 | 9.9 | 6.9 | 10.6 | step_slow | met |
+| slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 90.3 | 98.5 | 85.0 | 98.3 | step_slow | met |
+| overshoot, 5.2 to 0.2 mA (S) | 250 mV | 112.0 | 87.7 | 124.8 | 148.9 | step_fast | met |
+| static error, 0.2 to 5 mA, fast mode (S) | 25 mV | 10.8 | 9.4 | 10.7 | 16.7 | regulate | met |
+| static error on the step plateaus, fast (S) | 25 mV | 7.7 | 4.8 | 3.8 | 4.2 | step_fast | met |
+| static error on the step plateaus, slow (S) | 25 mV | 3.3 | 16.1 | 4.2 | 3.6 | step_slow | met |
+| main function at 1 mA (S) | 25 mV | 2.8 | 1.9 | 10.7 | 13.1 | regulate | met |
+| wake-up from EN, pump discharged (S) | 20 us | 5.4 | 4.4 | 5.9 | 5.6 | regulate | met |
+| quiescent current, slow mode, no load (S) | 10 uA | 14.33 | | | | iq | open |
+| settling after the fast steps (S) | 20 us | 4.7 | 2.1 | 4.1 | 3.4 | step_fast | met |
+| settling after the slow step (S) | 80 us | 2.2 | 0.3 | 7.9 | 7.9 | step_slow | met |
 | pump start-up (S) | 10 us | 0.8 | 1.5 | 0.6 | 0.5 | pump | met |
-| gate rail start-up, VCP unloaded and fully loaded (S) | 10 us | 5.6, 4.8 | 6.1, 6.9 | 5.1, 5.3 | 5.3, 5.5 | gate_rail | met |
-| gate rail phase margin (S) | 45 deg | 60.5 | 78.3 | 52.0 | 50.0 | gate_rail | met |
-| NAP bias start-up (S) | 10 us | 4.8 | 5.4 | 4.3 | 4.5 | nap_bias | met |
-| NAP replica loop phase margin (S) | 45 deg | 95.0 | 95.3 | 95.2 | 96.8 | nap_bias | met |
+| gate rail start-up, VCP unloaded and fully loaded (S) | 10 us | 3.5, 3.7 | 6.2, 6.7 | 3.5, 3.7 | 3.6, 3.2 | gate_rail | met |
+| gate rail phase margin, NAP armed and disarmed (S) | 45 deg | 59.8, 59.7 | 78.3, 78.1 | 52.0, 52.0 | 50.0, 50.0 | gate_rail | met |
+| NAP bias start-up (S) | 10 us | 3.5 | 4.6 | 2.6 | 2.5 | nap_bias | met |
+| NAP replica loop phase margin (S) | 45 deg | 95.7 | 95.9 | 95.9 | 97.6 | nap_bias | met |
 | fine comparator offset, 3-sigma of 30 samples (S) | 25 mV | 9.1 | | | | offset | met |
-| model against the transistors, fast-mode undershoot (M, S) | 20 mV | 10.0 | | | | model | met |
+| model against the transistors, fast-mode undershoot (M, S) | 20 mV | 4.3 | | | | model | met |
 | controller bench failures | 0 | 0 | | | | ctrl | met |
 | controller reset test, unknown outputs | 0 | 0 | | | | ctrl | met |
 | controller setup slack, 1.60 and 1.95 V Liberty | 0 ns | 53.4 | | | | flow | met |
 | controller hold slack | 0 ns | 0.128 | | | | flow | met |
 | controller routing and antenna violations | 0 | 0 | | | | flow | met |
-| same step, NAP capacitor open (S, printed) | | 325.1 | | | | step_open | printed |
+| same step, NAP capacitor open (S, printed) | | 307.1 | | | | step_open | printed |
 
 core_step on the extracted core printed nothing in this run: the flat extraction has one device a
 finger, and each of its four runs timed out at 30 minutes with every core busy. The run before gave
 234.9 mV at tt and 214.5 mV at ss_cold. On the schematic core it gives 167.1, 148.9, 141.6 and
 189.5 mV at tt, ss_cold, ff_cold and ff_hot (`signoff sim signoff/core.toml core_step --schematic`).
 
-Goals: the static error plus the comparator's 3-sigma offset is 25.3 mV against 25 (ff_hot), the
-slow-mode static error plus that offset 26.1 mV (ss_cold), and the worst fast-mode undershoot plus the
-first trip's 3-sigma spread 210.0 mV (ff_hot). All three stand in `signoff/pending`. The first two
-come from VG moving by 20 to 35 mV when the NAP disarms and re-arms, because its start-up copy loads
-VG by a few microamperes while it is disarmed.
+Goals: the static error plus the comparator's 3-sigma offset is 25.8 mV against 25 (ff_hot), the
+slow-mode static error plus that offset 25.2 mV (ss_cold), and the worst fast-mode undershoot plus the
+first trip's 3-sigma spread 215.2 mV (ff_hot). All three stand in `signoff/pending`.
+
+While the NAP is disarmed, a small OTA on VCP holds its sense node at the replica's bias, so the
+NAP loads VG alike armed and disarmed and the gate rail keeps its margin in both states. gate_rail
+takes the loop gain with the NAP armed and with it disarmed, and the locked row reads the worse.
 
 The controller's setup slack of 53.4 ns is 21 % of the 250 ns loop period (43 % of the half period
 that the decision path has). VCP at ss_cold is about 1.45 to 1.55 V, below the kit's 1.60 V slow
@@ -85,23 +88,23 @@ Rows of our own, for the design review's findings:
 
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| array capacity at VREF - 10 mV, VCP unloaded and under the fast-mode load | at least 6 mA | 9.95, 9.54 | 6.77, 6.28 | 19.32, 18.67 | 17.92, 17.34 | array_iv |
-| the same at ss, 70 C | at least 6 mA | | 6.72, 6.35 | | | array_iv |
+| array capacity at VREF - 10 mV, VCP unloaded and under the fast-mode load | at least 6 mA | 9.95, 9.54 | 6.76, 6.27 | 19.31, 18.66 | 17.92, 17.34 | array_iv |
+| the same at ss, 70 C | at least 6 mA | | 6.71, 6.35 | | | array_iv |
 | worst carry into the coarse-high register | 10 mV | 3.7 | 3.3 | 3.9 | 4.6 | array_iv |
-| VOUT error at the end of the 5.2 mA plateau | 15 mV | 7.9 | 3.7 | 4.4 | 7.3 | step_fast |
-| the same at ss, 70 C | 15 mV | | 7.8 | | | step_fast |
-| fast-mode undershoot at ss, 70 C | 180 mV | | 161.0 | | | step_fast |
-| VG peak-to-peak 3 us after a 4 pC burst, VCP unloaded and loaded | 5 mV | 1.34, 1.21 | 3.72, 2.47 | 0.46, 0.53 | 0.51, 0.82 | gate_rail |
-| the same after a 100 mV lift of VG | 5 mV | 0.74, 0.63 | 1.26, 3.35 | 0.62, 0.60 | 0.50, 0.83 | gate_rail |
+| VOUT error at the end of the 5.2 mA plateau | 15 mV | 10.2 | 3.9 | 12.7 | 1.8 | step_fast |
+| the same at ss, 70 C | 15 mV | | 3.0 | | | step_fast |
+| fast-mode undershoot at ss, 70 C | 180 mV | | 163.6 | | | step_fast |
+| VG peak-to-peak 3 us after a 4 pC burst, VCP unloaded and loaded | 5 mV | 1.35, 1.23 | 3.72, 2.46 | 0.46, 0.53 | 0.51, 0.82 | gate_rail |
+| the same after a 100 mV lift of VG | 5 mV | 0.74, 0.63 | 1.27, 3.40 | 0.62, 0.60 | 0.49, 0.83 | gate_rail |
 | the same after a 5.2 to 0.2 mA release of the array | 5 mV | 0.12, 0.22 | 0.08, 0.11 | 0.19, 0.38 | 0.22, 0.41 | gate_rail |
-| NAP rest current, armed | 1.2 uA | 0.93 | 0.68 | 0.95 | 1.15 | nap_drive |
-| NAP first trip to 1 mA of coarse-high current | 1 ns (tt), 1.5 ns | 2.46 | 2.87 | 2.30 | 2.62 | nap_drive |
-| NAP first trip, referred to VOUT | 35 to 70 mV | 51.4 | 50.6 | 47.7 | 53.4 | nap_trip |
-| first trip over 30 mismatch samples, mean plus 3-sigma | 85 mV | 90.9 | | | | nap_trip |
+| NAP rest current, armed | 1.2 uA | 0.95 | 0.70 | 0.97 | 1.16 | nap_drive |
+| NAP first trip to 1 mA of coarse-high current | 1 ns (tt), 1.5 ns | 2.65 | 3.09 | 2.45 | 2.79 | nap_drive |
+| NAP first trip, referred to VOUT | 35 to 70 mV | 48.2 | 45.7 | 45.0 | 49.6 | nap_trip |
+| first trip over 30 mismatch samples, mean plus 3-sigma | 85 mV | 99.3 | | | | nap_trip |
 | VCP margin over 2 x VIN - 0.15 V, whole fast-mode load | at least 0 | 95.1 | 89.7 | 90.9 | 85.3 | pump |
-| re-wake after EN low for 1 us | 20 us | | 6.6 | | 2.9 | enable_toggle |
-| VOUT error while SPEED toggles at no load | 25 mV | 10.0 | 19.3 | | | speed_toggle |
-| model's fast-mode undershoot (M) | 180 mV | 155.1 | | | | model |
+| re-wake after EN low for 1 us | 20 us | | 2.9 | | 3.1 | enable_toggle |
+| VOUT error while SPEED toggles at no load | 25 mV | 31.2 | 19.0 | | | speed_toggle |
+| model's fast-mode undershoot (M) | 180 mV | 146.6 | | | | model |
 | controller VCP current, slow and fast mode, tt 1.8 V Liberty | | 4.39, 12.44 uA | | | | flow (printed) |
 
 The gate rail's pull-down is class-AB and part of its loop. The earlier one, switched on by a
@@ -110,17 +113,18 @@ comparator of mirror currents, let go 200 to 270 ns late and made the rail oscil
 holds 6.3 mA at ss_cold. The whole circuit's plateaus at ss had sat 22 to 25 mV under VREF because
 the NAP, disarmed after the step with every unit on and no reversal to come, loaded VG and took a
 third of the capacity. The controller now also arms the NAP at a full count asked up. The first
-trip's mismatch spread grew from 83.8 to 90.9 mV with the new pull-down and stands open.
+trip's mismatch spread grew from 83.8 to 90.9 mV with the new pull-down, and to 99.3 mV with the
+NAP's precharge OTA, and stands open.
 
-The NAP takes about 180 mV off the fast-mode undershoot at tt (145.0 mV against 325.1 mV with C_C's
-VOUT plate on VSS). It still needs about 2.5 ns from its first trip to 1 mA (2.3 to 2.9 ns over the
+The NAP takes about 165 mV off the fast-mode undershoot at tt (142.3 mV against 307.1 mV with C_C's
+VOUT plate on VSS). It still needs about 2.7 ns from its first trip to 1 mA (2.5 to 3.1 ns over the
 corners) against a budget of 1 ns, and the drawn core does worse than its schematic. The sense
 gates, replica and latches sit in a block of their own with local wiring, which cut the wiring on
 the sense gates' outputs to 2.3 and 3.2 fF, but about 9 mV of undershoot a femtofarad remains there.
 
 ![core layout](doc/core_layout.png)
 
-The drawn core (array, gate drivers, NAP with R_B and C_C) is 77,500 um2, drawn by `layout/core.py`
+The drawn core (array, gate drivers, NAP with R_B and C_C) is 75,700 um2, drawn by `layout/core.py`
 through Magic. The NAP's sense gates, replica and trip latches sit in a block of their own beside the
 rows, with a channel of their own for their inner nets. The array is eight rows of 1.5 um fingers, each coarse unit split into mirrored halves
 about the centre with dummies at the row ends, and its gate tracks join on a metal4 crossbar. C_C
@@ -131,8 +135,8 @@ comes from the kit's MIM generator and R_B is a run of res_high_po generator seg
 Most benches start from charged rails, and the whole-circuit transients add up to about 520 us, none
 longer than 40 us. The model bench at tt adds its block runs and one more fast step, the controller's
 flow takes about 8 min on 2 threads, and the two model faults each rerun the model bench at tt.
-`make check` runs both configurations side by side. The last whole `make check`, in a working copy on
-8 cores, took 86 min of wall time and 552 min of CPU. Its four core_step runs on the flat extraction
+`make check` runs both configurations side by side. The last whole `make check`, run by `.ci/run` in a
+clean clone with an empty HOME on 8 cores, took 68 min of wall time and 471 min of CPU. Its four core_step runs on the flat extraction
 of the core each ran into their 30 min time-out, and the gate_rail, nap_drive and array_iv benches
 now take 8 to 15 min each, so CI is well over its 30 min aim. Merging the extraction's parallel
 devices is the planned cure for core_step.
