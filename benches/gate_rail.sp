@@ -93,6 +93,7 @@ xcc_ac nsense_ac vout sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 xnap_ac vga vcpn nsense_ac 0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi an0 an1 an2 an3 ah0 ah1 ah2 ah3 ah4 ah5 ah6 ah7 ah8 ah9 ah10 ah11 ah12 ah13 ah14 ah15 nap
 
 * the disarmed copy, the same with the NAP's arm at VSS
+* Its NAP's VCP is ideal too, so the precharge OTA's 4 to 5 uA does not load this copy's VCP.
 vind vind_src 0 {vdd}
 rvind vind_src vind 1
 vrefd vrefd_src 0 {vref}

@@ -126,10 +126,10 @@ def main(path=ROOT / "cells" / "nap.spice"):
             "* A unity-gain OTA on VCP holds the sense node at the replica's bias. It draws nothing",
             "* from VG, so the gate rail carries the same load armed and disarmed. Its outputs reach",
             "* the sense node through switches, so that nothing runs on into the node after arming.",
-            fet("pen", "pen", "armb", "vss", "vss", "nfet_01v8_lvt", 1, 0.15),
+            fet("pen", "pen", "armb", "vss", "vss", "nfet_01v8_lvt", 1, 0.15, "bias switch, millivolts at 0.4 uA"),
             fet("pref", "ptd", "nbias", "pen", "vss", "nfet_01v8_lvt", *N_UNIT, "a replica pull-down's current"),
             fet("ptd", "ptd", "ptd", "vcp", "vcp", "pfet_01v8", 1, 1),
-            fet("pt", "pcs", "ptd", "vcp", "vcp", "pfet_01v8", 1, 1, m=TAIL),
+            fet("pt", "pcs", "ptd", "vcp", "vcp", "pfet_01v8", 1, 1, "tail, with the 1:10 outputs back from 100 mV in 0.5 to 0.7 us", m=TAIL),
             fet("pinp", "pdp", "nbias", "pcs", "vcp", "pfet_01v8_lvt", 4, 2, "8 um2 each, 2.5 mV of offset sigma"),
             fet("pinn", "pdn", "sense", "pcs", "vcp", "pfet_01v8_lvt", 4, 2),
             "* mirrors at L = 4, where L = 1 left about 4 mV of offset at ff_hot",
@@ -139,7 +139,7 @@ def main(path=ROOT / "cells" / "nap.spice"):
             fet("pm", "pmd", "pdn", "vss", "vss", "nfet_01v8", *MIRROR_N),
             fet("pmd", "pmd", "pmd", "vcp", "vcp", "pfet_01v8", *MIRROR_P),
             fet("pop", "pop", "pmd", "vcp", "vcp", "pfet_01v8", *MIRROR_P, m=OUTPUT),
-            fet("ponsw", "sense", "armb", "pon", "vss", "nfet_01v8_lvt", 0.42, 0.15),
+            fet("ponsw", "sense", "armb", "pon", "vss", "nfet_01v8_lvt", 0.42, 0.15, "minimum, so little charge lands on the node"),
             fet("popsw", "sense", "armb", "pop", "vss", "nfet_01v8_lvt", 0.42, 0.15, "NMOS: the node is near 0.5 V"),
             ""]
 
