@@ -377,6 +377,7 @@ best figure. In short:
   schematic core.
 - The static error with the comparator's 3-sigma offset added is 25.8 mV against 25 in fast mode
   (ff_hot) and 25.2 mV in slow mode (ss_cold). It fails by more at ss, 70 C.
-- At no load, while SPEED toggles, VOUT strays 31.2 mV from VREF at tt against a row of our own of
-  25 mV. The bench starts 39 mV over VREF and takes about 9 us to come down at no load.
+- While the NAP is disarmed its precharge amplifier draws 3.8 to 5.2 uA from VCP. Through the
+  plan's 12.5 kOhm model of the pump, that leaves the gate rail no headroom at ss_cold; the rail's
+  loop-gain copy does not yet carry that load.
 - Delay-ordered carry between the coarse registers is later work.

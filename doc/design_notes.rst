@@ -476,6 +476,27 @@ Precharge without a load on VG
    offset at ff_hot. Its outputs are switched at the sense node, because cutting their supplies
    let the pull-down run on after the pull-up and left the node 4 mV low at ss_cold.
 
+Precharge current on VCP
+   Not yet mended. The precharge OTA takes 3.8 to 5.2 uA from VCP while the NAP is disarmed.
+   With the disarmed NAP on the loop-gain copy's own VCP, through the 12.5 kOhm pump model, the
+   disarmed rail went into dropout at ss_cold: VCP 1.489 V, the replica source 42 mV under VREF,
+   -5.8 dB of loop gain (copies-only deck); the rail has only about 36 mV of headroom there with
+   the NAP armed. In a scratch run of gate_rail's full station at ss_cold, with the real pump and
+   the whole fast-mode VCP load, VG was at its level before the first arming at 6 us, with VCP at
+   1.511 V against 1.534 V armed. Attempts:
+   half the tail (2.1 to 2.8 uA) left 20 mV of headroom, too little. Half the tail and 1:5
+   mirrors (1.4 to 1.9 uA) regulated there with 5.5 dB, but the sense node came back from 100 mV
+   in 2.5 to 3.3 us: in signoff sim the fast-mode undershoot at tt rose from 142.3 to 173.9 mV,
+   the wake-up at ss_cold from 4.4 to 8.1 us, and gate_rail's stations fired their NAPs at
+   arming at ss_cold. The output pull-up on VIN, through an lvt mirror at W = 4 (a standard-Vt
+   one, |Vt| about 1.0 V at L = 4, carried 4 nA), left 0.8 to 1.1 uA on VCP, kept the disarmed
+   rail at 84.7 degrees at ss_cold and the undershoot at tt at 137.4 mV, but with 0.24 V of
+   headroom at VIN = 0.8 V its mirrors lost about 10 %, and 1 us after arming the sense node sat
+   8.0 mV under the armed bias at ss_cold (NAP deck): nap_bias then took 24.9 us to come within
+   5 mV, against 10, and full_load_error_slow_hot at tt came to 15.5 mV against 15. Longer or
+   wider pull-ups left 5.2 to 7.8 mV, and a wider input device that trims the offset left 4.8 mV
+   under the bias at ss_cold and 4.4 mV over it at ff_hot.
+
 Sense gate outputs under wiring
    The sense gate output cannot drive wiring. With 100 fF added on each output, core_step on the
    schematic core gave 359 mV, and with 61 and 122 fF it gave 351 mV (361 and 359 mV before the
@@ -617,6 +638,21 @@ NAP wired by its old ports
    NAP then drew its supply from VG and VOUT, which made the unit current come out negative at
    ff_hot. Both benches now use the current order, and array_iv gives the NAP's gate outputs an
    array of their own so that a fired unit is never counted as unit current.
+
+Speed toggle started over VREF
+   speed_toggle rose from 10.0 to 31.2 mV at tt when the precharge OTA came in, though the NAP
+   never fired. The operating point is solved before the cosimulated controller first drives its
+   outputs, so for two time steps every coarse-high gate sat at VG and VOUT started about 40 mV
+   over VREF. At no load only leakage brings it down, about 4.5 mV/us, so VOUT first reached VREF
+   about 8.3 us after the start, just after SPEED rose again, and then rose to 31 mV over it.
+   With the old NAP, whose disarmed copy held VG 21 mV lower, the start was 27.7 mV and the run
+   down shorter. The bench now holds VOUT at VREF through a switch until EN rises. With that
+   alone, the controller's climb after the wake lifted VOUT 31 mV over VREF at 2 us at tt, still
+   27.4 mV over at the first toggle at 4 us, so the bench printed nothing; at ss_cold it gave
+   36.1 mV after SPEED rose at 8 us. SPEED now first falls at 12 us, and the bench gives 11.5 mV at
+   tt and 18.8 mV at ss_cold. At no load the figure follows the controller's state at each toggle,
+   because VOUT falls only by leakage: with the toggles at 4 us, two NAP variants tried while
+   mending the precharge gave 10.6 and 10.9 mV at tt and 18.8 and 21.0 mV at ss_cold.
 
 Wake-up longer than the first plateau
    At ss_cold VOUT reaches VREF about 14 us after EN, while regulate judged the 1 mA plateau from 11

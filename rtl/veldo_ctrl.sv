@@ -347,8 +347,7 @@ module veldo_ctrl #(
             // Arm at a reversal inside the window, where VOUT is about at VREF. C_C holds the
             // level at arming for R_B C_C, about 60 us, so arming on the climb out of reset left
             // the trip points 40 mV deeper for the next step. A full count asked up gives no
-            // reversal, so it arms too: left disarmed there, the NAP's start-up copy loaded VG
-            // and took a third of the array's capacity at ss.
+            // reversal, so it arms too, and the NAP is not left disarmed at full load.
             default:
                 if (!outside && (!same || full_up)) begin
                     nap_next = ARMED;
