@@ -174,7 +174,7 @@ whole-circuit bench printed at every corner.
      -
      - 180
      - mV
-     - X, core_step; no figure in the last run (time-out on the flat extraction); 234.9 (tt) and 214.5 (ss_cold) in the run before
+     - X, core_step: 210.8 (tt), 220.2 (ff_cold), 245.4 (ff_hot); no figure at ss_cold, where VOUT or VG was not settled before the step
    * - The same step, model
      -
      - 146.6
@@ -370,9 +370,9 @@ best figure. In short:
 - The NAP needs about 2.7 ns from its first trip to 1 mA against 1 ns (2.5 to 3.1 ns over the
   corners). With the first trip's 3-sigma spread added, the worst fast-mode undershoot comes to
   215.2 mV against 180. The first trip's mean plus 3-sigma is 99.3 mV against 85. The drawn core's
-  undershoot was 214.5 to 234.9 mV against 180 at tt and ss_cold in the run before the last, because
-  each femtofarad on the sense gates' outputs costs about 9 mV, and its runs on the flat extraction
-  now run into their time-out. The layout fault waits for the drawn core to meet its row.
+  undershoot is 210.8 to 245.4 mV against 180 at tt and the ff corners, because each femtofarad on
+  the sense gates' outputs costs about 9 mV, and its runs on the flat extraction finish just inside
+  their time-out. The layout fault waits for the drawn core to meet its row.
 - The fast-mode undershoot fails on the extracted core. The whole circuit is still judged on the
   schematic core.
 - The static error with the comparator's 3-sigma offset added is 25.8 mV against 25 in fast mode

@@ -41,7 +41,7 @@ the extracted core, and three goals are still open.
 | row | limit | tt | ss_cold | ff_cold | ff_hot | bench | status |
 |---|---|---|---|---|---|---|---|
 | fast-mode undershoot, 0.2 to 5.2 mA (S) | 180 mV | 142.3 | 150.9 | 141.2 | 166.1 | step_fast | met on the schematic, fails on the extracted core |
-| fast-mode undershoot, core alone (X) | 180 mV | - | - | - | - | core_step | open (time-out) |
+| fast-mode undershoot, core alone (X) | 180 mV | 210.8 | - | 220.2 | 245.4 | core_step | fails |
 | slow-mode undershoot, 0.2 to 2.2 mA (S) | 150 mV | 90.3 | 98.5 | 85.0 | 98.3 | step_slow | met |
 | overshoot, 5.2 to 0.2 mA (S) | 250 mV | 112.0 | 87.7 | 124.8 | 148.9 | step_fast | met |
 | static error, 0.2 to 5 mA, fast mode (S) | 25 mV | 10.8 | 9.4 | 10.7 | 16.7 | regulate | met |
@@ -66,10 +66,12 @@ the extracted core, and three goals are still open.
 | controller routing and antenna violations | 0 | 0 | | | | flow | met |
 | same step, NAP capacitor open (S, printed) | | 307.1 | | | | step_open | printed |
 
-core_step on the extracted core printed nothing in this run: the flat extraction has one device a
-finger, and each of its four runs timed out at 30 minutes with every core busy. The run before gave
-234.9 mV at tt and 214.5 mV at ss_cold. On the schematic core it gives 167.1, 148.9, 141.6 and
-189.5 mV at tt, ss_cold, ff_cold and ff_hot (`signoff sim signoff/core.toml core_step --schematic`).
+core_step on the extracted core (a flat extraction, one device a finger) gave 210.8, 220.2 and
+245.4 mV at tt, ff_cold and ff_hot in this run, each run finishing in 28 to 29.5 min against its
+30 min time-out. At ss_cold it printed nothing, because VOUT or VG was not settled before the step;
+that is not yet traced. In the run before, all four runs timed out. On the schematic core it gives
+167.1, 148.9, 141.6 and 189.5 mV at tt, ss_cold, ff_cold and ff_hot (`signoff sim signoff/core.toml
+core_step --schematic`).
 
 Goals: the static error plus the comparator's 3-sigma offset is 25.8 mV against 25 (ff_hot), the
 slow-mode static error plus that offset 25.2 mV (ss_cold), and the worst fast-mode undershoot plus the
@@ -136,8 +138,8 @@ Most benches start from charged rails, and the whole-circuit transients add up t
 longer than 40 us. The model bench at tt adds its block runs and one more fast step, the controller's
 flow takes about 8 min on 2 threads, and the two model faults each rerun the model bench at tt.
 `make check` runs both configurations side by side. The last whole `make check`, run by `.ci/run` in a
-clean clone with an empty HOME on 8 cores, took 68 min of wall time and 471 min of CPU. Its four core_step runs on the flat extraction
-of the core each ran into their 30 min time-out, and the gate_rail, nap_drive and array_iv benches
+clean clone with an empty HOME on 8 cores, took 59 min of wall time and 414 min of CPU. Its four core_step runs on the flat extraction
+of the core took 28 to 29.5 min each against their 30 min time-out, and the gate_rail, nap_drive and array_iv benches
 now take 8 to 15 min each, so CI is well over its 30 min aim. Merging the extraction's parallel
 devices is the planned cure for core_step.
 
