@@ -483,19 +483,18 @@ Precharge current on VCP
    -5.8 dB of loop gain (copies-only deck); the rail has only about 36 mV of headroom there with
    the NAP armed. In a scratch run of gate_rail's full station at ss_cold, with the real pump and
    the whole fast-mode VCP load, VG was at its level before the first arming at 6 us, with VCP at
-   1.511 V against 1.534 V armed. Attempts:
-   half the tail (2.1 to 2.8 uA) left 20 mV of headroom, too little. Half the tail and 1:5
-   mirrors (1.4 to 1.9 uA) regulated there with 5.5 dB, but the sense node came back from 100 mV
-   in 2.5 to 3.3 us: in signoff sim the fast-mode undershoot at tt rose from 142.3 to 173.9 mV,
-   the wake-up at ss_cold from 4.4 to 8.1 us, and gate_rail's stations fired their NAPs at
-   arming at ss_cold. The output pull-up on VIN, through an lvt mirror at W = 4 (a standard-Vt
+   1.511 V against 1.534 V armed. Attempts: half the tail (2.1 to 2.8 uA) left 20 mV of
+   headroom, too little. Half the tail and 1:5 mirrors (1.4 to 1.9 uA) regulated there with
+   5.5 dB, but the sense node came back from 100 mV in 2.5 to 3.3 us: in signoff sim the
+   fast-mode undershoot at tt rose from 142.3 to 173.9 mV, the wake-up at ss_cold from 4.4 to
+   8.1 us, and gate_rail's stations fired their NAPs at arming at ss_cold. The output pull-up on VIN, through an lvt mirror at W = 4 (a standard-Vt
    one, |Vt| about 1.0 V at L = 4, carried 4 nA), left 0.8 to 1.1 uA on VCP, kept the disarmed
    rail at 84.7 degrees at ss_cold and the undershoot at tt at 137.4 mV, but with 0.24 V of
    headroom at VIN = 0.8 V its mirrors lost about 10 %, and 1 us after arming the sense node sat
    8.0 mV under the armed bias at ss_cold (NAP deck): nap_bias then took 24.9 us to come within
-   5 mV, against 10, and full_load_error_slow_hot at tt came to 15.5 mV against 15. Longer or
-   wider pull-ups left 5.2 to 7.8 mV, and a wider input device that trims the offset left 4.8 mV
-   under the bias at ss_cold and 4.4 mV over it at ff_hot.
+   5 mV, against 10. Longer or wider pull-ups left 5.2 to 7.8 mV, and a wider input device that
+   trims the offset left 4.8 mV under the bias at ss_cold and 4.4 mV over it at ff_hot. The OTA
+   stays on VCP.
 
 Sense gate outputs under wiring
    The sense gate output cannot drive wiring. With 100 fF added on each output, core_step on the
