@@ -371,8 +371,8 @@ best figure. In short:
   corners). With the first trip's 3-sigma spread added, the worst fast-mode undershoot comes to
   215.2 mV against 180. The first trip's mean plus 3-sigma is 99.3 mV against 85. The drawn core's
   undershoot is 210.8 to 245.4 mV against 180 at tt and the ff corners, because each femtofarad on
-  the sense gates' outputs costs about 9 mV, and its runs on the flat extraction finish just inside
-  their time-out. The layout fault waits for the drawn core to meet its row.
+  the sense gates' outputs costs about 9 mV, and its runs on the flat extraction end near or past
+  their 30-minute time-out. The layout fault waits for the drawn core to meet its row.
 - The fast-mode undershoot fails on the extracted core. The whole circuit is still judged on the
   schematic core.
 - The static error with the comparator's 3-sigma offset added is 25.8 mV against 25 in fast mode

@@ -69,7 +69,8 @@ the extracted core, and three goals are still open.
 core_step on the extracted core (a flat extraction, one device a finger) gave 210.8, 220.2 and
 245.4 mV at tt, ff_cold and ff_hot in this run, each run finishing in 28 to 29.5 min against its
 30 min time-out. At ss_cold it printed nothing, because VOUT or VG was not settled before the step;
-that is not yet traced. In the run before, all four runs timed out. On the schematic core it gives
+that is not yet traced. In the run before, all four runs timed out, and in the next clean-clone run
+of the same design (15ba88a) only tt finished (210.8 mV). On the schematic core it gives
 167.1, 148.9, 141.6 and 189.5 mV at tt, ss_cold, ff_cold and ff_hot (`signoff sim signoff/core.toml
 core_step --schematic`).
 
@@ -139,7 +140,8 @@ longer than 40 us. The model bench at tt adds its block runs and one more fast s
 flow takes about 8 min on 2 threads, and the two model faults each rerun the model bench at tt.
 `make check` runs both configurations side by side. The last whole `make check`, run by `.ci/run` in a
 clean clone with an empty HOME on 8 cores, took 59 min of wall time and 414 min of CPU. Its four core_step runs on the flat extraction
-of the core took 28 to 29.5 min each against their 30 min time-out, and the gate_rail, nap_drive and array_iv benches
+of the core took 28 to 29.5 min each against their 30 min time-out (in the next run, 77 min in all, three
+of them ran into it), and the gate_rail, nap_drive and array_iv benches
 now take 8 to 15 min each, so CI is well over its 30 min aim. Merging the extraction's parallel
 devices is the planned cure for core_step.
 
