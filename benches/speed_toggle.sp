@@ -17,9 +17,7 @@ ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 vhold hold 0 pwl(0 1 0.2u 1 0.201u 0)
 shold vout vref_src hold 0 vout_hold
 .model vout_hold sw(vt=0.5 vh=0.2 ron=1 roff=1e12)
-* SPEED first falls at 12 us: after the wake at no load the controller's climb lifts VOUT about
-* 30 mV over VREF, and only leakage, about 4.5 mV/us, brings it back.
-vspeed speed_src 0 pwl(0 {vdd} 12u {vdd} 12.001u 0 16u 0 16.001u {vdd} 20u {vdd} 20.001u 0)
+vspeed speed_src 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 8u 0 8.001u {vdd} 12u {vdd} 12.001u 0)
 vset set 0 0
 
 .save v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3) v(xdut.xblocks.vg)
@@ -28,7 +26,7 @@ vset set 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 24u
+tran 2n 16u
 wrdata waves.txt v(vout) v(vref) v(speed) v(xdut.xblocks.firen0) v(xdut.xblocks.firen1) v(xdut.xblocks.firen2) v(xdut.xblocks.firen3) v(xdut.xblocks.vg)
 .endc
 .end

@@ -380,4 +380,7 @@ best figure. In short:
 - While the NAP is disarmed its precharge amplifier draws 3.8 to 5.2 uA from VCP. Through the
   plan's 12.5 kOhm model of the pump, that leaves the gate rail no headroom at ss_cold; the rail's
   loop-gain copy does not yet carry that load.
+- At no load, while SPEED toggles, VOUT strays 36.1 mV from VREF at ss_cold against a row of our
+  own of 25 mV; at tt the controller's climb after the wake leaves VOUT 27 mV over VREF at the
+  first toggle, so that bench prints no figure.
 - Delay-ordered carry between the coarse registers is later work.

@@ -647,11 +647,13 @@ Speed toggle started over VREF
    With the old NAP, whose disarmed copy held VG 21 mV lower, the start was 27.7 mV and the run
    down shorter. The bench now holds VOUT at VREF through a switch until EN rises. With that
    alone, the controller's climb after the wake lifted VOUT 31 mV over VREF at 2 us at tt, still
-   27.4 mV over at the first toggle at 4 us, so the bench printed nothing; at ss_cold it gave
-   36.1 mV after SPEED rose at 8 us. SPEED now first falls at 12 us, and the bench gives 11.5 mV at
-   tt and 18.8 mV at ss_cold. At no load the figure follows the controller's state at each toggle,
-   because VOUT falls only by leakage: with the toggles at 4 us, two NAP variants tried while
-   mending the precharge gave 10.6 and 10.9 mV at tt and 18.8 and 21.0 mV at ss_cold.
+   27.4 mV over at the first toggle at 4 us, so the bench prints nothing; at ss_cold it gives
+   36.1 mV after SPEED rises at 8 us, where VG rises about 10 mV with the pump's fast stage and
+   the controller steps up at the same time. Not yet mended: at no load the figure follows the
+   controller's state at each toggle, because VOUT falls only by leakage. With the toggles moved
+   to 12 us the bench gave 11.5 and 18.8 mV, and with the toggles at 4 us two NAP variants tried
+   while mending the precharge gave 10.6 and 10.9 mV at tt and 18.8 and 21.0 mV at ss_cold; the
+   toggles stay at 4 us, where the bench found the miss.
 
 Wake-up longer than the first plateau
    At ss_cold VOUT reaches VREF about 14 us after EN, while regulate judged the 1 mA plateau from 11

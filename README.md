@@ -106,7 +106,7 @@ Rows of our own, for the design review's findings:
 | first trip over 30 mismatch samples, mean plus 3-sigma | 85 mV | 99.3 | | | | nap_trip |
 | VCP margin over 2 x VIN - 0.15 V, whole fast-mode load | at least 0 | 95.1 | 89.7 | 90.9 | 85.3 | pump |
 | re-wake after EN low for 1 us | 20 us | | 2.9 | | 3.1 | enable_toggle |
-| VOUT error while SPEED toggles at no load | 25 mV | 11.5 | 18.8 | | | speed_toggle |
+| VOUT error while SPEED toggles at no load | 25 mV | - | 36.1 | | | speed_toggle |
 | model's fast-mode undershoot (M) | 180 mV | 146.6 | | | | model |
 | controller VCP current, slow and fast mode, tt 1.8 V Liberty | | 4.39, 12.44 uA | | | | flow (printed) |
 
